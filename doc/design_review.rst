@@ -1,0 +1,167 @@
+Design review
+=============
+
+This page records the outcome of the design review of the Imsub plan. Each of
+its fourteen findings has one row, numbered as in that review, that gives the
+failing case, its severity, the fix, and the test or run that covers it at this
+landing. Where a row is pending, you will find its key in ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 11 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - The substrate was taken as the extent less the nwell. The nwell band shared by rows 1 and 2 of ``tile12`` then cuts the marked column into strips, and a strip of latches with no gcfg tap is flagged on the clean tile. Magic keeps 81/53 as one substrate node that an nwell does not split.
+     - blocks sign-off
+     - One partition per connected 81/53 polygon, one for the substrate outside markers, each nwell apart. Reach is measured as LU.2 and LU.3 measure it, to the declared net only.
+     - Unit cases of a marked column across an nwell band, with and without its gcfg tap, and ``imsub check`` clean on ``tile12``. Pending (``plan:imsub:wells``).
+   * - 2
+     - In rows N, FS, N, VPWR and VGND each lie in two pieces. A ``row = false`` cell joins only the ports in ``joined``, so LVS reports an open port or puts row 3's pfets on an unnamed net, and both LVS faults are refused.
+     - blocks sign-off
+     - Every rail piece is labelled, and ``tile12`` sets ``joined = ["VPWR", "VGND"]``.
+     - ``lvs:tile12`` clean, and its two ``[[fault]]`` entries. Pending (``plan:array:tile12``).
+   * - 3
+     - A ``row = false`` cell without Verilog stops the logic check, and the name gcfg matches neither of signoff's supply patterns.
+     - blocks sign-off
+     - Structural Verilog for ``tile12``, ``bias = {gcfg = "0"}``, and gcfg a primary_ground ``pg_pin`` in Liberty.
+     - ``cfg_latch_1`` has ``bias = {gcfg = "0"}`` in ``signoff/imsub.toml`` now. The Liberty ``pg_pin`` and ``logic:tile12`` are pending (``plan:views:liberty``, ``plan:array:tile12``).
+   * - 4
+     - A 0.28 um gcfg strap that ends on the cell edge comes 0.06 um from another slice's met2 in signoff's abutment rows (met2.2). Such a pair occurs in most width sets.
+     - blocks sign-off
+     - Fixed in the template. The strap stops 0.07 um inside the edges, and every layer but the rails, the nwell and the implant bands keeps half its least spacing from the sides. Arrays and the block join the straps with jumpers.
+     - Signoff's ``abutment`` check on every pair and flip of the three slices, run in CI at this landing.
+   * - 5
+     - The platform's global connection ties every VNB to VGND, while Magic puts the bodies under the marker on gcfg. A slice placed into a gap under the marker also joins gcfg to VGND through the substrate.
+     - blocks sign-off
+     - The configuration column is placed first under a placement blockage, and its VNB is tied to gcfg ahead of the VGND rule.
+     - ``routed`` on the block, and a test that reads the DEF. Pending (``plan:block``).
+   * - 6
+     - An input stage that overpowers the feedback, with every device at 0.42/0.15 um, lifts the stored node only to 0.31 V against a 0.68 V switching point at ss and -40 C (0.44 against 0.72 V at ss and 125 C, 0.48 against 0.78 V at tt).
+     - blocks a requirement (latch write)
+     - ``cfg_latch_1`` is written through a transmission gate while its clocked feedback inverter is off, and is drawn so now.
+     - Latch write row of the specification benches at -40, 27 and 125 C. Pending (``plan:spec:latch_write``).
+   * - 7
+     - Loading the combined models costs about 7 s of CPU per ngspice process. One process per point comes to about 7,000 processes and 850 core-minutes.
+     - blocks a requirement (CI within 60 minutes)
+     - One process per cell, corner and table, with points stepped by ``alter`` at a 10 ps step. Kit cells are measured at one point per arc, outside the per-landing run.
+     - ``make lib`` printing its run count and core-seconds. Pending (``plan:views:liberty``).
+   * - 8
+     - Parallel work takes four times as long on 2 cores as on 8. The first release needs about 92 to 115 core-minutes plus 9 to 15 minutes serial, and signoff takes every core regardless of make's job count.
+     - blocks a requirement (CI within 60 minutes)
+     - A budget of 90 core-minutes parallel and 13 minutes serial. The ``signoff run`` calls run one after another with ``-j``, and a run pinned to 2 cores is timed at each release.
+     - The CI log prints each stage's wall time and core-seconds now. The pinned run is pending (``plan:ci:two_core``).
+   * - 9
+     - With tapless slices and nearly every case damaged, an Imsub that fails everything scores the peers' catch rate. A peer tool that stops leaves no item, and its case reads as a pass or a fail.
+     - blocks a requirement (agreement)
+     - Cases are arrays with taps, a third are undamaged controls, and each recipe records its expected finding. A case with no peer item has no verdict, is listed, and fails the study.
+     - ``make study`` table with controls and recorded findings. Pending (``plan:study:agreement``).
+   * - 10
+     - ``m1.2`` is the KLayout deck's name and Magic says ``met1.2``, so matching the kit's name passes a pair on KLayout's item. Shapes default to row cells and error without LEF, an errored shape reads as a pass, and an oversize cut is never flagged.
+     - blocks a requirement (rule proof)
+     - A Magic-name column, items matched on "Magic:", shapes with ``row = false``, a clean item of its own for the at-value shape, cuts drawn undersize, and rules that Magic cannot judge listed as misses.
+     - ``gen/rules.toml`` carries both names now. The ``make rules`` table is pending (``plan:study:rules``).
+   * - 11
+     - With no nets file, or a ground that labels nothing (GCFG for gcfg), the bridge case exits 0 while LVS fails. ``imsub kit`` always exits 1, which hides an exit 2 from an unreadable cell.
+     - blocks a requirement (bridge fault)
+     - Exit 2 for a wells or grounds check with no nets file or a net that labels nothing. ``imsub kit`` exits 0 with findings and 2 on any error.
+     - A unit test for each case. Pending (``plan:imsub:cli``).
+   * - 12
+     - Sixteen latches and a 16:1 tree in one row are at least 34 um wide, which leaves the centre 17 um from the taps on both sides, past the 15 um of LU.2 and LU.3.
+     - blocks sign-off (second release)
+     - Every slice is at most 28 um wide, and ``lut4`` is several rows high.
+     - The template limits every slice to 28 um and the generator refuses a wider one (``tests/test_generator.py``). ``drc:lut4`` is pending (``plan:cell:lut4``).
+   * - 13
+     - About 200 transistors at 5.5 s a point. 26 delay tables with per-bit setup and hold come to 300 core-minutes or more, and signoff re-checks 64 constraints.
+     - blocks a requirement (CI budget, second release)
+     - ``lut4`` returns to design review before it is drawn, with one measured point and 3 by 3 tables, and stays pending until it fits the budget.
+     - Design review record before ``lut4`` is drawn. Pending (``plan:cell:lut4``).
+   * - 14
+     - ``lut4`` has 2^21 input vectors and ``sb_mux8`` has 2,048 legal states.
+     - degrades
+     - Leakage for every state of a cell with up to six inputs, at most sixteen stated states otherwise, plus cell leakage.
+     - ``arcs`` leakage items. Pending (``plan:views:liberty``).
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan found three more cases, lettered A to C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 11 27 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Decision
+     - Covered by, and status
+   * - A
+     - A latch whose Q is its storage node can be flipped by the transmission-gate mux that it feeds. About 3 fF on Q, held by a weak hvt pull-up, shares charge with 10 fF at 0 V and falls to 1.8 x 3/13 = 0.4 V, below a switching point of about 0.7 V.
+     - blocks a requirement (latch hold)
+     - Fixed in the circuit. ``cfg_latch_1`` drives Q and Q_N from output inverters outside the storage loop.
+     - A simulation in ``tests/cases/review/`` (see tests/cases/review/RESULTS.md), and the sign-off bench ``benches/latch_mux_load.sp``.
+   * - B
+     - Liberty for an unbuffered ``mux2_tg`` hides the load at Y from the cell that drives it. With a 10 kohm driver, a 5 kohm gate, 3 fF at A0 and 20 fF at Y, STA gives 90 ps where the path takes about 228 ps.
+     - blocks a requirement (Liberty)
+     - Fixed in the circuit. ``mux2_tg`` has a two-inverter output buffer, so its input capacitance and delay do not depend on the load beyond Y.
+     - A simulation in ``tests/cases/review/``. A driver-plus-mux path check against OpenSTA is pending until Liberty exists (``plan:review:mux_path``).
+   * - C
+     - Counting undamaged controls towards the 90 percent lets a study pass that misses on damaged slices. With 30 damaged cases and 15 controls, 26 of 30 damaged agree (86.7 percent) but 41 of 45 (91.1 percent) passes.
+     - blocks a requirement (agreement)
+     - The study requires at least 30 damaged cases and applies the 90 percent of the specification to them alone. Controls are reported apart, with their own 90 percent limit.
+     - ``make study`` table. The study is not built, and ``plan:study:agreement`` carries this rule.
+
+Pending keys
+------------
+
+Each key below is a row of ``signoff/pending`` that a finding or case above
+refers to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60 15
+
+   * - Key
+     - Waits for
+     - Rows
+   * - ``plan:imsub:wells``
+     - Imsub's well check with marker partitions
+     - 1
+   * - ``plan:imsub:cli``
+     - Imsub's exit status for inputs it cannot check
+     - 11
+   * - ``plan:array:tile12``
+     - ``tile12`` with its CDL, Verilog, LEF and LVS faults
+     - 2, 3
+   * - ``plan:block``
+     - routed block with configuration bodies on gcfg
+     - 5
+   * - ``plan:views:liberty``
+     - characterisation, Liberty with the gcfg ``pg_pin``, and Verilog
+     - 3, 7, 14
+   * - ``plan:spec:latch_write``
+     - latch write bench at -40, 27 and 125 C
+     - 6
+   * - ``plan:ci:two_core``
+     - CI run pinned to 2 cores
+     - 8
+   * - ``plan:study:agreement``
+     - agreement study, with controls counted apart
+     - 9, C
+   * - ``plan:study:rules``
+     - rule-table proof on Magic's rule names
+     - 10
+   * - ``plan:cell:lut4``
+     - ``lut4``, back at design review before it is drawn
+     - 12, 13
+   * - ``plan:review:mux_path``
+     - driver plus ``mux2_tg`` path in OpenSTA against simulation
+     - B

@@ -1,0 +1,87 @@
+"""Slice generator tests."""
+
+import pytest
+
+from gen import build, cells, lef, rules
+from gen.template import Slice, TemplateError
+
+PIN_LAYERS = ("li1", "met1", "met2")
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load()
+
+
+def lef_pin_rects(text):
+    """(net, layer, box in nm) for every RECT inside a PIN's PORT."""
+    rects = []
+    net = layer = None
+    in_port = False
+    for line in text.splitlines():
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "PIN":
+            net = words[1]
+        elif words[0] == "PORT" and net:
+            in_port = True
+        elif words[0] == "LAYER" and in_port:
+            layer = words[1]
+        elif words[0] == "RECT" and in_port:
+            rects.append((net, layer, tuple(round(float(v) * 1000) for v in words[1:5])))
+        elif words[0] == "END":
+            if in_port:
+                in_port = False
+            elif net and words[1:] == [net]:
+                net = None
+    return rects
+
+
+def inside(inner, outer):
+    return (outer[0] <= inner[0] and outer[1] <= inner[1]
+            and inner[2] <= outer[2] and inner[3] <= outer[3])
+
+
+def test_width_limit(table):
+    wide = Slice("wide", table, body_pins=False)
+    assert wide.finish(82) == 27880
+    with pytest.raises(TemplateError, match="28"):
+        Slice("too_wide", table, body_pins=False).finish(83)
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_build_is_reproducible(tmp_path, name):
+    first, second = tmp_path / "first", tmp_path / "second"
+    build.main(["--out", str(first), name])
+    build.main(["--out", str(second), name])
+    files = sorted(path.relative_to(first) for path in first.rglob("*") if path.is_file())
+    assert f"gds/{name}.gds" in map(str, files)
+    assert f"lef/{name}.lef" in map(str, files)
+    for path in files:
+        assert (first / path).read_bytes() == (second / path).read_bytes(), path
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_lef_pins_lie_on_drawn_shapes(table, name):
+    cell = cells.build(name, table)
+    text = lef.macro_lef(cell, cells.CLASSES.get(name, "CORE"))
+    rects = [rect for rect in lef_pin_rects(text) if rect[1] in PIN_LAYERS]
+    assert rects
+    assert {net for net, _, _ in rects} == {pin[0] for pin in cell.pins}
+    for net, layer, box in rects:
+        drawn = [shape for shape_layer, shape, shape_net in cell.shapes
+                 if shape_layer == layer and shape_net == net]
+        assert any(inside(box, shape) for shape in drawn), (net, layer, box)
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_body_pins(table, name):
+    cell = cells.build(name, table)
+    text = lef.macro_lef(cell, cells.CLASSES.get(name, "CORE"))
+    pins = {net for net, _, _ in lef_pin_rects(text)}
+    has_devices = bool(cell.boxes("diff")) and bool(cell.boxes("poly"))
+    assert ("VPB" in pins) == has_devices
+    assert ("VNB" in pins) == has_devices
+    if name == "tap_1":
+        assert not has_devices

@@ -107,12 +107,12 @@ A second reading of the plan found three more cases, lettered A to C.
      - A latch whose Q is its storage node can be flipped by the transmission-gate mux that it feeds. About 3 fF on Q, held by a weak hvt pull-up, shares charge with 10 fF at 0 V and falls to 1.8 x 3/13 = 0.4 V, below a switching point of about 0.7 V.
      - blocks a requirement (latch hold)
      - Fixed in the circuit. ``cfg_latch_1`` drives Q and Q_N from output inverters outside the storage loop.
-     - A simulation in ``tests/cases/review/`` (see tests/cases/review/RESULTS.md), and the sign-off bench ``benches/latch_mux_load.sp``.
+     - Held for the unbuffered latch: the stored 1 flipped at tt 27 C, ss -40 C and ss 125 C with 10 fF at Y (schematic runs in ``tests/cases/review/``, figures in its ``RESULTS.md``). The dip partly comes from the mux's own select overlap, and with the case's full 3 fF on Q the state survived. ``cfg_latch_1`` kept its state in every run, with Q dipping to 0.20 V at ss -40 C. The rows ``latch_mux_hold_1`` and ``latch_mux_hold_0`` of ``signoff/imsub.toml`` run ``benches/latch_mux_load.sp`` on the extracted netlists at tt and ss, -40, 27 and 125 C, in every CI run.
    * - B
      - Liberty for an unbuffered ``mux2_tg`` hides the load at Y from the cell that drives it. With a 10 kohm driver, a 5 kohm gate, 3 fF at A0 and 20 fF at Y, STA gives 90 ps where the path takes about 228 ps.
      - blocks a requirement (Liberty)
      - Fixed in the circuit. ``mux2_tg`` has a two-inverter output buffer, so its input capacitance and delay do not depend on the load beyond Y.
-     - A simulation in ``tests/cases/review/``. A driver-plus-mux path check against OpenSTA is pending until Liberty exists (``plan:review:mux_path``).
+     - Held for the unbuffered mux: at tt 27 C with 20 fF at Y, the real path was 28 to 113 percent slower than the driver delay into the pin capacitance plus the ideal-ramp mux delay. With the buffered ``mux2_tg`` the two agreed within 3.4 percent (schematic runs in ``tests/cases/review/``). The check of one driver-plus-mux path against OpenSTA is pending until Liberty exists (``plan:review:mux_path``).
    * - C
      - Counting undamaged controls towards the 90 percent lets a study pass that misses on damaged slices. With 30 damaged cases and 15 controls, 26 of 30 damaged agree (86.7 percent) but 41 of 45 (91.1 percent) passes.
      - blocks a requirement (agreement)

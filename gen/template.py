@@ -86,6 +86,17 @@ class Stack:
                        for k in range(1, self.height // r.tpl("met1_pitch") - 1)]
 
 
+def check_width(rules, width, name="slice"):
+    """Refuse a width past the template's limit or off the site grid (nm)."""
+    site = rules.tpl("site_width")
+    if width > rules.tpl("max_width"):
+        raise TemplateError(f"{name}: {width / 1000} um is wider than the "
+                            f"{rules.tpl('max_width') / 1000} um limit")
+    if width <= 0 or width % site:
+        raise TemplateError(f"{name}: {width / 1000} um is not a whole number of "
+                            f"{site / 1000} um sites")
+
+
 class Slice(Layout):
     """One slice: a layout on the template with rails, wells and body labels."""
 
@@ -270,9 +281,7 @@ class Slice(Layout):
         if sites is None:
             sites = self.least_sites()
         width = sites * site
-        if width > r.tpl("max_width"):
-            raise TemplateError(f"{self.name}: {width / 1000} um is wider than the "
-                                f"{r.tpl('max_width') / 1000} um limit")
+        check_width(r, width, self.name)
         self.width = width
         height = stack.height
         for layer, box, _ in self.shapes:

@@ -3,7 +3,9 @@
 import pytest
 
 from gen import build, cells, lef, rules
-from gen.template import Slice, TemplateError
+import gdstk
+
+from gen.template import Slice, TemplateError, check_width
 
 PIN_LAYERS = ("li1", "met1", "met2")
 
@@ -48,6 +50,35 @@ def test_width_limit(table):
     assert wide.finish(82) == 27880
     with pytest.raises(TemplateError, match="28"):
         Slice("too_wide", table, body_pins=False).finish(83)
+
+
+def test_width_just_past_limit(table):
+    check_width(table, 27880)
+    with pytest.raises(TemplateError, match="wider"):
+        check_width(table, 28340)
+    with pytest.raises(TemplateError, match="whole number"):
+        check_width(table, 27885)
+
+
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_lef_pins_match_gds_pin_shapes(tmp_path, name):
+    build.main(["--out", str(tmp_path), name])
+    library = gdstk.read_gds(str(tmp_path / "gds" / f"{name}.gds"))
+    top = library.top_level()[0]
+    purpose = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16)}
+    text = (tmp_path / "lef" / f"{name}.lef").read_text()
+    rects = [rect for rect in lef_pin_rects(text) if rect[1] in PIN_LAYERS]
+    assert rects
+    for net, layer, box in rects:
+        number, datatype = purpose[layer]
+        shapes = [tuple(round(v * 1000) for v in (*polygon.bounding_box()[0],
+                                                  *polygon.bounding_box()[1]))
+                  for polygon in top.polygons
+                  if (polygon.layer, polygon.datatype) == (number, datatype)]
+        assert box in shapes, (net, layer, box)
+        labels = [label for label in top.labels if label.text == net
+                  and inside(tuple(round(v * 1000) for v in (*label.origin, *label.origin)), box)]
+        assert labels, (net, layer, box)
 
 
 @pytest.mark.parametrize("name", cells.CELLS)

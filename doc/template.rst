@@ -1,0 +1,159 @@
+Slice template
+==============
+
+Every slice is a row cell on the project's own site, ``slice``, and is drawn by
+``gen/`` from the design-rule table ``gen/rules.toml``. A slice carries no tap of
+its own, so you place it between tap slices, as signoff's DRC does with ``tap_1``.
+Slices abut in every flip, against any other slice, so each layer is drawn with
+that in mind.
+
+Template
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Item
+     - Value
+     - Reason
+   * - Site
+     - ``slice``, CLASS CORE, SYMMETRY Y, 0.34 by 2.72 um (``lef/slice_site.lef``)
+     - The height is 8 met1 pitches of 0.34 um, and widths are whole pitches, so the site
+       grid and the met1 track grid coincide. The latch wires in this height.
+   * - Width
+     - whole sites, at most 28 um
+     - Every device then lies within the 15 um tap distance (LU.2, LU.3) of the tap
+       slices on either side. The generator refuses a wider slice.
+   * - Rails
+     - VGND at the bottom edge, VPWR at the top, met1 0.48 um wide and li1 0.17 um wide,
+       centred on the edge, full width
+     - Flipped rows share a rail.
+   * - Rail ties
+     - mcon 0.18 um inside the edge, on the li strap of a rail contact, with a met1 bump
+       onto the rail
+     - An mcon on the rail's centre line would meet the mcon of the flipped slice
+       sharing the rail at any offset, because 0.34 um is less than an mcon pitch.
+       0.18 um is half of ct.1 plus ct.2.
+   * - nwell
+     - from 1.36 um up to 0.19 um past the top edge, 0.19 um past both sides
+     - Flipped and side-by-side neighbours merge into one nwell.
+   * - Implants
+     - nsdm from 0.19 um below the bottom edge to 0.125 um above the n diffusion, psdm
+       from 0.125 um below the lowest p diffusion to 0.19 um past the top edge, full
+       width. ``tap_1`` draws the complementary bands, 0.38 um from the slices' bands.
+     - Bands that cross the edges merge with every neighbour, as the kit's cells do.
+       This is the one exception to the half-spacing rule below.
+   * - Edges
+     - every other layer keeps half its least spacing from the sides (diffusion 0.135,
+       poly 0.105, li1 0.085, met1 and met2 0.07, mcon 0.095 um)
+     - Slices abut against any other slice.
+   * - n row
+     - diffusion 0.235 to 0.655 um, contacts at 0.445 um
+     - The contact's li keeps li.3 from the li rail.
+   * - p row
+     - diffusion 2.065 to 2.485 um; hvt pfets 0.135 um lower, 1.93 to 2.35 um
+     - hvtp then ends 0.19 um below the top edge (hvtp.3 of 0.18 um past the gate), so
+       it never meets a flipped neighbour's hvtp in a neck narrower than hvtp.1.
+   * - Poly contact rows
+     - 0.93, 1.315 and 1.745 um
+     - The low row is licon.14 above the n diffusion, the high row licon.9 below the p
+       diffusion, and the middle row one met1 pad plus m1.2 below the high row.
+   * - npc
+     - one band over the poly contact rows, 0.1 um around them
+     - licon.15, and licon.4 from every diffusion contact.
+   * - Devices
+     - W 0.42 um, L 0.15 um; nfet_01v8; pfet_01v8 in pass gates and the mux,
+       pfet_01v8_hvt for the latch's pull-ups
+     - No standard-cell marker (81/4) is drawn, so the least W is 0.42 um.
+   * - gcfg
+     - met2 strap 0.28 um wide centred 0.51 um from the left side, from 0.07 um above the
+       bottom edge to 0.07 um below the top edge, with a met2 bus at the n contacts
+     - A strap that ends on the edge breaks met2.2 against other slices. Arrays and the
+       block join the straps across row boundaries.
+   * - Body ports
+     - VPB label on 64/5 and LEF pin on nwell; VNB label on 64/59 and LEF pin on pwell
+     - Explicit body ports. ``tap_1`` has neither, because it ties the wells to its own
+       rails.
+   * - Signal pins
+     - li1, with pin purpose (67/16) and a label (67/5)
+     - The kit's practice.
+   * - Port order
+     - inputs, outputs, VGND, VNB, VPB, VPWR, gcfg
+     - The CDL ``.subckt`` line and the LEF agree.
+
+The substrate-cut marker (81/53) is never drawn inside a slice. The array
+generator draws it over the configuration column.
+
+Wiring style
+------------
+
+Transistors stand in columns along the n and p rows, and neighbouring devices share
+a diffusion contact where their nets allow. A column whose n and p gates differ
+(the transmission gates) is split: its n gate is contacted on the low row and its
+p gate on the high row. One of the two crossing select nets then crosses in poly,
+with a step at the contact column between the two gates, and the other crosses in
+li through that column. A terminal that joins its n and p contacts does so in li1
+next to a plain gate, and in met1 where li1 is taken. Nets between columns run on
+met1 at the contact rows.
+
+Slices
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Slice
+     - Circuit
+     - Size (um)
+     - Area (um2)
+   * - ``tap_1``
+     - n-tap to VPWR, p-tap to VGND
+     - 0.68 x 2.72
+     - 1.85
+   * - ``cfg_latch_1``
+     - write-enable inverter, input transmission gate, forward inverter, clocked
+       feedback inverter that is off while WE is high, output inverters for Q and
+       Q_N; pull-downs to gcfg
+     - 5.44 x 2.72
+     - 14.80
+   * - ``mux2_tg``
+     - select inverter, two transmission gates, two-inverter output buffer
+     - 5.10 x 2.72
+     - 13.87
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/imsub.toml``
+on this landing's build. Beside them, ``sky130_fd_sc_hd__dlxtp_1`` is 15.01 um2 and
+``sky130_fd_sc_hd__mux2_1`` 11.26 um2. Neither slice meets its area aim (7.5 and
+6.8 um2), and both aims stand in ``signoff/pending``.
+
+The latch is written through its transmission gate while its feedback is off,
+because a latch written against its own feedback cannot be written with 0.42 um
+devices at ss. Q and Q_N are driven from inverters outside the storage loop, so a
+transmission-gate mux on Q cannot flip the stored state. The VGND rail passes
+through the latch and ties its li rail to met1 once, at the uncontacted column of
+the feedback stack.
+
+The mux has an output buffer, so its input capacitance and delay do not depend on
+what lies beyond Y.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Slice
+     - Signals
+     - Supplies and bodies
+   * - ``tap_1``
+     - none
+     - VGND, VPWR
+   * - ``cfg_latch_1``
+     - D, WE (inputs); Q, Q_N (outputs)
+     - VGND, VNB, VPB, VPWR, gcfg
+   * - ``mux2_tg``
+     - A0, A1, S (inputs); Y (output)
+     - VGND, VNB, VPB, VPWR

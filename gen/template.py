@@ -118,7 +118,6 @@ class Slice(Layout):
     def place(self, tokens):
         """Place terminals and gates left to right, and draw diffusion, poly and contacts."""
         r = self.rules
-        stack = self.stack
         placed = Placed()
         x = self.edge
         previous = None
@@ -484,3 +483,31 @@ class Slice(Layout):
         inset = r.tpl("gcfg_inset")
         return self.pin("met2", "gcfg", x - half, inset, x + half, self.stack.height - inset,
                         "INOUT", "GROUND")
+
+    def crossed_pair(self, first, through, second, net, inverse, source, inverter, side="c"):
+        """Wire two split gate columns whose n and p gates take net and its inverse crosswise.
+
+        net drives the n gate at first and the p gate at second through cross_poly; inverse
+        drives the p gate at first and the n gate at second in li through the terminal
+        between. Both arrive on met1: net from the gate contact at source on the middle row,
+        inverse from the terminal at inverter on the high row.
+        """
+        low, mid, high = self.stack.pad_rows
+        self.gate_pad(first, 0, net)
+        self.li_v(first, low, mid, net)
+        self.gate_pad(first, 2, inverse)
+        self.poly_to(first, high, self.gate_p_bottom(first))
+        self.cross_poly(first, through, second)
+        self.gate_pad(second, 0, inverse, side=side)
+        self.poly_to(second, self.stack.n_top, low)
+        self.li_h(high, first, through, inverse)
+        self.li_v(through, high, low, inverse)
+        self.li_h(low, through, second, inverse)
+
+        # arrive on met1
+        self.via_li_m1(source, mid, net)
+        self.via_li_m1(first, mid, net)
+        self.m1_h(mid, source, first, net)
+        self.via_li_m1(inverter, high, inverse)
+        self.via_li_m1(first, high, inverse)
+        self.m1_h(high, inverter, first, inverse)

@@ -19,7 +19,7 @@ def build(rules):
         T("Q_N", "Q_N"),
     ])
     stack = cell.stack
-    low, mid, high = stack.pad_rows
+    low, mid, _ = stack.pad_rows
     enable, pass_gate, hold_gate = cell.gates_at("WE")
     feedback, out_gate = [x for x, g in cell.placed.gates if g.n == "xb"]
     forward, out_bar_gate = [x for x, g in cell.placed.gates if g.n == "x"]
@@ -42,24 +42,7 @@ def build(rules):
     cell.strap_li(inverted, "web")
 
     # input transmission gate and clocked feedback: WE crosses in poly, web in li
-    cell.gate_pad(pass_gate, 0, "WE")
-    cell.li_v(pass_gate, low, mid, "WE")
-    cell.gate_pad(pass_gate, 2, "web")
-    cell.poly_to(pass_gate, high, cell.gate_p_bottom(pass_gate))
-    cell.cross_poly(pass_gate, stored, hold_gate)
-    cell.gate_pad(hold_gate, 0, "web", side="l")
-    cell.poly_to(hold_gate, stack.n_top, low)
-    cell.li_h(high, pass_gate, stored, "web")
-    cell.li_v(stored, high, low, "web")
-    cell.li_h(low, stored, hold_gate, "web")
-
-    # enable wiring on met1
-    cell.via_li_m1(enable, mid, "WE")
-    cell.via_li_m1(pass_gate, mid, "WE")
-    cell.m1_h(mid, enable, pass_gate, "WE")
-    cell.via_li_m1(inverted, high, "web")
-    cell.via_li_m1(pass_gate, high, "web")
-    cell.m1_h(high, inverted, pass_gate, "web")
+    cell.crossed_pair(pass_gate, stored, hold_gate, "WE", "web", enable, inverted, side="l")
 
     # storage node x to the forward and Q_N gates
     cell.strap_m1(stored, "x")

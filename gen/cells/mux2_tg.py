@@ -17,7 +17,7 @@ def build(rules):
         T("Y", "Y", space=STRAP),
     ])
     stack = cell.stack
-    low, mid, high = stack.pad_rows
+    _, mid, high = stack.pad_rows
     select, pass_one, pass_zero = cell.gates_at("S")
     first_stage, second_stage = cell.gates_at("m")[0], cell.gates_at("mb")[0]
     rail_left, rail_right = [x for x, t in cell.placed.terminals if t.n == "VGND"]
@@ -36,25 +36,8 @@ def build(rules):
     cell.strap_li(inverted, "sb")
 
     # pass gates: split columns, S crosses in poly, sb in li
-    cell.gate_pad(pass_one, 0, "S")
-    cell.li_v(pass_one, low, mid, "S")
-    cell.gate_pad(pass_one, 2, "sb")
-    cell.poly_to(pass_one, high, cell.gate_p_bottom(pass_one))
-    cell.cross_poly(pass_one, middle, pass_zero)
-    cell.gate_pad(pass_zero, 0, "sb")
-    cell.poly_to(pass_zero, stack.n_top, low)
-    cell.li_h(high, pass_one, middle, "sb")
-    cell.li_v(middle, high, low, "sb")
-    cell.li_h(low, middle, pass_zero, "sb")
+    cell.crossed_pair(pass_one, middle, pass_zero, "S", "sb", select, inverted)
     cell.strap_m1(middle, "m")
-
-    # select wiring on met1
-    cell.via_li_m1(select, mid, "S")
-    cell.via_li_m1(pass_one, mid, "S")
-    cell.m1_h(mid, select, pass_one, "S")
-    cell.via_li_m1(inverted, high, "sb")
-    cell.via_li_m1(pass_one, high, "sb")
-    cell.m1_h(high, inverted, pass_one, "sb")
 
     # data pins
     for net in ("A0", "A1"):

@@ -116,3 +116,25 @@ def test_body_pins(table, name):
     assert ("VNB" in pins) == has_devices
     if name == "tap_1":
         assert not has_devices
+
+
+def test_least_sites_takes_the_rightmost_shape_in_either_order(table):
+    for order in ((1000, 3000), (3000, 1000)):
+        cell = Slice("order", table, body_pins=False)
+        for right in order:
+            cell.rect("li1", 500, 500, right, 700)
+        # rightmost li edge 3000 nm plus 85 nm keep-out: 10 sites of 340 nm
+        assert cell.least_sites() == 10
+
+
+def test_mixed_terminal_contact_uses_the_taller_pfet_in_either_order(table):
+    from gen.template import G, T
+
+    for left, right in ((False, True), (True, False)):
+        cell = Slice("mixed", table)
+        cell.place([T("a", "a"), G("g", "g", hvt=left), T("b", "b"),
+                    G("h", "h", hvt=right), T("c", "c")])
+        middle = cell.terminal_x("b")
+        assert cell.contact_y[(middle, "p")] == cell.stack.p_contact
+        hvt_end = cell.terminal_x("c" if right else "a")
+        assert cell.contact_y[(hvt_end, "p")] == cell.stack.p_contact - cell.stack.hvt_shift

@@ -36,13 +36,13 @@ The split hides Y's load from the driver of an unbuffered mux, and the real path
 
 ## Bench latch_mux_load
 
-`benches/latch_mux_load.sp` writes a 1 and a 0 into two cfg_latch_1 instances, then toggles S of the mux2_tg that each one feeds three times (A0 at 0 for the stored 1, at vdd for the stored 0, 10 fF at Y). The sign-off command (`signoff sim ... --schematic`, run on a copy of the project) printed the same figures as `run_bench.sh`.
+`benches/latch_mux_load.sp` writes a 1 and a 0 into two cfg_latch_1 instances, then toggles S of the mux2_tg that each one feeds three times (A0 at 0 for the stored 1, at vdd for the stored 0, 10 fF at Y). Its figures are the distance of Q from its rail in percent of the supply: at the end of the run (`q1_error_pct`, `q0_error_pct`, the two rows of `signoff/imsub.toml`) and the largest during the run (`q1_dip_pct`, `q0_dip_pct`, recorded only). The table comes from `run_bench.sh` on the schematics. The same deck with its earlier figures in volts gave equal values under the sign-off command (`signoff sim ... --schematic`, run on a copy of the project); the sign-off run on the extracted netlists is in `build/signoff/imsub/spec/table.md` after `make check`.
 
 | Figure | tt 27 C | ss -40 C | ss 125 C |
 | --- | --- | --- | --- |
-| q_kept_v | 1.800 V | 1.600 V | 1.600 V |
-| q_dip_v | 0.856 V | 0.600 V | 0.735 V |
-| q0_kept_v | 0.000 V | 0.000 V | 0.000 V |
-| q0_peak_v | 0.273 V | 0.199 V | 0.239 V |
+| q1_error_pct | 0.00001 | 0.000003 | 0.0004 |
+| q1_dip_pct | 52.5 | 62.5 | 54.0 |
+| q0_error_pct | 0.000003 | 0.0000007 | 0.0001 |
+| q0_dip_pct | 15.2 | 12.4 | 14.9 |
 
-Every dip happens at a rising S edge. Y's 10 fF plays no part in it, because the mux buffer isolates Y. In a check at tt with the deck edited by hand, the dip was the same with Y unloaded and rose to 1.02 V with A0 floating, so the select overlap into A0 accounts for about 0.16 V and sharing with the mux's internal node m for the rest.
+Every dip happens at a rising S edge. Y's 10 fF plays no part in it, because the mux buffer isolates Y. In a check at tt with edited copies of the run deck, which are not kept, the dip was the same with Y unloaded and rose to 1.02 V with A0 floating, so the select overlap into A0 accounts for about 0.16 V and sharing with the mux's internal node m for the rest.

@@ -119,6 +119,57 @@ A second reading of the plan found three more cases, lettered A to C.
      - The study requires at least 30 damaged cases and applies the 90 percent of the specification to them alone. Controls are reported apart, with their own 90 percent limit.
      - ``make study`` table. The study is not built, and ``plan:study:agreement`` carries this rule.
 
+Review of the first slices
+--------------------------
+
+The template and the first three slices depart from the plan in six places: implant
+bands across the edges, rail ties inset from the rail, hvt pfets lowered, buffered
+latch and mux outputs, the gcfg strap and bus, and the stepped poly crossing of the
+split pass-gate columns. One further review, by a reviewer with no part in the
+design, worked the next steps of the plan through them (routed block, characterisation,
+tile12) with OpenROAD, KLayout and ngspice runs on copies of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 11 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and status
+   * - 1
+     - The WE pin of ``cfg_latch_1`` and the S pin of ``mux2_tg`` were li1 only, under a met1 pad and wire of their own net that the LEF listed as OBS. OpenROAD's detailed router stopped with DRT-0073, no access point for ``WE`` and ``S``.
+     - blocks sign-off (routed)
+     - Fixed. Every li1, met1 and met2 shape of a signal pin's net is part of the pin, in the GDS pin purpose and in the LEF.
+     - ``tests/test_generator.py`` holds each LEF pin rectangle to a GDS pin shape. The router run comes with the block (``plan:block``).
+   * - 2
+     - pdngen's met1-to-met4 via stack at a rail crossing carries met2 to 0.185 um from the rail centre. Over the configuration column it overlaps a gcfg strap, which stops 0.07 um inside the edge, by 0.11 by 0.115 um, and would short gcfg to a supply.
+     - blocks sign-off (routed)
+     - The block keeps met4 stripes and via stacks off the configuration column, and the test that reads the DEF checks it.
+     - Pending (``plan:block``), with this rule in its reason.
+   * - 3
+     - The latch's LEF allowed mirroring in x. ``optimize_mirroring`` turned a placed latch MY, which moved its strap from 3.91 to 8.33 um.
+     - degrades (straps out of line)
+     - Fixed. Configuration slices say ``SYMMETRY X`` only, and the block places the column FIXED.
+     - ``lef/cfg_latch_1.lef``; the placement with the block (``plan:block``).
+   * - 4
+     - A select edge of ``mux2_tg`` pulls its data input through the transmission gate. With ``cfg_latch_1`` driving A1 and 5 fF at Y, S to Y is 21 percent slower at tt 27 C and 32 percent at ss -40 C than with an ideal A1, and Q dips to 0.75 V of 1.6 V. Signoff's arcs check drives A from an ideal source.
+     - degrades (timing of LUT trees)
+     - Characterise S to Y with a stated driver on A, or strengthen Q.
+     - Pending (``plan:review:weak_driver``).
+   * - 5
+     - The specification gives cells with no logic a stated bench, and ``tap_1`` has none.
+     - degrades
+     - None. ``tap_1`` has no device, so its extracted netlist holds two ports and nothing to simulate. Its ties to the wells are judged where they act, by the body comparison of the routed check.
+     - ``routed`` (``imsub:routed``).
+
+The reviewer also ran the latch write on the schematic and on the netlist of
+``signoff extract``: the least WE pulse that wrote both values was 60 ps at ss
+-40 C and 80 ps at ss 125 C on the extracted netlist. Every ordered pair of the
+three slices, flipped about either rail, mirrored or not, at every site offset,
+gave no spacing or width fault in a KLayout run of its own.
+
 Pending keys
 ------------
 
@@ -142,8 +193,8 @@ refers to.
      - ``tile12`` with its CDL, Verilog, LEF and LVS faults
      - 2, 3
    * - ``plan:block``
-     - routed block with configuration bodies on gcfg
-     - 5
+     - routed block with configuration bodies on gcfg, and the column clear of power vias
+     - 5, slice review 1 to 3
    * - ``plan:views:liberty``
      - characterisation, Liberty with the gcfg ``pg_pin``, and Verilog
      - 3, 7, 14
@@ -165,3 +216,6 @@ refers to.
    * - ``plan:review:mux_path``
      - driver plus ``mux2_tg`` path in OpenSTA against simulation
      - B
+   * - ``plan:review:weak_driver``
+     - S to Y of ``mux2_tg`` with a latch on its data input
+     - slice review 4

@@ -76,8 +76,12 @@ Template
      - Explicit body ports. ``tap_1`` has neither, because it ties the wells to its own
        rails.
    * - Signal pins
-     - li1, with pin purpose (67/16) and a label (67/5)
-     - The kit's practice.
+     - li1, with pin purpose (67/16) and a label (67/5); every li1, met1 and met2 shape of
+       the pin's net is part of the pin
+     - A router lands on the pin's own met1, which an OBS would hide.
+   * - Symmetry
+     - ``SYMMETRY X Y``; configuration slices ``SYMMETRY X``
+     - A configuration slice mirrored in x would move its gcfg strap out of the column.
    * - Port order
      - inputs, outputs, VGND, VNB, VPB, VPWR, gcfg
      - The CDL ``.subckt`` line and the LEF agree.
@@ -137,6 +141,10 @@ the feedback stack.
 
 The mux has an output buffer, so its input capacitance and delay do not depend on
 what lies beyond Y.
+
+``tap_1`` has no bench. It has no device, so its extracted netlist holds only its
+two ports, and its ties to the wells are judged by the body comparison of the routed
+check.
 
 Ports
 -----

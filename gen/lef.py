@@ -31,12 +31,12 @@ def site_lef(rules):
     return SITE.format(width=um(rules.tpl("site_width")), height=um(rules.tpl("height")))
 
 
-def macro_lef(cell, class_name="CORE"):
+def macro_lef(cell, class_name="CORE", symmetry="X Y"):
     """LEF text of a finished slice: pins from the drawn pin shapes, OBS from all other metal."""
     lines = [HEADER.format(name=cell.name).rstrip("\n")]
     lines += [f"MACRO {cell.name}", f"  CLASS {class_name} ;", f"  FOREIGN {cell.name} ;",
               "  ORIGIN 0.000 0.000 ;", f"  SIZE {um(cell.width)} BY {um(cell.stack.height)} ;",
-              "  SYMMETRY X Y ;", "  SITE slice ;"]
+              f"  SYMMETRY {symmetry} ;", "  SITE slice ;"]
     pins = {}
     for net, layer, box, direction, use in cell.pins:
         pins.setdefault(net, {"direction": direction, "use": use, "shapes": []})

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from gen.draw import DrawError, Layout
+from gen.draw import PIN_LAYERS, DrawError, Layout
 
 
 class TemplateError(ValueError):
@@ -310,7 +310,22 @@ class Slice(Layout):
             self.label("pwell_label", "VNB", width // 2, 0)
             self.rect("pwell_pin", 0, 0, width, stack.nwell_bottom)
         self.rect("boundary", 0, 0, width, height)
+        self.widen_signal_pins()
         return width
+
+    def widen_signal_pins(self):
+        """Make every li1, met1 and met2 shape of a signal pin's net part of the pin.
+
+        A router must be able to land on the pin's own met1, so none of it may be left
+        as an obstruction over the pin.
+        """
+        signals = {net: direction for net, _, _, direction, use in self.pins if use == "SIGNAL"}
+        drawn = {(layer, box) for _, layer, box, _, _ in self.pins}
+        for layer, box, net in list(self.shapes):
+            if net in signals and layer in PIN_LAYERS and (layer, box) not in drawn:
+                self.rect(PIN_LAYERS[layer], *box, net)
+                self.pins.append((net, layer, box, signals[net], "SIGNAL"))
+                drawn.add((layer, box))
 
     def rails(self, width):
         stack = self.stack

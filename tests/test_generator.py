@@ -76,9 +76,11 @@ def test_lef_pins_match_gds_pin_shapes(tmp_path, name):
                   for polygon in top.polygons
                   if (polygon.layer, polygon.datatype) == (number, datatype)]
         assert box in shapes, (net, layer, box)
-        labels = [label for label in top.labels if label.text == net
-                  and inside(tuple(round(v * 1000) for v in (*label.origin, *label.origin)), box)]
-        assert labels, (net, layer, box)
+    for net in {net for net, _, _ in rects}:
+        points = [tuple(round(v * 1000) for v in (*label.origin, *label.origin))
+                  for label in top.labels if label.text == net]
+        assert any(inside(point, box) for point in points
+                   for pin_net, _, box in rects if pin_net == net), net
 
 
 @pytest.mark.parametrize("name", cells.CELLS)

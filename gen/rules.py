@@ -44,9 +44,6 @@ class Rules:
             return int(round(entry["value"] * 1e6))
         return nm(entry["value"])
 
-    def magic_name(self, kit_name):
-        return self.entries[kit_name]["magic"]
-
     def tpl(self, key):
         """A template value in nm."""
         if key not in self.template:

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from gen.draw import PIN_LAYERS, DrawError, Layout
+from gen.draw import PIN_LAYERS, Layout
 
 
 class TemplateError(ValueError):
@@ -34,10 +34,8 @@ class B:
 
 @dataclass
 class Placed:
-    x: dict = field(default_factory=dict)
     terminals: list = field(default_factory=list)
     gates: list = field(default_factory=list)
-    pads: dict = field(default_factory=dict)
 
 
 class Stack:
@@ -82,8 +80,6 @@ class Stack:
         self.psdm_bottom = self.p_bottom - r["nsd.3"]
         self.npc_bottom = low - cut // 2 - r["licon.15"]
         self.npc_top = high + cut // 2 + r["licon.15"]
-        self.tracks = [r.tpl("met1_pitch") // 2 + k * r.tpl("met1_pitch")
-                       for k in range(1, self.height // r.tpl("met1_pitch") - 1)]
 
 
 def check_width(rules, width, name="slice"):
@@ -380,19 +376,6 @@ class Slice(Layout):
         return self.rect("met2", x - half - m2_long, y - half - m2_wide, x + half + m2_long,
                          y + half + m2_wide, net)
 
-    def wire(self, layer, x0, y0, x1, y1, net=None, width=None):
-        """A straight wire of the least width (or width) along x or y between two centres."""
-        r = self.rules
-        least = {"li1": r["li.1"], "met1": r["m1.1"], "met2": r["m2.1"], "poly": r["poly.1a"]}[layer]
-        half = (width or least) // 2
-        if x0 == x1:
-            return self.rect(layer, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half, net)
-        if y0 == y1:
-            return self.rect(layer, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half, net)
-        raise DrawError(f"{self.name}: wire from ({x0}, {y0}) to ({x1}, {y1}) is not straight")
-
-    # ---- poly contacts and straps
-
     def gate_pad(self, x, row, net, side="c"):
         """A poly contact on the gate at x: poly pad, licon and a vertical li pad."""
         r = self.rules
@@ -462,9 +445,6 @@ class Slice(Layout):
     def m1_h(self, y, x0, x1, net):
         half = self.rules["m1.1"] // 2
         return self.rect("met1", min(x0, x1), y - half, max(x0, x1), y + half, net)
-
-    def row_y(self, row):
-        return self.stack.pad_rows[row]
 
     def cross_poly(self, first, through, second):
         """Join the n gate at first to the p gate at second, stepping at the terminal between.

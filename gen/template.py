@@ -150,9 +150,9 @@ class Slice(Layout):
             raise TemplateError(f"{self.name}: terminals and gates must alternate")
         contacted = ((terminal.n is not None and terminal.contact_n)
                      or (terminal.p is not None and terminal.contact_p))
-        if terminal.space is not None:
-            return terminal.space
-        return self.contact_gate if contacted else self.free_gate
+        least = self.contact_gate if contacted else self.free_gate
+        # A stated space can only widen the rule's pitch.
+        return max(least, terminal.space or 0)
 
     def runs(self, tokens, positions, row):
         run = []

@@ -50,7 +50,8 @@ so `routed`, `logic`, `liberty` and `arcs` are open.
 | `mux2_tg` | Y = S ? A1 : A0 through transmission gates, buffered output | 5.10 x 2.72 | 13.87 | `sky130_fd_sc_hd__mux2_1` | 11.26 |
 
 The areas are the `CELL.area_um2` figures of `signoff run signoff/imsub.toml` on
-this landing's build, and the kit areas are the SIZE of the kit's LEF. The aims of
+this landing's build, and each equals the width times the height of its LEF SIZE
+(5.44 x 2.72 = 14.797 for the latch). The kit areas are the SIZE of the kit's LEF. The aims of
 7.5 um2 for the latch and 6.8 um2 for the mux are not met, and each is a pending
 row with its reason. `doc/template.rst` describes the template and the slices.
 

@@ -140,3 +140,12 @@ def test_mixed_terminal_contact_uses_the_taller_pfet_in_either_order(table):
         assert cell.contact_y[(middle, "p")] == cell.stack.p_contact
         hvt_end = cell.terminal_x("c" if right else "a")
         assert cell.contact_y[(hvt_end, "p")] == cell.stack.p_contact - cell.stack.hvt_shift
+
+
+def test_stated_space_never_narrows_the_contacted_pitch(table):
+    from gen.template import G, T
+
+    cell = Slice("pitch", table)
+    rule = cell.contact_gate
+    assert cell.advance(T("a", "a", space=rule - 5), G("g", "g")) == rule
+    assert cell.advance(T("a", "a", space=rule + 5), G("g", "g")) == rule + 5

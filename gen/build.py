@@ -22,8 +22,7 @@ def main(argv=None):
         # draw one slice
         cell = cells.build(name, table)
         write_gds([cell.to_cell()], out / "gds" / f"{name}.gds")
-        (out / "lef" / f"{name}.lef").write_text(lef.macro_lef(cell, cells.CLASSES.get(name, "CORE"),
-                                                                cells.SYMMETRY.get(name, "X Y")))
+        (out / "lef" / f"{name}.lef").write_text(cells.lef_text(name, cell))
         print(f"drew {name}: {cell.width / 1000:.2f} x {cell.stack.height / 1000:.2f} um")
     return 0
 

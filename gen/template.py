@@ -77,7 +77,6 @@ class Stack:
             raise TemplateError("no room for three poly contact rows")
         self.pad_rows = (low, middle, high)
         self.nsdm_top = self.n_top + r["nsd.3"]
-        self.psdm_bottom = self.p_bottom - r["nsd.3"]
         self.npc_bottom = low - cut // 2 - r["licon.15"]
         self.npc_top = high + cut // 2 + r["licon.15"]
 
@@ -375,6 +374,8 @@ class Slice(Layout):
         self.rect("met1", x - half - long, y - half - wide, x + half + long, y + half + wide, net)
         return self.rect("met2", x - half - m2_long, y - half - m2_wide, x + half + m2_long,
                          y + half + m2_wide, net)
+
+    # ---- poly contacts and straps
 
     def gate_pad(self, x, row, net, side="c"):
         """A poly contact on the gate at x: poly pad, licon and a vertical li pad."""

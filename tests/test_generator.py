@@ -2,7 +2,7 @@
 
 import pytest
 
-from gen import build, cells, lef, rules
+from gen import build, cells, rules
 import gdstk
 
 from gen.template import Slice, TemplateError, check_width
@@ -98,7 +98,7 @@ def test_build_is_reproducible(tmp_path, name):
 @pytest.mark.parametrize("name", cells.CELLS)
 def test_lef_pins_lie_on_drawn_shapes(table, name):
     cell = cells.build(name, table)
-    text = lef.macro_lef(cell, cells.CLASSES.get(name, "CORE"))
+    text = cells.lef_text(name, cell)
     rects = [rect for rect in lef_pin_rects(text) if rect[1] in PIN_LAYERS]
     assert rects
     assert {net for net, _, _ in rects} == {pin[0] for pin in cell.pins}
@@ -111,7 +111,7 @@ def test_lef_pins_lie_on_drawn_shapes(table, name):
 @pytest.mark.parametrize("name", cells.CELLS)
 def test_body_pins(table, name):
     cell = cells.build(name, table)
-    text = lef.macro_lef(cell, cells.CLASSES.get(name, "CORE"))
+    text = cells.lef_text(name, cell)
     pins = {net for net, _, _ in lef_pin_rects(text)}
     has_devices = bool(cell.boxes("diff")) and bool(cell.boxes("poly"))
     assert ("VPB" in pins) == has_devices

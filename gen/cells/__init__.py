@@ -2,6 +2,8 @@
 
 import importlib
 
+from gen import lef
+
 CELLS = ["tap_1", "cfg_latch_1", "mux2_tg"]
 CLASSES = {"tap_1": "CORE WELLTAP"}
 
@@ -11,3 +13,8 @@ SYMMETRY = {"cfg_latch_1": "X"}
 
 def build(name, rules):
     return importlib.import_module(f"gen.cells.{name}").build(rules)
+
+
+def lef_text(name, cell):
+    """The LEF of a built slice, with its class and symmetry."""
+    return lef.macro_lef(cell, CLASSES.get(name, "CORE"), SYMMETRY.get(name, "X Y"))

@@ -6,19 +6,44 @@ VENV_PYTHON = $(VENV)/bin/python
 STAGE = $(PYTHON) tools/stage.py
 PENDING = signoff/pending
 
-.PHONY: all gds test signoff pending check clean
+# routed block
+SLICES = tap_1 cfg_latch_1 mux2_tg fill_2 fill_3 fill_4
+KIT = $(PDK_ROOT)/sky130A
+TECH_LEF = $(KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+LAYER_MAP = $(KIT)/libs.tech/klayout/tech/sky130A.map
+LAYER_PROPS = $(KIT)/libs.tech/klayout/tech/sky130A.lyp
+BLOCK_NETLIST = block/column.v
+BLOCK_LEFS = build/lef/slice_site.lef $(SLICES:%=build/lef/%.lef)
+BLOCK_OUT = build/block
+BLOCK_THREADS = 2
+BLOCK_SEED = 1
 
-all: gds
+.PHONY: all gds block test signoff pending check clean
+
+all: gds block
 
 # create the venv
 $(VENV)/done:
 	$(PYTHON) -m venv $(VENV)
-	PIP_NO_CACHE_DIR=1 $(VENV_PYTHON) -m pip install --quiet gdstk networkx pytest
+	PIP_NO_CACHE_DIR=1 $(VENV_PYTHON) -m pip install --quiet gdstk klayout networkx pytest
 	touch $@
 
 # draw every slice
 gds: $(VENV)/done
 	$(STAGE) gds -- $(VENV_PYTHON) -m gen.build --out build
+
+# place and route the block, then merge its GDS and draw it
+block: gds
+	@if [ -z "$(PDK_ROOT)" ]; then echo "block: PDK_ROOT is not set" >&2; exit 1; fi
+	mkdir -p $(BLOCK_OUT)
+	BLOCK_TECH_LEF=$(TECH_LEF) BLOCK_LEFS="$(BLOCK_LEFS)" BLOCK_NETLIST=$(BLOCK_NETLIST) \
+		BLOCK_OUT=$(BLOCK_OUT) BLOCK_THREADS=$(BLOCK_THREADS) BLOCK_SEED=$(BLOCK_SEED) \
+		$(STAGE) block -- openroad -no_init -no_splash -exit -log $(BLOCK_OUT)/flow.log block/flow.tcl
+	$(STAGE) merge -- $(VENV_PYTHON) block/merge.py --def $(BLOCK_OUT)/column.def \
+		--lef $(TECH_LEF) $(BLOCK_LEFS) --gds $(SLICES:%=build/gds/%.gds) --map $(LAYER_MAP) \
+		--out $(BLOCK_OUT)/column.gds
+	$(STAGE) picture -- klayout -zz -r block/picture.py -rd gds=$(BLOCK_OUT)/column.gds \
+		-rd lyp=$(LAYER_PROPS) -rd png=$(BLOCK_OUT)/column.png
 
 # run the unit tests
 test: $(VENV)/done
@@ -41,7 +66,7 @@ pending:
 # Run signoff and pending in one shell, so the open items print even when signoff fails.
 check:
 	$(MAKE) --no-print-directory test
-	$(MAKE) --no-print-directory gds
+	$(MAKE) --no-print-directory block
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$status
 

@@ -3,6 +3,7 @@
 import pytest
 
 from gen import build, cells, rules
+from gen.cells import fill
 import gdstk
 
 from gen.template import Slice, TemplateError, check_width
@@ -149,3 +150,24 @@ def test_stated_space_never_narrows_the_contacted_pitch(table):
     rule = cell.contact_gate
     assert cell.advance(T("a", "a", space=rule - 5), G("g", "g")) == rule
     assert cell.advance(T("a", "a", space=rule + 5), G("g", "g")) == rule + 5
+
+
+def test_fillers_leave_no_one_site_gap(table):
+    """The placer keeps one-site gaps out only while no filler is one site wide."""
+    site = table.tpl("site_width")
+    widths = []
+    for name in fill.SITES:
+        cell = cells.build(name, table)
+        print(name, cell.width / 1000, "um")
+        widths.append(cell.width // site)
+        assert not {"nsdm", "psdm", "diff", "poly"} & {layer for layer, _, _ in cell.shapes}
+        assert "CLASS CORE SPACER ;" in cells.lef_text(name, cell)
+    assert min(widths) == 2
+
+    # fill every gap of two sites or more from the set
+    fillable = {0}
+    for gap in range(1, 60):
+        if any(gap - width in fillable for width in widths):
+            fillable.add(gap)
+    assert 1 not in fillable
+    assert set(range(2, 60)) <= fillable

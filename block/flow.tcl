@@ -1,0 +1,140 @@
+# Column piece, placed and routed on the slice site
+
+proc fail {message} {
+  puts stderr "block: $message"
+  exit 1
+}
+
+# read settings
+foreach name {BLOCK_TECH_LEF BLOCK_LEFS BLOCK_NETLIST BLOCK_OUT BLOCK_THREADS BLOCK_SEED} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} {
+    fail "$name is not set"
+  }
+}
+set out $::env(BLOCK_OUT)
+set netlist $::env(BLOCK_NETLIST)
+set lefs [concat [list $::env(BLOCK_TECH_LEF)] $::env(BLOCK_LEFS)]
+set top column
+
+# check inputs before any tool reads them
+foreach lef $lefs {
+  if {![file isfile $lef]} {
+    fail "LEF file $lef does not exist"
+  }
+}
+if {![file isfile $netlist]} {
+  fail "netlist $netlist does not exist"
+}
+
+set_thread_count $::env(BLOCK_THREADS)
+foreach lef $lefs {
+  read_lef $lef
+}
+read_verilog $netlist
+if {[catch {link_design $top}]} {
+  fail "cannot link $top from $netlist: an instance names a cell that no LEF defines (see the error above)"
+}
+set block [ord::get_db_block]
+set tech [ord::get_db_tech]
+set dbu [$tech getDbUnitsPerMicron]
+
+# floorplan, in sites and rows
+set site 0.34
+set row 2.72
+set rows 8
+set core_sites 56
+set margin 2.72
+set core_x0 $margin
+set core_y0 $margin
+set core_x1 [expr {$core_x0 + $core_sites * $site}]
+set core_y1 [expr {$core_y0 + $rows * $row}]
+set die_x1 [expr {$core_x1 + $margin}]
+set die_y1 [expr {$core_y1 + $margin}]
+initialize_floorplan -site slice -die_area [list 0 0 $die_x1 $die_y1] \
+  -core_area [list $core_x0 $core_y0 $core_x1 $core_y1]
+make_tracks
+
+# configuration column, placed first
+set column_sites 20
+set column_x [expr {$core_x0 + $column_sites * $site}]
+set latch_master [[$block findInst cfg0] getMaster]
+set latch_width [expr {[$latch_master getWidth] / double($dbu)}]
+for {set index 0} {$index < $rows} {incr index} {
+  set inst [$block findInst cfg$index]
+  if {$inst eq "NULL"} {
+    fail "netlist has no configuration latch cfg$index"
+  }
+  $inst setOrient [expr {$index % 2 ? "MX" : "R0"}]
+  $inst setLocation [expr {round($column_x * $dbu)}] [expr {round(($core_y0 + $index * $row) * $dbu)}]
+  $inst setPlacementStatus FIRM
+}
+set blockage [create_blockage -region [list $column_x $core_y0 [expr {$column_x + $latch_width}] $core_y1]]
+
+# taps and endcaps
+tapcell -distance 14 -tapcell_master tap_1 -endcap_master tap_1
+
+# supplies: every VNB on VGND until the column has its own substrate tap
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$}
+add_global_connection -net gcfg -pin_pattern {^gcfg$} -ground
+global_connect
+
+# Keep both met4 stripes, and so every met1-to-met4 via stack, off the column, because
+# a stack's met2 reaches past the rail onto the gcfg strap.
+set stripe 1.6
+set stripe_clear 2.0
+set power_x [expr {$core_x0 + $stripe_clear}]
+set ground_x [expr {$column_x + $latch_width + $stripe_clear}]
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains CORE -pins met4
+add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
+set spacing [expr {$ground_x - $power_x - $stripe}]
+add_pdn_stripe -grid grid -layer met4 -width $stripe -offset $stripe_clear \
+  -spacing $spacing -pitch [expr {2 * ($stripe + $spacing)}] -extend_to_boundary
+add_pdn_connect -grid grid -layers {met1 met4}
+pdngen
+
+# place
+set strap_x [expr {$column_x + 0.51}]
+global_placement -skip_io -density 0.6
+place_pins -hor_layers met3 -ver_layers met2 \
+  -exclude bottom:[expr {$strap_x - 1.0}]-[expr {$strap_x + 1.0}]
+global_placement -density 0.6
+
+# The library has no one-site spacer, so the placer keeps one-site gaps out.
+detailed_placement
+filler_placement {fill_4 fill_3 fill_2}
+
+# Lift the blockage before the check, which takes a slice under it for one out of its row.
+odb::dbBlockage_destroy $blockage
+check_placement -verbose
+
+# gcfg: one met2 strap over the column's straps, down to a pin on the bottom edge
+set met2 [$tech findLayer met2]
+set gcfg [$block findNet gcfg]
+set strap_half 0.14
+set strap_x0 [expr {round(($strap_x - $strap_half) * $dbu)}]
+set strap_x1 [expr {round(($strap_x + $strap_half) * $dbu)}]
+set strap_top [expr {round(($core_y1 - 0.07) * $dbu)}]
+set wire [odb::dbSWire_create $gcfg ROUTED]
+odb::dbSBox_create $wire $met2 $strap_x0 0 $strap_x1 $strap_top STRIPE
+set term [odb::dbBTerm_create $gcfg gcfg]
+$term setSigType GROUND
+$term setIoType INOUT
+set pin [odb::dbBPin_create $term]
+odb::dbBox_create $pin $met2 $strap_x0 0 $strap_x1 [expr {round(1.0 * $dbu)}]
+$pin setPlacementStatus FIRM
+
+# route
+set_routing_layers -signal met1-met5
+global_route -congestion_iterations 50
+detailed_route -or_seed $::env(BLOCK_SEED) \
+  -output_drc $out/route_drc.rpt -verbose 1
+check_antennas -report_file $out/antenna.rpt
+
+# write
+write_db $out/column.odb
+write_def $out/column.def
+write_verilog $out/column.v

@@ -1,0 +1,42 @@
+"""Routed block script tests."""
+
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "block"
+
+
+def make_block(out, **settings):
+    """Run make block into out with overridden settings; return the finished process."""
+    command = ["make", "--no-print-directory", "-C", str(ROOT), "block", f"BLOCK_OUT={out}"]
+    command += [f"{name}={value}" for name, value in settings.items()]
+    print("running", " ".join(command[4:]))
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+
+    # OpenROAD sends the script's stderr to its log on stdout
+    result.output = result.stdout + result.stderr
+    return result
+
+
+def test_missing_lef_stops_block(tmp_path):
+    missing = "build/lef/no_such_slice.lef"
+    lefs = f"build/lef/slice_site.lef build/lef/tap_1.lef {missing}"
+    result = make_block(tmp_path, BLOCK_LEFS=lefs)
+    assert result.returncode != 0
+    assert f"block: LEF file {missing} does not exist" in result.output
+    assert not (tmp_path / "column.odb").exists()
+
+
+def test_unknown_cell_stops_block(tmp_path):
+    result = make_block(tmp_path, BLOCK_NETLIST=CASES / "unknown_cell.v")
+    assert result.returncode != 0
+    assert "block: cannot link column" in result.output
+    assert "mux9" in result.output
+    assert not (tmp_path / "column.odb").exists()
+
+
+def test_missing_netlist_stops_block(tmp_path):
+    result = make_block(tmp_path, BLOCK_NETLIST=tmp_path / "column.v")
+    assert result.returncode != 0
+    assert f"block: netlist {tmp_path / 'column.v'} does not exist" in result.output

@@ -138,3 +138,22 @@ check_antennas -report_file $out/antenna.rpt
 write_db $out/column.odb
 write_def $out/column.def
 write_verilog $out/column.v
+
+# report the floorplan figures
+set core_area [expr {($core_x1 - $core_x0) * ($core_y1 - $core_y0)}]
+set counts [dict create]
+set placed_area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  dict incr counts [$master getName]
+  if {[$master getType] ne "CORE_SPACER"} {
+    set placed_area [expr {$placed_area + [$master getWidth] * [$master getHeight] / double($dbu * $dbu)}]
+  }
+}
+puts [format "block: die %.2f x %.2f um, core %.2f x %.2f um, %d rows of %d sites" \
+  $die_x1 $die_y1 [expr {$core_x1 - $core_x0}] [expr {$core_y1 - $core_y0}] $rows $core_sites]
+puts [format "block: utilisation %.1f %% (slices and taps over the core, fillers left out)" \
+  [expr {100.0 * $placed_area / $core_area}]]
+dict for {name count} $counts {
+  puts "block: $count $name"
+}

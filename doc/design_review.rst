@@ -2,7 +2,7 @@ Design review
 =============
 
 This page records the outcome of the design review of the Imsub plan. Each of
-its fourteen findings has one row, numbered as in that review, that gives the
+its findings has one row, numbered as in that review, that gives the
 failing case, its severity, the fix, and the test or run that covers it at this
 landing. Where a row is pending, you will find its key in ``signoff/pending``.
 
@@ -42,7 +42,7 @@ Findings of the design review
      - The platform's global connection ties every VNB to VGND, while Magic puts the bodies under the marker on gcfg. A slice placed into a gap under the marker also joins gcfg to VGND through the substrate.
      - blocks sign-off
      - The configuration column is placed first under a placement blockage, and its VNB is tied to gcfg ahead of the VGND rule.
-     - ``routed`` on the block, and a test that reads the DEF. Pending (``plan:block``).
+     - ``routed`` passes on the block of ``doc/block.rst``, whose column is placed first, FIRM under a blockage. Signoff builds the block's expected netlist from the DEF with its global connections, so its LVS judges the body ties, and the DEF test of the first plan was dropped. Every VNB, the column's included, goes to VGND until ``tap_cfg_1`` and the marker exist. Pending (``plan:block:cfg_body``).
    * - 6
      - An input stage that overpowers the feedback, with every device at 0.42/0.15 um, lifts the stored node only to 0.31 V against a 0.68 V switching point at ss and -40 C (0.44 against 0.72 V at ss and 125 C, 0.48 against 0.78 V at tt).
      - blocks a requirement (latch write)
@@ -119,6 +119,47 @@ A second reading of the plan found three more cases, lettered A to C.
      - The study requires at least 30 damaged cases and applies the 90 percent of the specification to them alone. Controls are reported apart, with their own 90 percent limit.
      - ``make study`` table. The study is not built, and ``plan:study:agreement`` carries this rule.
 
+Second review of the plan
+-------------------------
+
+After the first slices landed, the revised plan was read again by one reviewer
+with no part in it. Its five findings are numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 11 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 15
+     - The revised plan put characterisation after ``tap_cfg_1``, ``tile12`` and the dense slices, while the specification asks for the central cells, the routed block and the sequential cells with their arcs to pass first.
+     - blocks a requirement
+     - Characterisation is step 3 again, right after the routed block.
+     - ``liberty``, ``arcs`` and ``logic`` for the first slices before ``tap_cfg_1``. Pending (``plan:views:liberty``).
+   * - 16
+     - The gcfg straps stop 0.07 um inside the slice edges and meet only through top-cell jumpers. An Imsub that joins slices at their edges alone leaves the gcfg taps in the VGND partition and misses a bridge drawn in the top cell.
+     - blocks sign-off
+     - Top-cell shapes join every instance shape that they overlap.
+     - Unit cases for a jumper and for a bridge over a slice's inside. Pending (``plan:imsub:wells``, ``plan:imsub:grounds``).
+   * - 17
+     - A ``tile12.cdl`` generated from the composition table that places the layout lets a latch drawn outside the marker match its netlist.
+     - blocks a requirement
+     - The tile's CDL and Verilog are written as source.
+     - ``lvs:tile12``. Pending (``plan:array:tile12``).
+   * - 18
+     - Rows of 12 and 15 sites under one marker leave a 3-site hole, and ``tapcell`` can put a ``tap_1`` there, whose p-tap joins gcfg to VGND through the marked substrate.
+     - blocks sign-off
+     - The column is placed under a placement blockage, and the marker is the union of the configuration instances.
+     - The block places its column FIRM under a blockage while taps, slices and fillers go in, and ``routed`` passes. The marker comes with ``tap_cfg_1`` (``plan:block:cfg_body``).
+   * - 19
+     - Imsub reads GDS through klayout.db, but the virtual environment held only gdstk, networkx and pytest and cannot see the system's module.
+     - blocks sign-off
+     - klayout (the PyPI package) is installed in the virtual environment.
+     - The Makefile installs it, and ``block/merge.py`` uses it in every CI run. Imsub itself is pending (``plan:imsub:readers``).
+
 Review of the first slices
 --------------------------
 
@@ -142,17 +183,17 @@ tile12) with OpenROAD, KLayout and ngspice runs on copies of the project.
      - The WE pin of ``cfg_latch_1`` and the S pin of ``mux2_tg`` were li1 only, under a met1 pad and wire of their own net that the LEF listed as OBS. OpenROAD's detailed router stopped with DRT-0073, no access point for ``WE`` and ``S``.
      - blocks sign-off (routed)
      - Fixed. Every li1, met1 and met2 shape of a signal pin's net is part of the pin, in the GDS pin purpose and in the LEF.
-     - ``tests/test_generator.py`` holds each LEF pin rectangle to a GDS pin shape. The router run comes with the block (``plan:block``).
+     - ``tests/test_generator.py`` holds each LEF pin rectangle to a GDS pin shape. OpenROAD's router reached every pin of the block with no violation left, and ``routed`` passes.
    * - 2
      - pdngen's met1-to-met4 via stack at a rail crossing carries met2 to 0.185 um from the rail centre. Over the configuration column it overlaps a gcfg strap, which stops 0.07 um inside the edge, by 0.11 by 0.115 um, and would short gcfg to a supply.
      - blocks sign-off (routed)
-     - The block keeps met4 stripes and via stacks off the configuration column, and the test that reads the DEF checks it.
-     - Pending (``plan:block``), with this rule in its reason.
+     - Fixed. The block's two met4 stripes stand 2 um clear of the configuration column, so no via stack is placed over it.
+     - Signoff's LVS of the block (``routed``) would show the short as gcfg merged with a supply, and passes.
    * - 3
      - The latch's LEF allowed mirroring in x. ``optimize_mirroring`` turned a placed latch MY, which moved its strap from 3.91 to 8.33 um.
      - degrades (straps out of line)
      - Fixed. Configuration slices say ``SYMMETRY X`` only, and the block places the column FIXED.
-     - ``lef/cfg_latch_1.lef``; the placement with the block (``plan:block``).
+     - ``lef/cfg_latch_1.lef``. The block places the column FIRM, N in even rows and FS in odd rows, and ``routed`` passes.
    * - 4
      - A select edge of ``mux2_tg`` pulls its data input through the transmission gate. With ``cfg_latch_1`` driving A1 and 5 fF at Y, S to Y is 21 percent slower at tt 27 C and 32 percent at ss -40 C than with an ideal A1, and Q dips to 0.75 V of 1.6 V. Signoff's arcs check drives A from an ideal source.
      - degrades (timing of LUT trees)
@@ -162,7 +203,7 @@ tile12) with OpenROAD, KLayout and ngspice runs on copies of the project.
      - The specification gives cells with no logic a stated bench, and ``tap_1`` has none.
      - degrades
      - None. ``tap_1`` has no device, so its extracted netlist holds two ports and nothing to simulate. Its ties to the wells are judged where they act, by the body comparison of the routed check.
-     - ``routed`` (``imsub:routed``).
+     - ``routed``, which passes on the block.
 
 The reviewer also ran the latch write on the schematic and on the netlist of
 ``signoff extract``: the least WE pulse that wrote both values was 60 ps at ss
@@ -192,9 +233,9 @@ refers to.
    * - ``plan:array:tile12``
      - ``tile12`` with its CDL, Verilog, LEF and LVS faults
      - 2, 3
-   * - ``plan:block``
-     - routed block with configuration bodies on gcfg, and the column clear of power vias
-     - 5, slice review 1 to 3
+   * - ``plan:block:cfg_body``
+     - configuration bodies of the block on gcfg, with ``tap_cfg_1`` under the marker
+     - 5
    * - ``plan:views:liberty``
      - characterisation, Liberty with the gcfg ``pg_pin``, and Verilog
      - 3, 7, 14

@@ -79,6 +79,12 @@ Template
      - li1, with pin purpose (67/16) and a label (67/5); every li1, met1 and met2 shape of
        the pin's net is part of the pin
      - A router lands on the pin's own met1, which an OBS would hide.
+   * - Antenna data
+     - ``ANTENNAGATEAREA`` and ``ANTENNADIFFAREA`` on every signal pin, summed over the
+       gates and the source and drain diffusion that the pin's net reaches inside the
+       slice, from the drawn shapes (``gen/antenna.py``)
+     - The router can then see the gates behind a pin. WE of ``cfg_latch_1`` reaches
+       four gates of 0.42 by 0.15 um, so 0.252 um2.
    * - Symmetry
      - ``SYMMETRY X Y``; configuration slices ``SYMMETRY X``
      - A configuration slice mirrored in x would move its gcfg strap out of the column.
@@ -126,6 +132,10 @@ Slices
      - select inverter, two transmission gates, two-inverter output buffer
      - 5.10 x 2.72
      - 13.87
+   * - ``fill_2``, ``fill_3``, ``fill_4``
+     - rails with a rail tie each, nwell, no device and no implant
+     - 0.68, 1.02 and 1.36 x 2.72
+     - 1.85, 2.77 and 3.70
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/imsub.toml``
 on this landing's build. Beside them, ``sky130_fd_sc_hd__dlxtp_1`` is 15.01 um2 and
@@ -141,6 +151,19 @@ the feedback stack.
 
 The mux has an output buffer, so its input capacitance and delay do not depend on
 what lies beyond Y.
+
+The fillers close the gaps that the placer leaves in a routed block, because an
+nwell gap between slices breaks nwell.2a. They are 2, 3 and 4 sites wide, and the
+library has no one-site filler. A one-site gap (0.34 um) would leave the implant
+bands of its two neighbours closer than the 0.38 um of nsdm.1 and psdm.1, and a
+one-site filler cannot carry bands that meet both neighbours, because the slices'
+psdm bands start at different heights (the latch's hvt pfets sit lower). So
+one-site gaps are kept out by the placer rather than filled. OpenROAD's detailed
+placer does that whenever the library has no one-site CORE SPACER, and every gap of
+two sites or more is a sum of 2, 3 and 4. The fillers draw no implant, so the bands
+on either side of a filled gap are at least 0.68 um apart. Their li1 rails are tied
+to the met1 rails, so that no li1 lies on no net. ``tests/test_generator.py`` holds
+the set to these two properties, and ``doc/block.rst`` describes the block.
 
 ``tap_1`` has no bench. It has no device, so its extracted netlist holds only its
 two ports, and its ties to the wells are judged by the body comparison of the routed
@@ -165,3 +188,6 @@ Ports
    * - ``mux2_tg``
      - A0, A1, S (inputs); Y (output)
      - VGND, VNB, VPB, VPWR
+   * - ``fill_2``, ``fill_3``, ``fill_4``
+     - none
+     - VGND, VPWR

@@ -1,0 +1,211 @@
+Routed block
+============
+
+The routed block, ``column``, is a small piece of an eFPGA column built from the
+slices and placed and routed by OpenROAD. It holds a LUT2 and a four-stage routing
+chain, both configured by one column of eight ``cfg_latch_1``. It exists so that
+signoff's ``routed`` check can judge every row cell of the library in a real block,
+and you rebuild it with ``make block`` (part of ``make`` and ``make check``).
+
+Function
+--------
+
+Each latch stores one configuration bit. You write bit *i* by setting ``cfg_d`` to
+its value and pulsing ``we<i>`` high, while every other word line stays low. The
+bit lines and word lines follow the usual frame layout: ``cfg_d`` runs along the
+column and each row has its own word line.
+
+Bits 0 to 3 are the LUT2 truth table. Two ``mux2_tg`` select on ``lut_a`` and a
+third on ``lut_b``, so the LUT output is bit (2 x ``lut_b`` + ``lut_a``).
+
+Bits 4 to 7 select the routing chain. Each stage passes the previous stage while its
+bit is 0 and takes its own routing input while its bit is 1, so ``out`` is
+``route_in3`` when bit 7 is set, otherwise ``route_in2`` when bit 6 is set, and so
+on down to the LUT output when bits 4 to 7 are all 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Direction
+     - Function
+   * - ``cfg_d``
+     - input
+     - configuration bit line, shared by the column
+   * - ``we0`` to ``we7``
+     - input
+     - word line of latch ``cfg0`` to ``cfg7``, writes while high
+   * - ``lut_a``, ``lut_b``
+     - input
+     - LUT2 inputs
+   * - ``route_in0`` to ``route_in3``
+     - input
+     - routing inputs of stages ``sw0`` to ``sw3``
+   * - ``out``
+     - output
+     - routing chain output
+   * - ``VPWR``, ``VGND``
+     - supply
+     - pins on the two met4 stripes, at the top and bottom edges
+   * - ``gcfg``
+     - ground
+     - configuration ground, met2 pin on the bottom edge under the column
+
+The netlist, ``block/column.v``, is written as source. It uses every slice with
+devices, and the flow adds ``tap_1`` as tap and endcap and the fillers, so that the
+block holds every row cell of the library.
+
+Floorplan
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - Choice
+   * - Site and rows
+     - 8 rows of 56 ``slice`` sites (19.04 by 21.76 um), rows alternating N and FS
+   * - Core origin
+     - (2.72, 2.72) um, a whole number of rows and sites from the die origin, so that
+       no row is lost
+   * - Configuration column
+     - ``cfg0`` (bottom row) to ``cfg7``, 20 sites from the core's left edge, placed
+       before anything else and FIRM, N in even rows and FS in odd rows
+   * - Blockage
+     - a placement blockage over the column while taps, slices and fillers are placed,
+       lifted before ``check_placement``
+   * - Taps
+     - ``tapcell`` with ``tap_1`` as tap and as endcap, taps 14 um apart
+   * - Power
+     - met1 rails on every row by ``pdngen``, one VPWR and one VGND stripe on met4,
+       1.6 um wide, each 2 um clear of the column, with met1-to-met4 via stacks
+   * - gcfg
+     - one met2 strap, 0.28 um wide, over the latches' gcfg straps from the die's
+       bottom edge to 0.07 um below the top row's top edge, drawn after placement
+   * - Bodies
+     - VPB to VPWR and VNB to VGND on every slice, the configuration column included
+   * - Signal pins
+     - placed by ``place_pins`` on met2 and met3, clear of the gcfg pin
+   * - Fillers
+     - ``fill_4``, ``fill_3`` and ``fill_2`` in every gap after detailed placement
+
+The column is placed FIRM under a blockage, so that neither ``tapcell`` nor the
+placer can put another slice between the latches. The configuration slices flip in x
+only, so every latch keeps its strap at the same x in N and FS rows, and the one
+met2 strap joins them all. A strap drawn before placement trips the placer's check
+for blocked layers, so it is drawn after the fillers. ``check_placement`` counts a
+slice under a blockage as out of its row, so the blockage is lifted just before that
+check.
+
+The met4 stripes keep off the column because a met1-to-met4 via stack reaches 0.185
+um from the rail centre in met2 and would land on a gcfg strap. With no stripe over
+the column, no via stack is placed there. Signoff's LVS of the block would show such
+a short as a merged gcfg and supply.
+
+The configuration column's bodies are tied to VGND in this landing, because the
+column has no substrate of its own yet. Once ``tap_cfg_1`` and the substrate-cut
+marker exist, the marker is drawn as the union of the configuration instances and
+their VNB goes to gcfg, ahead of the rule that ties every other VNB to VGND. Until
+then this is the pending row ``plan:block:cfg_body``.
+
+OpenROAD runs with 2 threads and router seed 1 (``BLOCK_THREADS`` and
+``BLOCK_SEED`` in the Makefile). Two runs with these settings, and one with 8
+threads, wrote the same DEF.
+
+Gaps and fillers
+----------------
+
+A gap of one site (0.34 um) between two slices would leave their implant bands 0.34
+um apart, under the 0.38 um of nsdm.1 and psdm.1, and a one-site filler cannot
+carry implants that meet both neighbours, because the slices' psdm bands start at
+different heights. So the library has no one-site filler. OpenROAD's detailed
+placer keeps one-site gaps out by itself whenever the library has no one-site CORE
+SPACER, and ``check_placement`` then reports any that remain. The fillers are 2, 3
+and 4 sites wide, which fills every gap of two sites or more, and they draw no
+implant, so every gap they fill keeps the implant bands at least 0.68 um apart.
+``doc/template.rst`` describes the fillers.
+
+Inputs and errors
+-----------------
+
+``make block`` reads the technology LEF of the kit's hd library
+(``sky130_fd_sc_hd__nom.tlef``, for layers, vias and rules), ``build/lef/`` for the
+site and the slices, and ``block/column.v``. The script checks its inputs before
+OpenROAD reads them, and stops with a message and a non-zero exit when a LEF or the
+netlist does not exist, or when an instance names a cell that no LEF defines.
+``tests/test_block.py`` runs each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Input
+     - Message
+   * - a LEF that does not exist
+     - ``block: LEF file PATH does not exist``
+   * - a netlist that does not exist
+     - ``block: netlist PATH does not exist``
+   * - a cell with no LEF macro
+     - ``block: cannot link column from PATH: an instance names a cell that no LEF
+       defines``, after OpenROAD's ORD-2013 line naming the instance and the cell
+
+Outputs
+-------
+
+``build/block/`` holds ``column.odb``, ``column.def``, ``column.v`` (the netlist as
+routed, with fillers and taps), ``column.gds``, ``column.png``, the router's and
+the antenna checker's reports and ``flow.log``. ``block/merge.py`` writes the GDS
+with klayout.db. It reads the DEF with the kit's LEF/DEF layer map
+(``sky130A.map``) and takes every placed slice from its own GDS, never from LEF
+geometry, and stops when a slice has no GDS. ``block/picture.py`` draws
+``column.png`` in KLayout in batch mode, with the kit's layer colours. Neither the
+GDS nor the picture is committed.
+
+Routing report
+--------------
+
+The figures below come from ``make block`` run on 2026-12-19 on an 8-core machine,
+on commit 990af57, and from ``signoff run signoff/imsub.toml`` on the same build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Die
+     - 24.48 by 27.20 um
+   * - Core
+     - 19.04 by 21.76 um, 8 rows of 56 sites
+   * - Slices
+     - 8 ``cfg_latch_1``, 7 ``mux2_tg``
+   * - Taps and endcaps
+     - 21 ``tap_1`` (16 endcaps, 5 taps)
+   * - Fillers
+     - 30 ``fill_4``, 13 ``fill_3``, 7 ``fill_2``
+   * - Utilisation
+     - 61.4 percent (slices and taps over the core, fillers left out)
+   * - Detailed-route violations
+     - 8 after the first pass, 0 after repair
+   * - Signal wire length
+     - 307 um, with 129 vias
+   * - Antenna violations (``check_antennas``)
+     - 0 nets, 0 pins
+   * - Run time of ``make block``
+     - OpenROAD 11.9 s wall and 20.1 core-s, merge 0.2 s, picture 2.1 s
+   * - Signoff ``routed``
+     - 9 of 9 items: every row cell used as drawn, LVS 182 devices matched, Magic and
+       KLayout DRC with no violation
+
+Signoff does not check the block's antennas or density, and the block has no timing
+constraints. The antenna figure is OpenROAD's ``check_antennas`` with the
+technology LEF's rules, on slice LEFs that carry ``ANTENNAGATEAREA`` and
+``ANTENNADIFFAREA``. The library has no antenna diode, so ``repair_antennas`` is not
+run.
+
+.. figure:: ../build/block/column.png
+
+   The routed block, drawn by ``block/picture.py`` in the ``make block`` run named
+   above. You get the picture in ``build/block/column.png`` after ``make block``.

@@ -7,10 +7,11 @@ has its own ground, gcfg, which shares the p-substrate with VGND. The slices are
 drawn by a gdstk generator from a design-rule table, and the library is signed off
 with the `signoff` command.
 
-This landing holds the slice template, the generator and the first three slices
-(`tap_1`, `cfg_latch_1`, `mux2_tg`). Imsub's own checks, the remaining slices, the
-characteriser and the studies are not built yet. Each of them is a row of
-`signoff/pending`, which CI prints.
+This landing holds the slice template, the generator, the first three slices
+(`tap_1`, `cfg_latch_1`, `mux2_tg`), the fillers (`fill_2`, `fill_3`, `fill_4`) and
+a block that OpenROAD places and routes with every row cell. Imsub's own checks, the
+remaining slices, the characteriser and the studies are not built yet. Each of them
+is a row of `signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -18,12 +19,13 @@ You need two commands.
 
 | command | does |
 |---|---|
-| `make` | draws every slice into `build/gds/` and `build/lef/` (the main job) |
+| `make` | draws every slice into `build/gds/` and `build/lef/`, then places and routes the block into `build/block/` (the main job) |
 | `make check` | runs the tests, then `make`, then `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
 Both create a virtual environment in `.venv` on first use and install gdstk,
-networkx and pytest into it. `.ci/run` runs `make check` and is what CI runs. Every
-stage prints its wall time and core-seconds.
+klayout (the PyPI package, for klayout.db), networkx and pytest into it. `.ci/run`
+runs `make check` and is what CI runs. Every stage prints its wall time and
+core-seconds. `make block` alone redraws the slices and rebuilds the block.
 
 ## Tools
 
@@ -32,14 +34,18 @@ Imsub needs these tools on the machine, as installed on the project's machines:
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: Magic and KLayout DRC, abutment, netgen LVS, extraction, LEF, originality, rebuilt views, benches and faults |
-| Magic, Netgen, KLayout, ngspice | run by `signoff` |
-| Python 3.11 | the generator and the tests |
-| the sky130A kit under `$PDK_ROOT` | rule values, device models, the kit's cells for comparison |
+| Magic, Netgen, ngspice | run by `signoff` |
+| OpenROAD | places and routes the block (`make block`) |
+| KLayout | run by `signoff`, and draws the block's picture |
+| Python 3.11 | the generator, the block's GDS merge and the tests |
+| the sky130A kit under `$PDK_ROOT` | rule values, device models, the hd library's technology LEF and KLayout layer map for the block, the kit's cells for comparison |
+
+`PDK_ROOT` must be set in the environment, as it is on the project's machines.
 
 `signoff` prints its verdict on its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list, which is
-the state of this landing: the routed block, Verilog and Liberty do not exist yet,
-so `routed`, `logic`, `liberty` and `arcs` are open.
+the state of this landing: Verilog and Liberty do not exist yet, so `logic`,
+`liberty` and `arcs` are open. `routed` passes on the block.
 
 ## Slices
 
@@ -48,22 +54,26 @@ so `routed`, `logic`, `liberty` and `arcs` are open.
 | `tap_1` | n-tap to VPWR, p-tap to VGND | 0.68 x 2.72 | 1.85 | `sky130_fd_sc_hd__tapvpwrvgnd_1` | 1.25 |
 | `cfg_latch_1` | Q follows D while WE is high, holds while WE is low; Q and Q_N buffered | 5.44 x 2.72 | 14.80 | `sky130_fd_sc_hd__dlxtp_1` | 15.01 |
 | `mux2_tg` | Y = S ? A1 : A0 through transmission gates, buffered output | 5.10 x 2.72 | 13.87 | `sky130_fd_sc_hd__mux2_1` | 11.26 |
+| `fill_2`, `fill_3`, `fill_4` | filler, rails and nwell only | 0.68, 1.02, 1.36 x 2.72 | 1.85, 2.77, 3.70 | `sky130_fd_sc_hd__fill_1`, `_2`, `_4` | 1.25, 2.50, 5.00 |
 
 The areas are the `CELL.area_um2` figures of `signoff run signoff/imsub.toml` on
 this landing's build, and each equals the width times the height of its LEF SIZE
 (5.44 x 2.72 = 14.797 for the latch). The kit areas are the SIZE of the kit's LEF. The aims of
 7.5 um2 for the latch and 6.8 um2 for the mux are not met, and each is a pending
-row with its reason. `doc/template.rst` describes the template and the slices.
+row with its reason. `doc/template.rst` describes the template and the slices, and
+why no filler is one site wide. `doc/block.rst` describes the routed block and its
+routing report.
 
 ## Folders
 
 | folder | holds |
 |---|---|
-| `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `build.py`, `cells/` |
+| `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/` |
+| `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py` |
 | `cells/CELL/` | the CDL schematic of each slice, written as source |
 | `lef/` | committed LEF, generated, held equal to the rebuilt LEF by signoff's `rebuilt` check |
 | `benches/` | ngspice decks that signoff runs over corners |
 | `signoff/` | `imsub.toml` (the library's sign-off configuration) and `pending` |
 | `tests/` | pytest, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs) |
-| `doc/` | the template and the design review table |
+| `doc/` | the template, the routed block and the design review table |
 | `tools/` | the stage timer used by the Makefile |

@@ -57,17 +57,18 @@ make_tracks
 # configuration column, placed first
 set column_sites 20
 set column_x [expr {$core_x0 + $column_sites * $site}]
-set latch_master [[$block findInst cfg0] getMaster]
-set latch_width [expr {[$latch_master getWidth] / double($dbu)}]
+set latches {}
 for {set index 0} {$index < $rows} {incr index} {
   set inst [$block findInst cfg$index]
   if {$inst eq "NULL"} {
     fail "netlist has no configuration latch cfg$index"
   }
+  lappend latches $inst
   $inst setOrient [expr {$index % 2 ? "MX" : "R0"}]
   $inst setLocation [expr {round($column_x * $dbu)}] [expr {round(($core_y0 + $index * $row) * $dbu)}]
   $inst setPlacementStatus FIRM
 }
+set latch_width [expr {[[$inst getMaster] getWidth] / double($dbu)}]
 set blockage [create_blockage -region [list $column_x $core_y0 [expr {$column_x + $latch_width}] $core_y1]]
 
 # taps and endcaps
@@ -96,11 +97,14 @@ add_pdn_stripe -grid grid -layer met4 -width $stripe -offset $stripe_clear \
 add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 
-# place
-set strap_x [expr {$column_x + 0.51}]
+# place, keeping signal pins off the gcfg pin's stretch of edge
+set strap [[[lindex $latches end] findITerm gcfg] getBBox]
+set strap_x0 [$strap xMin]
+set strap_x1 [$strap xMax]
+set strap_top [$strap yMax]
 global_placement -skip_io -density 0.6
 place_pins -hor_layers met3 -ver_layers met2 \
-  -exclude bottom:[expr {$strap_x - 1.0}]-[expr {$strap_x + 1.0}]
+  -exclude bottom:[expr {$strap_x0 / double($dbu) - 1.0}]-[expr {$strap_x1 / double($dbu) + 1.0}]
 global_placement -density 0.6
 
 # The library has no one-site spacer, so the placer keeps one-site gaps out.
@@ -114,10 +118,6 @@ check_placement -verbose
 # gcfg: one met2 strap over the column's straps, down to a pin on the bottom edge
 set met2 [$tech findLayer met2]
 set gcfg [$block findNet gcfg]
-set strap_half 0.14
-set strap_x0 [expr {round(($strap_x - $strap_half) * $dbu)}]
-set strap_x1 [expr {round(($strap_x + $strap_half) * $dbu)}]
-set strap_top [expr {round(($core_y1 - 0.07) * $dbu)}]
 set wire [odb::dbSWire_create $gcfg ROUTED]
 odb::dbSBox_create $wire $met2 $strap_x0 0 $strap_x1 $strap_top STRIPE
 set term [odb::dbBTerm_create $gcfg gcfg]

@@ -17,6 +17,9 @@ BLOCK_LEFS = build/lef/slice_site.lef $(SLICES:%=build/lef/%.lef)
 BLOCK_OUT = build/block
 BLOCK_THREADS = 2
 BLOCK_SEED = 1
+BLOCK_CORE_SITES = 81
+BLOCK_COLUMN_SITE = 20
+BLOCK_MARGIN = 2.72
 
 .PHONY: all gds block test signoff pending check clean
 
@@ -38,6 +41,8 @@ block: gds
 	mkdir -p $(BLOCK_OUT)
 	BLOCK_TECH_LEF=$(TECH_LEF) BLOCK_LEFS="$(BLOCK_LEFS)" BLOCK_NETLIST=$(BLOCK_NETLIST) \
 		BLOCK_OUT=$(BLOCK_OUT) BLOCK_THREADS=$(BLOCK_THREADS) BLOCK_SEED=$(BLOCK_SEED) \
+		BLOCK_CORE_SITES=$(BLOCK_CORE_SITES) BLOCK_COLUMN_SITE=$(BLOCK_COLUMN_SITE) \
+		BLOCK_MARGIN=$(BLOCK_MARGIN) \
 		$(STAGE) block -- openroad -no_init -no_splash -exit -log $(BLOCK_OUT)/flow.log block/flow.tcl
 	$(STAGE) merge -- $(VENV_PYTHON) block/merge.py --def $(BLOCK_OUT)/column.def \
 		--lef $(TECH_LEF) $(BLOCK_LEFS) --gds $(SLICES:%=build/gds/%.gds) --map $(LAYER_MAP) \

@@ -6,7 +6,8 @@ proc fail {message} {
 }
 
 # read settings
-foreach name {BLOCK_TECH_LEF BLOCK_LEFS BLOCK_NETLIST BLOCK_OUT BLOCK_THREADS BLOCK_SEED} {
+foreach name {BLOCK_TECH_LEF BLOCK_LEFS BLOCK_NETLIST BLOCK_OUT BLOCK_THREADS BLOCK_SEED
+              BLOCK_CORE_SITES BLOCK_COLUMN_SITE BLOCK_MARGIN} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     fail "$name is not set"
   }
@@ -42,8 +43,8 @@ set dbu [$tech getDbUnitsPerMicron]
 set site 0.34
 set row 2.72
 set rows 8
-set core_sites 56
-set margin 2.72
+set core_sites $::env(BLOCK_CORE_SITES)
+set margin $::env(BLOCK_MARGIN)
 set core_x0 $margin
 set core_y0 $margin
 set core_x1 [expr {$core_x0 + $core_sites * $site}]
@@ -54,16 +55,23 @@ initialize_floorplan -site slice -die_area [list 0 0 $die_x1 $die_y1] \
   -core_area [list $core_x0 $core_y0 $core_x1 $core_y1]
 make_tracks
 
-# configuration column, placed first
-set column_sites 20
-set column_x [expr {$core_x0 + $column_sites * $site}]
-set latches {}
-for {set index 0} {$index < $rows} {incr index} {
-  set inst [$block findInst cfg$index]
-  if {$inst eq "NULL"} {
-    fail "netlist has no configuration latch cfg$index"
+# configuration column: every slice with a gcfg pin, one a row, placed first
+set column_x [expr {$core_x0 + $::env(BLOCK_COLUMN_SITE) * $site}]
+set names {}
+foreach inst [$block getInsts] {
+  if {[[$inst getMaster] findMTerm gcfg] ne "NULL"} {
+    lappend names [$inst getName]
   }
-  lappend latches $inst
+}
+set latches {}
+foreach name [lsort -dictionary $names] {
+  lappend latches [$block findInst $name]
+}
+if {[llength $latches] != $rows} {
+  fail "the configuration column holds $rows slices, one a row, but the netlist has [llength $latches] with a gcfg pin"
+}
+for {set index 0} {$index < $rows} {incr index} {
+  set inst [lindex $latches $index]
   $inst setOrient [expr {$index % 2 ? "MX" : "R0"}]
   $inst setLocation [expr {round($column_x * $dbu)}] [expr {round(($core_y0 + $index * $row) * $dbu)}]
   $inst setPlacementStatus FIRM
@@ -83,17 +91,20 @@ add_global_connection -net gcfg -pin_pattern {^gcfg$} -ground
 global_connect
 
 # Keep both met4 stripes, and so every met1-to-met4 via stack, off the column, because
-# a stack's met2 reaches past the rail onto the gcfg strap.
+# a stack's met2 reaches past the rail onto the gcfg strap. pdngen takes the offset to
+# the first stripe's centre and the spacing between the stripes' edges, and a pitch of
+# the core's width leaves one pair.
 set stripe 1.6
 set stripe_clear 2.0
-set power_x [expr {$core_x0 + $stripe_clear}]
-set ground_x [expr {$column_x + $latch_width + $stripe_clear}]
+set left_centre [expr {$column_x - $stripe_clear - $stripe / 2}]
+set right_centre [expr {$column_x + $latch_width + $stripe_clear + $stripe / 2}]
+set spacing [expr {$right_centre - $left_centre - $stripe}]
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins met4
 add_pdn_stripe -grid grid -layer met1 -width 0.48 -followpins
-set spacing [expr {$ground_x - $power_x - $stripe}]
-add_pdn_stripe -grid grid -layer met4 -width $stripe -offset $stripe_clear \
-  -spacing $spacing -pitch [expr {2 * ($stripe + $spacing)}] -extend_to_boundary
+add_pdn_stripe -grid grid -layer met4 -width $stripe -offset [expr {$left_centre - $core_x0}] \
+  -spacing $spacing -pitch [expr {max(2 * ($stripe + $spacing), $core_x1 - $core_x0)}] \
+  -extend_to_boundary
 add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 
@@ -132,7 +143,12 @@ set_routing_layers -signal met1-met5
 global_route -congestion_iterations 50
 detailed_route -or_seed $::env(BLOCK_SEED) \
   -output_drc $out/route_drc.rpt -verbose 1
-check_antennas -report_file $out/antenna.rpt
+
+# stop on any antenna violation, because the library has no diode to repair one
+set antenna_nets [check_antennas -report_file $out/antenna.rpt]
+if {$antenna_nets > 0} {
+  fail "$antenna_nets nets break the antenna rules (see $out/antenna.rpt)"
+}
 
 # write
 write_db $out/column.odb

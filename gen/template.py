@@ -330,6 +330,17 @@ class Slice(Layout):
             self.pin("met1", net, 0, y - stack.rail_half, width, y + stack.rail_half,
                      "INOUT", "GROUND" if net == "VGND" else "POWER")
 
+    def rail_implants(self, width):
+        """nsdm along the VGND rail and psdm along the VPWR rail, as far past each edge as inside.
+
+        Cells without devices draw these, so that the bands of the rows sharing a rail stay
+        unbroken across them.
+        """
+        overhang = self.rules.tpl("implant_overhang")
+        height = self.stack.height
+        self.rect("nsdm", 0, -overhang, width, overhang)
+        self.rect("psdm", 0, height - overhang, width, height + overhang)
+
     def rail_tie(self, x, net):
         """Join the li and met1 rails at x.
 

@@ -40,3 +40,18 @@ def test_missing_netlist_stops_block(tmp_path):
     result = make_block(tmp_path, BLOCK_NETLIST=tmp_path / "column.v")
     assert result.returncode != 0
     assert f"block: netlist {tmp_path / 'column.v'} does not exist" in result.output
+
+
+def test_slice_left_out_of_column_stops_block(tmp_path):
+    result = make_block(tmp_path, BLOCK_NETLIST=CASES / "nine_latches.v")
+    assert result.returncode != 0
+    assert "block: the configuration column holds 8 slices, one a row, but the netlist has 9" in result.output
+    assert not (tmp_path / "column.odb").exists()
+
+
+def test_antenna_violation_stops_block(tmp_path):
+    """A wide die margin stretches the pin nets past the antenna ratio."""
+    result = make_block(tmp_path, BLOCK_MARGIN=100.64)
+    assert result.returncode != 0
+    assert "nets break the antenna rules" in result.output
+    assert not (tmp_path / "column.odb").exists()

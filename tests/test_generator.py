@@ -155,13 +155,21 @@ def test_stated_space_never_narrows_the_contacted_pitch(table):
 def test_fillers_leave_no_one_site_gap(table):
     """The placer keeps one-site gaps out only while no filler is one site wide."""
     site = table.tpl("site_width")
+    overhang = table.tpl("implant_overhang")
+    height = table.tpl("height")
     widths = []
     for name in fill.SITES:
         cell = cells.build(name, table)
         print(name, cell.width / 1000, "um")
         widths.append(cell.width // site)
-        assert not {"nsdm", "psdm", "diff", "poly"} & {layer for layer, _, _ in cell.shapes}
+        layers = {layer for layer, _, _ in cell.shapes}
+        assert not {"diff", "poly", "tap"} & layers
         assert "CLASS CORE SPACER ;" in cells.lef_text(name, cell)
+
+        # implants only as the rail bands, full width
+        bands = sorted((layer, box) for layer, box, _ in cell.shapes if layer in ("nsdm", "psdm"))
+        assert bands == [("nsdm", (0, -overhang, cell.width, overhang)),
+                         ("psdm", (0, height - overhang, cell.width, height + overhang))]
     assert min(widths) == 2
 
     # fill every gap of two sites or more from the set

@@ -28,10 +28,9 @@ def build(rules):
 
     # implants: complementary bands that meet the neighbours' bands at the edges
     split = stack.nsdm_top + r["nsdm.1"]
-    cell.rect("nsdm", 0, -overhang, width, overhang)
+    cell.rail_implants(width)
     cell.rect("psdm", 0, overhang, width, split)
     cell.rect("nsdm", 0, split, width, height - overhang)
-    cell.rect("psdm", 0, height - overhang, width, height + overhang)
 
     cell.finish(SITES)
     return cell

@@ -66,21 +66,23 @@ Floorplan
    * - Item
      - Choice
    * - Site and rows
-     - 8 rows of 56 ``slice`` sites (19.04 by 21.76 um), rows alternating N and FS
+     - 8 rows of 81 ``slice`` sites (27.54 by 21.76 um), rows alternating N and FS
    * - Core origin
      - (2.72, 2.72) um, a whole number of rows and sites from the die origin, so that
        no row is lost
    * - Configuration column
-     - ``cfg0`` (bottom row) to ``cfg7``, 20 sites from the core's left edge, placed
-       before anything else and FIRM, N in even rows and FS in odd rows
+     - every slice with a gcfg pin, one a row in name order (``cfg0`` in the bottom
+       row to ``cfg7``), 20 sites from the core's left edge, placed before anything
+       else and FIRM, N in even rows and FS in odd rows
    * - Blockage
      - a placement blockage over the column while taps, slices and fillers are placed,
        lifted before ``check_placement``
    * - Taps
      - ``tapcell`` with ``tap_1`` as tap and as endcap, taps 14 um apart
    * - Power
-     - met1 rails on every row by ``pdngen``, one VPWR and one VGND stripe on met4,
-       1.6 um wide, each 2 um clear of the column, with met1-to-met4 via stacks
+     - met1 rails on every row by ``pdngen``, one VGND stripe on met4 left of the
+       column and one VPWR stripe right of it, 1.6 um wide and each 2 um clear of the
+       column, with met1-to-met4 via stacks
    * - gcfg
      - one met2 strap, 0.28 um wide, over the latches' gcfg straps from the die's
        bottom edge to 0.07 um below the top row's top edge, drawn after placement
@@ -91,6 +93,10 @@ Floorplan
    * - Fillers
      - ``fill_4``, ``fill_3`` and ``fill_2`` in every gap after detailed placement
 
+The script refuses a netlist whose slices with a gcfg pin do not fill the column
+exactly, one a row, because a configuration slice left to the placer would sit
+outside the column with its strap unjoined.
+
 The column is placed FIRM under a blockage, so that neither ``tapcell`` nor the
 placer can put another slice between the latches. The configuration slices flip in x
 only, so every latch keeps its strap at the same x in N and FS rows, and the one
@@ -100,9 +106,11 @@ slice under a blockage as out of its row, so the blockage is lifted just before 
 check.
 
 The met4 stripes keep off the column because a met1-to-met4 via stack reaches 0.185
-um from the rail centre in met2 and would land on a gcfg strap. With no stripe over
-the column, no via stack is placed there. Signoff's LVS of the block would show such
-a short as a merged gcfg and supply.
+um from the rail centre in met2 and would land on a gcfg strap. The script places
+each stripe from the column's edge, counting half the stripe's width, and sets the
+pitch to the core's width so that no second pair repeats over the column. With no
+stripe over the column, no via stack is placed there. Signoff's LVS of the block
+would show such a short as a merged gcfg and supply.
 
 The configuration column's bodies are tied to VGND in this landing, because the
 column has no substrate of its own yet. Once ``tap_cfg_1`` and the substrate-cut
@@ -110,9 +118,52 @@ marker exist, the marker is drawn as the union of the configuration instances an
 their VNB goes to gcfg, ahead of the rule that ties every other VNB to VGND. Until
 then this is the pending row ``plan:block:cfg_body``.
 
-OpenROAD runs with 2 threads and router seed 1 (``BLOCK_THREADS`` and
-``BLOCK_SEED`` in the Makefile). Two runs with these settings, and one with 8
-threads, wrote the same DEF.
+OpenROAD runs with 2 threads and router seed 1. Two runs with these settings, and
+one with 8 threads, wrote the same DEF.
+
+The floorplan's numbers are Makefile variables, so that you can try another
+floorplan without editing the script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Variable
+     - Default
+     - Meaning
+   * - ``BLOCK_CORE_SITES``
+     - 81
+     - sites in each row
+   * - ``BLOCK_COLUMN_SITE``
+     - 20
+     - first site of the configuration column
+   * - ``BLOCK_MARGIN``
+     - 2.72
+     - um between core and die on every side, a whole number of rows
+   * - ``BLOCK_THREADS``
+     - 2
+     - OpenROAD threads
+   * - ``BLOCK_SEED``
+     - 1
+     - detailed router seed
+   * - ``BLOCK_NETLIST``
+     - ``block/column.v``
+     - the netlist
+   * - ``BLOCK_OUT``
+     - ``build/block``
+     - output folder
+
+Only some column sites place. A review of the block ran 36 column sites on a
+56-site core, and 12 of them got through placement and the power grid, while the
+others stopped in the placer or in ``pdngen``. Every such stop ends the flow with an error, never with a
+bad block, and ``plan:block:floorplan`` keeps the work of deriving the floorplan
+from the netlist open.
+
+The core is 81 sites wide so that the block shows a case that a narrower one did
+not: a tap in one row ends one site away from a slice in the row that shares its
+rail, with fillers on both sides of the rail between them. That is the case that
+the fillers' rail bands exist for, so ``routed`` proves them on every run, and the
+fault below plants their loss.
 
 Gaps and fillers
 ----------------
@@ -123,9 +174,25 @@ carry implants that meet both neighbours, because the slices' psdm bands start a
 different heights. So the library has no one-site filler. OpenROAD's detailed
 placer keeps one-site gaps out by itself whenever the library has no one-site CORE
 SPACER, and ``check_placement`` then reports any that remain. The fillers are 2, 3
-and 4 sites wide, which fills every gap of two sites or more, and they draw no
-implant, so every gap they fill keeps the implant bands at least 0.68 um apart.
+and 4 sites wide, which fills every gap of two sites or more.
+
+Each filler draws the rail bands that ``tap_1`` draws (nsdm 0.19 um either side of
+the VGND rail, psdm 0.19 um either side of the VPWR rail) and no other implant. The
+bands of the two rows that share a rail then run unbroken past every filler, and
+within a row the taller bands of two slices stay at least 0.68 um apart.
 ``doc/template.rst`` describes the fillers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Fault
+     - Planted by
+     - Caught by
+   * - ``filler_rail_bands``
+     - ``tests/faults/filler_rail_bands.patch``, which removes the fillers' rail bands,
+       then ``make block``
+     - ``routed``, on KLayout's nsdm.1 and psdm.1 at (17.51, 18.95) and (17.51, 16.41)
 
 Inputs and errors
 -----------------
@@ -133,9 +200,8 @@ Inputs and errors
 ``make block`` reads the technology LEF of the kit's hd library
 (``sky130_fd_sc_hd__nom.tlef``, for layers, vias and rules), ``build/lef/`` for the
 site and the slices, and ``block/column.v``. The script checks its inputs before
-OpenROAD reads them, and stops with a message and a non-zero exit when a LEF or the
-netlist does not exist, or when an instance names a cell that no LEF defines.
-``tests/test_block.py`` runs each case.
+OpenROAD reads them, and stops with a message and a non-zero exit in each case
+below. ``tests/test_block.py`` runs each one.
 
 .. list-table::
    :header-rows: 1
@@ -150,6 +216,12 @@ netlist does not exist, or when an instance names a cell that no LEF defines.
    * - a cell with no LEF macro
      - ``block: cannot link column from PATH: an instance names a cell that no LEF
        defines``, after OpenROAD's ORD-2013 line naming the instance and the cell
+   * - slices with a gcfg pin that do not fill the column, one a row
+     - ``block: the configuration column holds 8 slices, one a row, but the netlist
+       has N with a gcfg pin``
+   * - a net that breaks the antenna rules after routing (for example with
+       ``BLOCK_MARGIN=100.64``, which stretches the pin nets)
+     - ``block: N nets break the antenna rules (see PATH/antenna.rpt)``
 
 Outputs
 -------
@@ -167,7 +239,7 @@ Routing report
 --------------
 
 The figures below come from ``make block`` run on 2026-12-19 on an 8-core machine,
-on commit 990af57, and from ``signoff run signoff/imsub.toml`` on the same build.
+on commit cbb79f2, and from ``signoff run signoff/imsub.toml`` on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -176,25 +248,25 @@ on commit 990af57, and from ``signoff run signoff/imsub.toml`` on the same build
    * - Figure
      - Value
    * - Die
-     - 24.48 by 27.20 um
+     - 32.98 by 27.20 um
    * - Core
-     - 19.04 by 21.76 um, 8 rows of 56 sites
+     - 27.54 by 21.76 um, 8 rows of 81 sites
    * - Slices
      - 8 ``cfg_latch_1``, 7 ``mux2_tg``
    * - Taps and endcaps
-     - 21 ``tap_1`` (16 endcaps, 5 taps)
+     - 23 ``tap_1`` (16 endcaps, 7 taps)
    * - Fillers
-     - 30 ``fill_4``, 13 ``fill_3``, 7 ``fill_2``
+     - 80 ``fill_4``, 11 ``fill_3``, 8 ``fill_2``
    * - Utilisation
-     - 61.4 percent (slices and taps over the core, fillers left out)
+     - 43.1 percent (slices and taps over the core, fillers left out)
    * - Detailed-route violations
-     - 8 after the first pass, 0 after repair
+     - 11 after the first pass, 0 after repair
    * - Signal wire length
-     - 307 um, with 129 vias
+     - 278 um, with 121 vias
    * - Antenna violations (``check_antennas``)
      - 0 nets, 0 pins
    * - Run time of ``make block``
-     - OpenROAD 11.9 s wall and 20.1 core-s, merge 0.2 s, picture 2.1 s
+     - OpenROAD 4.4 s wall and 6.5 core-s, merge 0.3 s, picture 2.7 s
    * - Signoff ``routed``
      - 9 of 9 items: every row cell used as drawn, LVS 182 devices matched, Magic and
        KLayout DRC with no violation
@@ -203,7 +275,7 @@ Signoff does not check the block's antennas or density, and the block has no tim
 constraints. The antenna figure is OpenROAD's ``check_antennas`` with the
 technology LEF's rules, on slice LEFs that carry ``ANTENNAGATEAREA`` and
 ``ANTENNADIFFAREA``. The library has no antenna diode, so ``repair_antennas`` is not
-run.
+run, and the flow stops on any violation instead.
 
 .. figure:: ../build/block/column.png
 

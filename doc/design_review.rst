@@ -211,6 +211,57 @@ The reviewer also ran the latch write on the schematic and on the netlist of
 three slices, flipped about either rail, mirrored or not, at every site offset,
 gave no spacing or width fault in a KLayout run of its own.
 
+Review of the routed block
+--------------------------
+
+The routed block, the fillers and the LEF antenna data were read by one further
+reviewer with no part in them, who ran OpenROAD, KLayout and signoff on copies of the
+project with other floorplans, netlists and die margins. Five faults were found, and
+each has been fixed or kept open as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 11 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and status
+   * - 1
+     - Fillers drew no implant. A tap or slice in one row that ends one site away from one in the row that shares its rail, with fillers between them on both sides, leaves their implant bands 0.34 um apart across the rail. On an 81-site core, KLayout reported nsdm.1 at (17.51, 18.95) and psdm.1 at (17.51, 16.41). The 56-site block passed only because its cells fell elsewhere.
+     - blocks sign-off
+     - Fixed. Every filler draws the rail bands of ``tap_1``, from one template method that both use. The block's core is 81 sites, which shows the case.
+     - ``routed`` on every run, and the ``[[fault]]`` ``filler_rail_bands`` that removes the bands, which ``routed`` catches at the two places above. The filler test in ``tests/test_generator.py`` holds the bands.
+   * - 2
+     - The first met4 stripe was placed 2 um from the core's edge whatever the column's position, and pdngen takes the offset to a stripe's centre. With the column at site 5 or 2, a VGND via stack landed on a gcfg strap, and only signoff's LVS of the block saw the short. On the 56-site block the stripes stood 4.0 and 1.2 um clear, not 2 um as written.
+     - degrades
+     - Fixed. Each stripe is placed from the column's edge, counting half its width, and the pitch is the core's width, so that only one pair is drawn. No own check is added, because signoff's LVS of the block judges the short.
+     - ``routed``. The committed block's DEF has the VGND stripe from 5.92 to 7.52 um and the VPWR stripe from 16.96 to 18.56 um, with the column from 9.52 to 14.96 um.
+   * - 3
+     - Only instances named ``cfg0`` to ``cfg7`` went into the column. A ninth ``cfg_latch_1`` was placed outside it with its gcfg strap unjoined, and the flow ended with exit 0.
+     - degrades (signoff's LVS catches it)
+     - Fixed. The column takes every slice with a gcfg pin, and the script stops unless they fill it exactly, one a row.
+     - ``tests/test_block.py`` with ``tests/cases/block/nine_latches.v``.
+   * - 4
+     - With a die margin of 100.64 um, ``check_antennas`` found 7 nets past the side-area ratio, and the flow went on to write the block. Signoff does not check antennas.
+     - degrades
+     - Fixed. The flow stops on any antenna violation, because the library has no diode to repair one.
+     - ``tests/test_block.py`` runs that margin and expects the stop.
+   * - 5
+     - The floorplan places only at chosen numbers. Of 36 column sites on a 56-site core, 12 got through placement and the power grid, and a ``tap_1`` left of each latch, as ``tap_cfg_1`` might stand, did not place.
+     - degrades
+     - None yet. Every such case stops the flow with an error, never with a bad block. The floorplan is to be derived from the netlist when ``tap_cfg_1`` joins the column.
+     - Pending (``plan:block:floorplan``).
+
+The reviewer also found sound: no one-site gap reached a DEF (a forced one stops
+``filler_placement``), every row starts and ends on an endcap, ``tapcell`` put no tap
+on the column, a global connection for the configuration VNB placed ahead of the
+VGND rule takes effect, and the antenna areas of every pin agree with the gate and
+diffusion sizes of the netlists from ``signoff extract``. Tap distances on the block
+were estimated by the reviewer's own script, not by the kit's rule, and Imsub, which
+will measure them, is not built yet.
+
 Pending keys
 ------------
 
@@ -236,6 +287,9 @@ refers to.
    * - ``plan:block:cfg_body``
      - configuration bodies of the block on gcfg, with ``tap_cfg_1`` under the marker
      - 5
+   * - ``plan:block:floorplan``
+     - the block's floorplan derived from the netlist
+     - block review 5
    * - ``plan:views:liberty``
      - characterisation, Liberty with the gcfg ``pg_pin``, and Verilog
      - 3, 7, 14

@@ -133,7 +133,8 @@ Slices
      - 5.10 x 2.72
      - 13.87
    * - ``fill_2``, ``fill_3``, ``fill_4``
-     - rails with a rail tie each, nwell, no device and no implant
+     - rails with a rail tie each, the rail implant bands of ``tap_1``, nwell, no
+       device
      - 0.68, 1.02 and 1.36 x 2.72
      - 1.85, 2.77 and 3.70
 
@@ -160,10 +161,17 @@ one-site filler cannot carry bands that meet both neighbours, because the slices
 psdm bands start at different heights (the latch's hvt pfets sit lower). So
 one-site gaps are kept out by the placer rather than filled. OpenROAD's detailed
 placer does that whenever the library has no one-site CORE SPACER, and every gap of
-two sites or more is a sum of 2, 3 and 4. The fillers draw no implant, so the bands
-on either side of a filled gap are at least 0.68 um apart. Their li1 rails are tied
-to the met1 rails, so that no li1 lies on no net. ``tests/test_generator.py`` holds
-the set to these two properties, and ``doc/block.rst`` describes the block.
+two sites or more is a sum of 2, 3 and 4.
+
+A filler draws the same rail bands as ``tap_1`` (nsdm 0.19 um either side of the
+VGND rail, psdm 0.19 um either side of the VPWR rail) and no other implant. Without
+them, a slice in one row that ends one site away from a slice in the row that shares
+its rail, with fillers between them on both sides of the rail, leaves two bands 0.34
+um apart. Within a row, the taller bands of the slices on either side of a filled gap
+stay at least 0.68 um apart. The fillers' li1 rails are tied to the met1 rails, so
+that no li1 lies on no net. ``tests/test_generator.py`` holds the set and its
+implants to these properties, and ``doc/block.rst`` describes the block and the fault
+that removes the bands.
 
 ``tap_1`` has no bench. It has no device, so its extracted netlist holds only its
 two ports, and its ties to the wells are judged by the body comparison of the routed

@@ -54,7 +54,7 @@ the state of this landing: Verilog and Liberty do not exist yet, so `logic`,
 | `tap_1` | n-tap to VPWR, p-tap to VGND | 0.68 x 2.72 | 1.85 | `sky130_fd_sc_hd__tapvpwrvgnd_1` | 1.25 |
 | `cfg_latch_1` | Q follows D while WE is high, holds while WE is low; Q and Q_N buffered | 5.44 x 2.72 | 14.80 | `sky130_fd_sc_hd__dlxtp_1` | 15.01 |
 | `mux2_tg` | Y = S ? A1 : A0 through transmission gates, buffered output | 5.10 x 2.72 | 13.87 | `sky130_fd_sc_hd__mux2_1` | 11.26 |
-| `fill_2`, `fill_3`, `fill_4` | filler, rails and nwell only | 0.68, 1.02, 1.36 x 2.72 | 1.85, 2.77, 3.70 | `sky130_fd_sc_hd__fill_1`, `_2`, `_4` | 1.25, 2.50, 5.00 |
+| `fill_2`, `fill_3`, `fill_4` | filler: rails, rail implant bands and nwell | 0.68, 1.02, 1.36 x 2.72 | 1.85, 2.77, 3.70 | `sky130_fd_sc_hd__fill_1`, `_2`, `_4` | 1.25, 2.50, 5.00 |
 
 The areas are the `CELL.area_um2` figures of `signoff run signoff/imsub.toml` on
 this landing's build, and each equals the width times the height of its LEF SIZE

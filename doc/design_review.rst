@@ -242,7 +242,7 @@ each has been fixed or kept open as below.
      - Only instances named ``cfg0`` to ``cfg7`` went into the column. A ninth ``cfg_latch_1`` was placed outside it with its gcfg strap unjoined, and the flow ended with exit 0.
      - degrades (signoff's LVS catches it)
      - Fixed. The column takes every slice with a gcfg pin, and the script stops unless they fill it exactly, one a row.
-     - ``tests/test_block.py`` with ``tests/cases/block/nine_latches.v``.
+     - ``tests/test_block.py``, on the block's netlist with a ninth latch added.
    * - 4
      - With a die margin of 100.64 um, ``check_antennas`` found 7 nets past the side-area ratio, and the flow went on to write the block. Signoff does not check antennas.
      - degrades

@@ -43,7 +43,12 @@ def test_missing_netlist_stops_block(tmp_path):
 
 
 def test_slice_left_out_of_column_stops_block(tmp_path):
-    result = make_block(tmp_path, BLOCK_NETLIST=CASES / "nine_latches.v")
+    """The block's own netlist with a ninth configuration latch."""
+    netlist = tmp_path / "nine_latches.v"
+    text = (ROOT / "block" / "column.v").read_text()
+    extra = "  cfg_latch_1 cfg8 (.D(cfg_d), .WE(we7), .Q(), .Q_N());\n\nendmodule"
+    netlist.write_text(text.replace("\nendmodule", "\n" + extra, 1))
+    result = make_block(tmp_path, BLOCK_NETLIST=netlist)
     assert result.returncode != 0
     assert "block: the configuration column holds 8 slices, one a row, but the netlist has 9" in result.output
     assert not (tmp_path / "column.odb").exists()

@@ -36,7 +36,6 @@ def main(argv=None):
     # read the DEF, taking every macro from its slice GDS and none from LEF
     options = db.LoadLayoutOptions()
     config = options.lefdef_config
-    config.paths_relative_to_cwd = True
     config.read_lef_with_def = False
     config.lef_files = [str(Path(path).resolve()) for path in args.lef]
     config.map_file = str(Path(args.map).resolve())

@@ -231,7 +231,7 @@ routed, with fillers and taps), ``column.gds``, ``column.png``, the router's and
 the antenna checker's reports and ``flow.log``. ``block/merge.py`` writes the GDS
 with klayout.db. It reads the DEF with the kit's LEF/DEF layer map
 (``sky130A.map``) and takes every placed slice from its own GDS, never from LEF
-geometry, and stops when a slice has no GDS. ``block/picture.py`` draws
+geometry, and stops when a slice has no GDS (``tests/test_block.py`` runs that case). ``block/picture.py`` draws
 ``column.png`` in KLayout in batch mode, with the kit's layer colours. Neither the
 GDS nor the picture is committed.
 

@@ -60,3 +60,21 @@ def test_antenna_violation_stops_block(tmp_path):
     assert result.returncode != 0
     assert "nets break the antenna rules" in result.output
     assert not (tmp_path / "column.odb").exists()
+
+
+
+def test_merge_refuses_slice_without_gds(tmp_path):
+    """The merge takes every slice from its own GDS, so one left out must stop it."""
+    result = make_block(tmp_path)
+    assert result.returncode == 0, result.output
+
+    # rerun the merge line that make printed ('stage merge: COMMAND'), without mux2_tg's GDS
+    line = next(text for text in result.output.splitlines() if text.startswith("stage merge: "))
+    command = [word for word in line.split()[2:] if word != "build/gds/mux2_tg.gds"]
+    command[command.index("--out") + 1] = str(tmp_path / "merged.gds")
+    print("running merge without build/gds/mux2_tg.gds")
+    merged = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert merged.returncode != 0
+    assert "merge: no slice GDS for mux2_tg" in merged.stderr
+    assert not (tmp_path / "merged.gds").exists()
+

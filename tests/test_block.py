@@ -62,7 +62,6 @@ def test_antenna_violation_stops_block(tmp_path):
     assert not (tmp_path / "column.odb").exists()
 
 
-
 def test_merge_refuses_slice_without_gds(tmp_path):
     """The merge takes every slice from its own GDS, so one left out must stop it."""
     result = make_block(tmp_path)

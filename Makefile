@@ -21,9 +21,13 @@ BLOCK_CORE_SITES = 81
 BLOCK_COLUMN_SITE = 20
 BLOCK_MARGIN = 2.72
 
-.PHONY: all gds block test signoff pending check clean
+# characterisation
+CHAR_CELLS = cfg_latch_1 mux2_tg
+CHAR_JOBS = $(shell nproc)
 
-all: gds block
+.PHONY: all gds lib block test signoff pending check clean
+
+all: gds lib block
 
 # create the venv
 $(VENV)/done:
@@ -34,6 +38,13 @@ $(VENV)/done:
 # draw every slice
 gds: $(VENV)/done
 	$(STAGE) gds -- $(VENV_PYTHON) -m gen.build --out build
+
+# characterise the slices on the netlists that signoff extracts
+lib: gds
+	@if [ -z "$(PDK_ROOT)" ]; then echo "lib: PDK_ROOT is not set" >&2; exit 1; fi
+	$(STAGE) extract -- signoff extract signoff/imsub.toml $(CHAR_CELLS)
+	$(STAGE) lib -- $(VENV_PYTHON) -m char --netlists build/extracted --lef build/lef \
+		--out build/char --lib build/lib --verilog build/verilog --jobs $(CHAR_JOBS)
 
 # place and route the block, then merge its GDS and draw it
 block: gds
@@ -71,6 +82,7 @@ pending:
 # Run signoff and pending in one shell, so the open items print even when signoff fails.
 check:
 	$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory lib
 	$(MAKE) --no-print-directory block
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$status

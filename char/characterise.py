@@ -1,0 +1,475 @@
+"""Characterise one slice at one corner."""
+
+import re
+import time
+from pathlib import Path
+
+from .cells import CELLS
+from .corners import CORNERS, CharError, model_lines
+from .measure import edge, integral, settled, value_at, worst
+from .spice import Session, read_data
+
+# table axes, in ns and pF
+SLEWS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.5, 1.0)
+LOADS = (0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032)
+CONSTRAINT_SLEWS = (0.02, 0.2, 1.0)
+CAP_SLEW = 0.1
+LEAST_TABLE = 5
+
+# simulation settings
+STEP = 10e-12
+RELTOL = 1e-4
+FAST_RAMP = 20e-12
+BISECTION_STEPS = 13
+SETTLE_OHMS = 1e5
+LEAK_GMIN = 1e-15
+
+PRINTED = re.compile(r"(\S+)\s+=\s+([-+0-9.eE]+)$")
+
+# 20/80 slew thresholds, so a straight ramp's full swing takes slew / 0.6
+SLEW_SHARE = 0.6
+
+
+def ramp(slew_ns):
+    return slew_ns * 1e-9 / SLEW_SHARE
+
+
+def check_table(slews, loads):
+    if len(slews) < LEAST_TABLE or len(loads) < LEAST_TABLE:
+        raise CharError(f"table of {len(slews)} by {len(loads)} is smaller than "
+                        f"{LEAST_TABLE} by {LEAST_TABLE}")
+    for name, axis in (("slew", slews), ("load", loads)):
+        if any(b <= a for a, b in zip(axis, axis[1:])) or axis[0] <= 0:
+            raise CharError(f"{name} axis {axis} is not positive and rising")
+
+
+def subckt_ports(netlist, cell):
+    path = Path(netlist)
+    if not path.is_file():
+        raise CharError(f"{cell}: no netlist at {path} (run signoff extract first)")
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
+            return fields[2:]
+    raise CharError(f"{cell}: {path} has no .subckt {cell}")
+
+
+class Stimulus:
+    """Input levels and ramps of one transient, as shares of vdd."""
+
+    def __init__(self, levels):
+        self.levels = dict(levels)
+        self.points = {pin: [(0.0, level)] for pin, level in levels.items()}
+
+    def add(self, pin, when, level):
+        if when <= self.points[pin][-1][0]:
+            raise CharError(f"input {pin}: point at {when * 1e9:.4g} ns overlaps the last")
+        self.points[pin].append((when, level))
+
+    def step(self, pin, start, level, ramp_time):
+        self.add(pin, start, self.points[pin][-1][1])
+        self.add(pin, start + ramp_time, level)
+
+    def pulse(self, pin, rise_mid, width, ramp_time):
+        """A high pulse of a width between its 50 percent points; a short one never reaches the top."""
+        if width >= ramp_time:
+            self.step(pin, rise_mid - 0.5 * ramp_time, 1, ramp_time)
+            self.step(pin, rise_mid + width - 0.5 * ramp_time, 0, ramp_time)
+            return
+        self.add(pin, rise_mid - 0.5 * ramp_time, 0)
+        self.add(pin, rise_mid + 0.5 * width, 0.5 + 0.5 * width / ramp_time)
+        self.add(pin, rise_mid + width + 0.5 * ramp_time, 0)
+
+    def pwl(self, pin, vdd):
+        return " ".join(f"{t:.6e} {v * vdd:.6g}" for t, v in self.points[pin])
+
+
+class Job:
+    """One ngspice process stepping every point of one cell at one corner."""
+
+    def __init__(self, cell_name, corner_name, netlist, folder):
+        if cell_name not in CELLS:
+            raise CharError(f"{cell_name}: not a slice that the characteriser knows")
+        if corner_name not in CORNERS:
+            raise CharError(f"{corner_name}: not a characterisation corner")
+        self.cell = CELLS[cell_name]
+        self.corner = CORNERS[corner_name]
+        self.vdd = self.corner.vdd
+        self.label = f"{cell_name}/{corner_name}"
+        self.ports = subckt_ports(netlist, cell_name)
+        self.netlist = Path(netlist).resolve()
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for port in self.ports:
+            if port not in self.cell.supplies and port not in self.cell.inputs \
+                    and port not in self.cell.outputs:
+                raise CharError(f"{self.label}: netlist port {port} is not a pin of the slice")
+        self.points = 0
+
+    # deck
+
+    def node(self, port):
+        if port in self.cell.inputs:
+            return f"in_{port.lower()}"
+        if port in self.cell.outputs:
+            return f"out_{port.lower()}"
+        if self.cell.supplies[port] != "vdd":
+            return "0"
+        return "vpwr" if port == "VPWR" else "vwell"
+
+    def header(self, title):
+        lines = [f"* {self.cell.name} at {self.corner.name}, {title}"]
+        lines += model_lines(self.corner.process)
+        lines += [f".option reltol={RELTOL}", f".temp {self.corner.temp}",
+                  f".include {self.netlist}"]
+        return lines
+
+    def tran_deck(self):
+        lines = self.header("transients")
+        lines.append(f"vvpwr vpwr 0 {self.vdd}")
+        lines.append(f"vvwell vwell 0 {self.vdd}")
+        for pin in self.cell.inputs:
+            lines.append(f"vin_{pin.lower()} in_{pin.lower()} 0 pwl(0 0 1 0)")
+        lines.append("xdut " + " ".join(self.node(port) for port in self.ports) + f" {self.cell.name}")
+        for pin in self.cell.outputs:
+            lines.append(f"cload_{pin.lower()} out_{pin.lower()} 0 1e-18")
+        lines.append(".end")
+        path = self.folder / "tran.cir"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    def leak_deck(self):
+        lines = self.header("leakage states")
+
+        # Keep the solver's own conductances out of the leakage; at the default gmin of
+        # 1e-12 S they add about as much as the devices leak.
+        lines.append(f".option gmin={LEAK_GMIN}")
+        for index, state in enumerate(self.cell.leakage_states):
+            nodes = []
+            for port in self.ports:
+                if port in self.cell.inputs:
+                    nodes.append(f"n{index}_{port.lower()}")
+                elif port in self.cell.outputs:
+                    nodes.append(f"o{index}_{port.lower()}")
+                elif self.cell.supplies[port] == "vdd":
+                    nodes.append(f"s{index}")
+                else:
+                    nodes.append("0")
+            lines.append(f"vdd{index} s{index} 0 {self.vdd}")
+            for pin in self.cell.inputs:
+                lines.append(f"v{index}_{pin.lower()} n{index}_{pin.lower()} 0 {state[pin] * self.vdd}")
+            lines.append(f"xl{index} " + " ".join(nodes) + f" {self.cell.name}")
+            if self.cell.store:
+                level = state["Q"] * self.vdd
+                lines.append(f".nodeset v(xl{index}.{self.cell.store})={level}")
+        lines.append(".end")
+        path = self.folder / "leak.cir"
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
+    # simulation
+
+    def simulate(self, session, stimulus, loads, stop, tag):
+        self.points += 1
+        commands = []
+        for pin in self.cell.inputs:
+            commands.append(f"alter @vin_{pin.lower()}[pwl] = [ {stimulus.pwl(pin, self.vdd)} ]")
+        for pin in self.cell.outputs:
+            commands.append(f"alter cload_{pin.lower()} = {max(loads.get(pin, 0.0), 1e-18):.6e}")
+        names = [f"v(in_{pin.lower()})" for pin in self.cell.inputs]
+        names += [f"i(vin_{pin.lower()})" for pin in self.cell.inputs]
+        names += [f"v(out_{pin.lower()})" for pin in self.cell.outputs]
+        names += ["i(vvpwr)", "i(vvwell)"]
+        data = f"{tag}.txt"
+        commands += [f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata {data} {' '.join(names)}",
+                     "destroy all"]
+        session.run(commands)
+        columns = read_data(self.folder / data, names, f"{self.label} {tag}")
+        (self.folder / data).unlink()
+        wave = {"time": columns[0]}
+        for name, column in zip(names, columns[1:]):
+            wave[name] = column
+        return wave
+
+    def settle(self, ramp_time, load):
+        return 2 * ramp_time + 1.5e-9 + load * SETTLE_OHMS
+
+    def energy(self, wave, pin, start, stop):
+        """Energy from VPWR, from the wells and from the input's driver over a window."""
+        supply = -self.vdd * integral(wave["time"], wave["i(vvpwr)"], start, stop)
+        wells = -self.vdd * integral(wave["time"], wave["i(vvwell)"], start, stop)
+        source = [-v * i for v, i in zip(wave[f"v(in_{pin.lower()})"], wave[f"i(vin_{pin.lower()})"])]
+        driver = integral(wave["time"], source, start, stop)
+        return supply, wells, driver
+
+    # delay arcs
+
+    def arc_point(self, session, arc, side, slew, load, tag):
+        """Two output edges, rising first, of one arc at one table point."""
+        ramp_time = ramp(slew)
+        settle = self.settle(ramp_time, load * 1e-12)
+        out_first_rising = True
+        if arc.kind == "rising_edge":
+            out_first_rising = arc.output == "Q"
+            stimulus, edges = self.enable_stimulus(ramp_time, settle)
+        else:
+            levels = dict(side)
+            in_first_rising = arc.sense == "positive_unate"
+            levels[arc.pin] = 0 if in_first_rising else 1
+            for pin in self.cell.inputs:
+                levels.setdefault(pin, 0)
+            stimulus = Stimulus(levels)
+            first = 0.1e-9
+            second = first + ramp_time + settle
+            stimulus.step(arc.pin, first, 1 - levels[arc.pin], ramp_time)
+            stimulus.step(arc.pin, second, levels[arc.pin], ramp_time)
+            edges = [(first, second, in_first_rising), (second, second + ramp_time + settle,
+                                                        not in_first_rising)]
+        wave = self.simulate(session, stimulus, {arc.output: load * 1e-12}, edges[-1][1], tag)
+        result = {}
+        time_axis = wave["time"]
+        output = wave[f"v(out_{arc.output.lower()})"]
+        stimulus_wave = wave[f"v(in_{arc.pin.lower()})"]
+        for (start, stop, in_rising), out_rising in zip(edges, (out_first_rising, not out_first_rising)):
+            label = f"{self.label} {arc.pin}->{arc.output} slew {slew} ns load {load} pF"
+            delay, transition = edge(time_axis, stimulus_wave, output, self.vdd, in_rising,
+                                     out_rising, start, label)
+            settled(time_axis, output, self.vdd if out_rising else 0.0, self.vdd, stop, label)
+            supply, wells, driver = self.energy(wave, arc.pin, start, stop)
+            result["rise" if out_rising else "fall"] = {
+                "delay": delay * 1e9, "slew": transition * 1e9, "supply": supply * 1e12,
+                "wells": wells * 1e12, "driver": driver * 1e12, "window": (stop - start) * 1e9}
+        return result
+
+    def enable_stimulus(self, ramp_time, settle):
+        """WE writes a 1 over a stored 0, then a 0 over a stored 1."""
+        stimulus = Stimulus({"D": 0, "WE": 1})
+        stimulus.step("WE", 0.05e-9, 0, FAST_RAMP)
+        stimulus.step("D", 0.15e-9, 1, FAST_RAMP)
+        first = 0.3e-9
+        stimulus.step("WE", first, 1, ramp_time)
+        first_end = first + ramp_time + settle
+        stimulus.step("WE", first_end, 0, FAST_RAMP)
+        stimulus.step("D", first_end + 0.1e-9, 0, FAST_RAMP)
+        second = first_end + 0.25e-9
+        stimulus.step("WE", second, 1, ramp_time)
+        return stimulus, [(first, first_end, True), (second, second + ramp_time + settle, True)]
+
+    def arcs(self, session, slews, loads):
+        out = []
+        for number, arc in enumerate(self.cell.arcs):
+            tables = {edge_name: {key: [[None] * len(loads) for _ in slews]
+                                  for key in ("delay", "slew", "supply", "wells", "driver", "window")}
+                      for edge_name in ("rise", "fall")}
+            chosen = {"rise": [[None] * len(loads) for _ in slews],
+                      "fall": [[None] * len(loads) for _ in slews]}
+            for row, slew in enumerate(slews):
+                for column, load in enumerate(loads):
+                    candidates = []
+                    for side_number, side in enumerate(arc.sides):
+                        tag = f"arc{number}_s{side_number}_{row}_{column}"
+                        candidates.append((side_number, self.arc_point(session, arc, side, slew,
+                                                                       load, tag)))
+                    for edge_name in ("rise", "fall"):
+                        side_number, picked = pick_side(candidates, edge_name)
+                        for key in tables[edge_name]:
+                            tables[edge_name][key][row][column] = picked[edge_name][key]
+                        chosen[edge_name][row][column] = side_number
+            out.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense,
+                        "kind": arc.kind, "when": arc.when, "tables": tables, "side": chosen})
+        return out
+
+    # pin capacitance
+
+    def capacitance(self, session):
+        out = {}
+        ramp_time = ramp(CAP_SLEW)
+        for pin, cases in self.cell.cap_states.items():
+            measured = []
+            for number, case in enumerate(cases):
+                stimulus, first = self.prepare(case, pin)
+                second = first + ramp_time + 2e-9
+                stop = second + ramp_time + 2e-9
+                stimulus.step(pin, first, 1, ramp_time)
+                stimulus.step(pin, second, 0, ramp_time)
+                wave = self.simulate(session, stimulus, {}, stop, f"cap_{pin}_{number}")
+                current = wave[f"i(vin_{pin.lower()})"]
+                rise = -integral(wave["time"], current, first, second) / self.vdd
+                fall = integral(wave["time"], current, second, stop) / self.vdd
+                measured.append({"state": case, "rise": rise * 1e12, "fall": fall * 1e12})
+            rise = worst(measured, lambda item: item["rise"])
+            fall = worst(measured, lambda item: item["fall"])
+            out[pin] = {"rise": rise["rise"], "fall": fall["fall"], "states": measured}
+        return out
+
+    def prepare(self, case, pin):
+        """Levels for a case, writing the latch's store first where the case names it."""
+        levels = {name: case.get(name, 0) for name in self.cell.inputs}
+        levels[pin] = 0
+        if "Q" not in case:
+            return Stimulus(levels), 0.1e-9
+        start = dict(levels, D=case["Q"], WE=1)
+        stimulus = Stimulus(start)
+        if levels["WE"] == 0:
+            stimulus.step("WE", 0.05e-9, 0, FAST_RAMP)
+        if start["D"] != levels["D"]:
+            stimulus.step("D", 0.15e-9, levels["D"], FAST_RAMP)
+        return stimulus, 0.3e-9
+
+    # latch constraints
+
+    def captured(self, session, stimulus, stop, expect, tag):
+        wave = self.simulate(session, stimulus, {}, stop, tag)
+        value = value_at(wave["time"], wave["v(out_q)"], stop, f"{self.label} {tag}")
+        return abs(value - expect * self.vdd) < 0.1 * self.vdd
+
+    def bisect(self, session, trial, low, high, tag):
+        """Least passing offset by bisection; low must fail and high must pass."""
+        if not trial(high, f"{tag}_hi"):
+            raise CharError(f"{self.label} {tag}: fails even at {high * 1e9:.3g} ns")
+        if trial(low, f"{tag}_lo"):
+            raise CharError(f"{self.label} {tag}: passes even at {low * 1e9:.3g} ns")
+        for step in range(BISECTION_STEPS):
+            middle = 0.5 * (low + high)
+            if trial(middle, f"{tag}_{step}"):
+                high = middle
+            else:
+                low = middle
+        return high
+
+    def setup_trial(self, session, value, we_slew, d_slew, offset, tag):
+        """D moves to value, offset before WE falls; pass if the latch keeps it."""
+        we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
+        we_mid = 3e-9 + d_ramp
+        stimulus = Stimulus({"D": 1 - value, "WE": 1})
+        stimulus.step("D", we_mid - offset - 0.5 * d_ramp, value, d_ramp)
+        stimulus.step("WE", we_mid - 0.5 * we_ramp, 0, we_ramp)
+        return self.captured(session, stimulus, we_mid + we_ramp + 2e-9, value, tag)
+
+    def hold_trial(self, session, value, we_slew, d_slew, offset, tag):
+        """D moves to value, offset after WE falls; pass if neither output moves half its swing."""
+        we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
+        we_mid = 3e-9 + d_ramp
+        stimulus = Stimulus({"D": 1 - value, "WE": 1})
+        stimulus.step("WE", we_mid - 0.5 * we_ramp, 0, we_ramp)
+        stimulus.step("D", we_mid + offset - 0.5 * d_ramp, value, d_ramp)
+        stop = we_mid + offset + d_ramp + 2e-9
+        wave = self.simulate(session, stimulus, {}, stop, tag)
+        held = {"Q": 1 - value, "Q_N": value}
+        for pin, level in held.items():
+            move = max(abs(v - level * self.vdd) for v in wave[f"v(out_{pin.lower()})"])
+            if move >= 0.5 * self.vdd:
+                return False
+        return True
+
+    def width_trial(self, session, value, we_slew, width, tag):
+        """A WE pulse of a width writes value over its opposite."""
+        we_ramp = ramp(we_slew)
+        stimulus = Stimulus({"D": 1 - value, "WE": 1})
+        stimulus.step("WE", 0.05e-9, 0, FAST_RAMP)
+        stimulus.step("D", 0.15e-9, value, FAST_RAMP)
+        rise_mid = 0.4e-9 + 0.5 * we_ramp
+        stimulus.pulse("WE", rise_mid, width, we_ramp)
+        return self.captured(session, stimulus, rise_mid + width + we_ramp + 2e-9, value, tag)
+
+    def constraints(self, session, slews):
+        size = len(slews)
+        out = {key: [[None] * size for _ in slews]
+               for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+        for row, we_slew in enumerate(slews):
+            for column, d_slew in enumerate(slews):
+                for value, edge_name in ((1, "rise"), (0, "fall")):
+                    tag = f"setup_{edge_name}_{row}_{column}"
+                    out[f"setup_{edge_name}"][row][column] = 1e9 * self.bisect(
+                        session, lambda offset, name: self.setup_trial(
+                            session, value, we_slew, d_slew, offset, name),
+                        -1.5e-9, 2.0e-9, tag)
+                    tag = f"hold_{edge_name}_{row}_{column}"
+                    out[f"hold_{edge_name}"][row][column] = 1e9 * self.bisect(
+                        session, lambda offset, name: self.hold_trial(
+                            session, value, we_slew, d_slew, offset, name),
+                        -1.5e-9, 2.0e-9, tag)
+        out["width"] = []
+        for row, we_slew in enumerate(slews):
+            widths = []
+            for value in (1, 0):
+                tag = f"width_{value}_{row}"
+                widths.append(1e9 * self.bisect(
+                    session, lambda width, name: self.width_trial(session, value, we_slew, width, name),
+                    1e-12, 3.0e-9, tag))
+            out["width"].append(max(widths))
+        return out
+
+    # leakage
+
+    def leakage(self, session):
+        deck = self.leak_deck()
+        session.run([f"source {deck}", "op"])
+        probes = []
+        for index, state in enumerate(self.cell.leakage_states):
+            probes.append(f"i(vdd{index})")
+            probes += [f"i(v{index}_{pin.lower()})" for pin in self.cell.inputs]
+            probes += [f"v(o{index}_{pin.lower()})" for pin in self.cell.outputs]
+        lines = session.run([f"print {probe}" for probe in probes], accept=PRINTED)
+        values = {}
+        for line in lines:
+            match = PRINTED.match(line.strip())
+            if match:
+                values[match.group(1).lower()] = float(match.group(2))
+        out = []
+        for index, state in enumerate(self.cell.leakage_states):
+            missing = [probe for probe in probes if probe.startswith(("i(vdd", "i(v", "v(o"))
+                       and f"{index}" in probe and probe.lower() not in values]
+            try:
+                power = -self.vdd * values[f"i(vdd{index})"]
+                for pin in self.cell.inputs:
+                    power += -state[pin] * self.vdd * values[f"i(v{index}_{pin.lower()})"]
+                levels = {pin: values[f"v(o{index}_{pin.lower()})"] for pin in self.cell.outputs}
+            except KeyError as error:
+                raise CharError(f"{self.label}: leakage state {state}: ngspice printed no "
+                                f"{error.args[0]} ({missing})") from error
+            self.check_state(state, levels)
+            out.append({"state": state, "power_nw": power * 1e9, "outputs": levels})
+        return out
+
+    def check_state(self, state, levels):
+        for pin, function in self.cell.outputs.items():
+            expect = evaluate(function, state)
+            if abs(levels[pin] - expect * self.vdd) > 0.1 * self.vdd:
+                raise CharError(f"{self.label}: leakage state {state} gives {pin} = "
+                                f"{levels[pin]:.3f} V, not {expect}")
+
+    # whole job
+
+    def run(self, slews=SLEWS, loads=LOADS, constraint_slews=CONSTRAINT_SLEWS):
+        check_table(slews, loads)
+        started = time.monotonic()
+        session = Session(self.folder, self.tran_deck(), self.label)
+        try:
+            result = {"cell": self.cell.name, "corner": self.corner.name, "vdd": self.vdd,
+                      "temp": self.corner.temp, "slews": list(slews), "loads": list(loads),
+                      "cap_slew": CAP_SLEW}
+            result["arcs"] = self.arcs(session, slews, loads)
+            result["capacitance"] = self.capacitance(session)
+            if self.cell.latch:
+                result["constraint_slews"] = list(constraint_slews)
+                result["constraints"] = self.constraints(session, constraint_slews)
+            result["leakage"] = self.leakage(session)
+        finally:
+            session.close()
+        result["points"] = self.points
+        result["wall_s"] = time.monotonic() - started
+        return result
+
+
+def pick_side(candidates, edge_name):
+    """The side state with the slowest delay on one output edge."""
+    return worst(candidates, lambda item: item[1][edge_name]["delay"])
+
+
+def evaluate(function, state):
+    """Value of an output function over a state; IQ is the stored Q."""
+    text = function.replace("IQ_N", "(!Q)").replace("IQ", "Q")
+    text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    names = {name: bool(value) for name, value in state.items()}
+    return int(eval(text, {"__builtins__": {}}, names))

@@ -81,8 +81,8 @@ pending:
 
 # Run signoff and pending in one shell, so the open items print even when signoff fails.
 check:
-	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory block
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$status

@@ -98,7 +98,7 @@ class Job:
         self.label = f"{cell_name}/{corner_name}"
         self.ports = subckt_ports(netlist, cell_name)
         self.netlist = Path(netlist).resolve()
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         for port in self.ports:
             if port not in self.cell.supplies and port not in self.cell.inputs \

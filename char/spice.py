@@ -55,7 +55,7 @@ class Session:
     """One ngspice process, one thread, fed commands through a pipe."""
 
     def __init__(self, folder, deck, label, command=("ngspice",)):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.label = label
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
@@ -64,7 +64,7 @@ class Session:
         env = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             self.process = subprocess.Popen(
-                ["stdbuf", "-oL", *command, "-p", str(deck)], cwd=self.folder, env=env,
+                ["stdbuf", "-oL", *command, "-p", str(Path(deck).resolve())], cwd=self.folder, env=env,
                 stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                 text=True, bufsize=1)
         except OSError as error:

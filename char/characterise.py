@@ -47,7 +47,14 @@ def subckt_ports(netlist, cell):
     path = Path(netlist)
     if not path.is_file():
         raise CharError(f"{cell}: no netlist at {path} (run signoff extract first)")
+    # join continuation lines first
+    lines = []
     for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
         fields = line.split()
         if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
             return fields[2:]
@@ -67,7 +74,9 @@ class Stimulus:
         self.points[pin].append((when, level))
 
     def step(self, pin, start, level, ramp_time):
-        self.add(pin, start, self.points[pin][-1][1])
+        # Hold the last level up to the step, unless the last point already stands there.
+        if start != self.points[pin][-1][0]:
+            self.add(pin, start, self.points[pin][-1][1])
         self.add(pin, start + ramp_time, level)
 
     def pulse(self, pin, rise_mid, width, ramp_time):
@@ -104,6 +113,9 @@ class Job:
             if port not in self.cell.supplies and port not in self.cell.inputs \
                     and port not in self.cell.outputs:
                 raise CharError(f"{self.label}: netlist port {port} is not a pin of the slice")
+        for pin in (*self.cell.inputs, *self.cell.outputs, *self.cell.supplies):
+            if pin not in self.ports:
+                raise CharError(f"{self.label}: pin {pin} is not a port of the netlist")
         self.points = 0
 
     # deck

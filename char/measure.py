@@ -6,7 +6,7 @@ from .corners import CharError
 def crossing(time, wave, level, rising, start, label):
     """First time after start that wave crosses level in the given sense."""
     for index in range(1, len(time)):
-        if time[index] <= start:
+        if time[index - 1] < start:
             continue
         before, after = wave[index - 1], wave[index]
         if rising and before < level <= after or not rising and before > level >= after:

@@ -69,7 +69,13 @@ class Session:
                 text=True, bufsize=1)
         except OSError as error:
             raise CharError(f"{label}: cannot start ngspice: {error}") from error
-        self.run([])
+        try:
+            self.run([])
+        except CharError:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+            raise
 
     def run(self, commands, accept=None):
         """Send commands, return what ngspice printed, and fail on any line not known."""

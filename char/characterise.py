@@ -207,12 +207,14 @@ class Job:
         return 2 * ramp_time + 1.5e-9 + load * SETTLE_OHMS
 
     def energy(self, wave, pin, start, stop):
-        """Energy from VPWR, from the wells and from the input's driver over a window."""
-        supply = -self.vdd * integral(wave["time"], wave["i(vvpwr)"], start, stop)
+        """Energy drawn from and returned to VPWR, from the wells and from the input's driver."""
+        power = [-self.vdd * current for current in wave["i(vvpwr)"]]
+        draw = integral(wave["time"], [max(value, 0.0) for value in power], start, stop)
+        returned = integral(wave["time"], [max(-value, 0.0) for value in power], start, stop)
         wells = -self.vdd * integral(wave["time"], wave["i(vvwell)"], start, stop)
         source = [-v * i for v, i in zip(wave[f"v(in_{pin.lower()})"], wave[f"i(vin_{pin.lower()})"])]
         driver = integral(wave["time"], source, start, stop)
-        return supply, wells, driver
+        return draw, returned, wells, driver
 
     # delay arcs
 
@@ -239,6 +241,7 @@ class Job:
                                                         not in_first_rising)]
         wave = self.simulate(session, stimulus, {arc.output: load * 1e-12}, edges[-1][1], tag)
         result = {}
+        returns = []
         time_axis = wave["time"]
         output = wave[f"v(out_{arc.output.lower()})"]
         stimulus_wave = wave[f"v(in_{arc.pin.lower()})"]
@@ -247,10 +250,18 @@ class Job:
             delay, transition = edge(time_axis, stimulus_wave, output, self.vdd, in_rising,
                                      out_rising, start, label)
             settled(time_axis, output, self.vdd if out_rising else 0.0, self.vdd, stop, label)
-            supply, wells, driver = self.energy(wave, arc.pin, start, stop)
+            draw, returned, wells, driver = self.energy(wave, arc.pin, start, stop)
+            returns.append(returned * 1e12)
             result["rise" if out_rising else "fall"] = {
-                "delay": delay * 1e9, "slew": transition * 1e9, "supply": supply * 1e12,
-                "wells": wells * 1e12, "driver": driver * 1e12, "window": (stop - start) * 1e9}
+                "delay": delay * 1e9, "slew": transition * 1e9, "draw": draw * 1e12,
+                "returned": returned * 1e12, "wells": wells * 1e12, "driver": driver * 1e12,
+                "window": (stop - start) * 1e9}
+
+        # Charge that flows back into VPWR on one edge was put on its coupling capacitance
+        # by VPWR at the other edge, so credit it against that edge's draw.
+        first, second = ("rise", "fall") if out_first_rising else ("fall", "rise")
+        result[first]["supply"] = result[first]["draw"] - returns[1]
+        result[second]["supply"] = result[second]["draw"] - returns[0]
         return result
 
     def enable_stimulus(self, ramp_time, settle):
@@ -271,7 +282,8 @@ class Job:
         out = []
         for number, arc in enumerate(self.cell.arcs):
             tables = {edge_name: {key: [[None] * len(loads) for _ in slews]
-                                  for key in ("delay", "slew", "supply", "wells", "driver", "window")}
+                                  for key in ("delay", "slew", "supply", "draw", "returned", "wells",
+                                              "driver", "window")}
                       for edge_name in ("rise", "fall")}
             chosen = {"rise": [[None] * len(loads) for _ in slews],
                       "fall": [[None] * len(loads) for _ in slews]}
@@ -430,8 +442,6 @@ class Job:
                 values[match.group(1).lower()] = float(match.group(2))
         out = []
         for index, state in enumerate(self.cell.leakage_states):
-            missing = [probe for probe in probes if probe.startswith(("i(vdd", "i(v", "v(o"))
-                       and f"{index}" in probe and probe.lower() not in values]
             try:
                 power = -self.vdd * values[f"i(vdd{index})"]
                 for pin in self.cell.inputs:
@@ -439,7 +449,7 @@ class Job:
                 levels = {pin: values[f"v(o{index}_{pin.lower()})"] for pin in self.cell.outputs}
             except KeyError as error:
                 raise CharError(f"{self.label}: leakage state {state}: ngspice printed no "
-                                f"{error.args[0]} ({missing})") from error
+                                f"{error.args[0]}") from error
             self.check_state(state, levels)
             out.append({"state": state, "power_nw": power * 1e9, "outputs": levels})
         return out

@@ -27,7 +27,10 @@ def table(name, template, values, indent):
 
 
 def internal(arc, edge_name, vdd, leak_nw):
-    """Energy per output edge from VPWR, less leakage and, on a rising edge, the load's CV2."""
+    """Energy per output edge from VPWR, less leakage and, on a rising edge, the load's CV2.
+
+    The supply figure is the edge's draw less what flowed back into VPWR at the other edge.
+    """
     tables = arc["tables"][edge_name]
     out = []
     for supply_row, window_row in zip(tables["supply"], tables["window"]):

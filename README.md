@@ -8,10 +8,11 @@ drawn by a gdstk generator from a design-rule table, and the library is signed o
 with the `signoff` command.
 
 This landing holds the slice template, the generator, the first three slices
-(`tap_1`, `cfg_latch_1`, `mux2_tg`), the fillers (`fill_2`, `fill_3`, `fill_4`) and
-a block that OpenROAD places and routes with every row cell. Imsub's own checks, the
-remaining slices, the characteriser and the studies are not built yet. Each of them
-is a row of `signoff/pending`, which CI prints.
+(`tap_1`, `cfg_latch_1`, `mux2_tg`), the fillers (`fill_2`, `fill_3`, `fill_4`), the
+characteriser with Liberty at two corners and Verilog models, and a block that
+OpenROAD places and routes with every row cell. Imsub's own checks, the remaining
+slices and the studies are not built yet. Each of them is a row of
+`signoff/pending`, which CI prints.
 
 ## Commands
 
@@ -19,13 +20,15 @@ You need two commands.
 
 | command | does |
 |---|---|
-| `make` | draws every slice into `build/gds/` and `build/lef/`, then places and routes the block into `build/block/` (the main job) |
-| `make check` | runs the tests, then `make`, then `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
+| `make` | draws every slice into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, then places and routes the block into `build/block/` (the main job) |
+| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
 Both create a virtual environment in `.venv` on first use and install gdstk,
 klayout (the PyPI package, for klayout.db), networkx and pytest into it. `.ci/run`
 runs `make check` and is what CI runs. Every stage prints its wall time and
-core-seconds. `make block` alone redraws the slices and rebuilds the block.
+core-seconds. `make block` alone redraws the slices and rebuilds the block, and
+`make lib` alone redraws and characterises them. The tests read the extracted
+netlists and the committed Liberty, so `make check` runs `make lib` before them.
 
 ## Tools
 
@@ -33,8 +36,10 @@ Imsub needs these tools on the machine, as installed on the project's machines:
 
 | tool | used for |
 |---|---|
-| `signoff` | the project's sign-off: Magic and KLayout DRC, abutment, netgen LVS, extraction, LEF, originality, rebuilt views, benches and faults |
-| Magic, Netgen, ngspice | run by `signoff` |
+| `signoff` | the project's sign-off: Magic and KLayout DRC, abutment, netgen LVS, extraction, LEF, originality, Verilog and Liberty against the transistors, rebuilt views, benches and faults |
+| Magic, Netgen | run by `signoff` |
+| ngspice | run by `signoff`, and by the characteriser (`make lib`) and the point checks in the tests |
+| OpenSTA (`sta`) | times a path through two slices in the tests, against ngspice |
 | OpenROAD | places and routes the block (`make block`) |
 | KLayout | run by `signoff`, and draws the block's picture |
 | Python 3.11 | the generator, the block's GDS merge and the tests |
@@ -43,9 +48,15 @@ Imsub needs these tools on the machine, as installed on the project's machines:
 `PDK_ROOT` must be set in the environment, as it is on the project's machines.
 
 `signoff` prints its verdict on its last line. Only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list, which is
-the state of this landing: Verilog and Liberty do not exist yet, so `logic`,
-`liberty` and `arcs` are open. `routed` passes on the block.
+`SIGNOFF OPEN` means that everything that failed is on the pending list. On this
+landing every check of `signoff run signoff/imsub.toml` passes for the slices that
+exist, so the run ends `SIGNOFF PASS`, while `signoff/pending` still lists what the
+project has not built.
+
+The characteriser is the project's own (`char/`). lctime could not be installed and
+does not characterise latches or take a second ground, and CharLib wrote Liberty
+that signoff's `liberty` check refuses. `doc/characterisation.rst` gives the reasons,
+the corners, the tables and how each figure is measured.
 
 ## Slices
 
@@ -64,6 +75,24 @@ row with its reason. `doc/template.rst` describes the template and the slices, a
 why no filler is one site wide. `doc/block.rst` describes the routed block and its
 routing report.
 
+## Timing and leakage
+
+The table gives each slice's main arc at tt (1.80 V) from the committed
+`lib/imsub__tt_027C_1v80.lib` (27 C), beside the kit cell's figures from the kit's own
+`sky130_fd_sc_hd__tt_025C_1v80.lib` (25 C). Delays are interpolated at an input
+transition of 0.1 ns and a load of 0.004 pF, and leakage is each library's
+`cell_leakage_power`. `python3 tools/slice_table.py` prints the table, and these
+figures are its output on commit cabc14a.
+
+| slice | arc | rise / fall (ps) | leakage (pW) | kit cell | kit rise / fall (ps) | kit leakage (pW) |
+|---|---|---|---|---|---|---|
+| `cfg_latch_1` | D to Q | 244 / 222 | 17.8 | `sky130_fd_sc_hd__dlxtp_1` | 345 / 253 | 7.9 |
+| `mux2_tg` | A0 to Y | 181 / 164 | 53.4 | `sky130_fd_sc_hd__mux2_1` | 142 / 306 | 4.0 |
+
+The kit's leakage comes from its own characterisation, not from the method in
+`char/`, so the leakage columns compare two methods. `doc/characterisation.rst` says
+why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-ups.
+
 ## Folders
 
 | folder | holds |
@@ -71,9 +100,10 @@ routing report.
 | `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/` |
 | `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py` |
 | `cells/CELL/` | the CDL schematic of each slice, written as source |
-| `lef/` | committed LEF, generated, held equal to the rebuilt LEF by signoff's `rebuilt` check |
+| `char/` | the characteriser: one ngspice process a slice and corner, the Liberty and Verilog writers |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models, generated, held equal to the rebuilt ones by signoff's `rebuilt` check |
 | `benches/` | ngspice decks that signoff runs over corners |
 | `signoff/` | `imsub.toml` (the library's sign-off configuration) and `pending` |
 | `tests/` | pytest, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs) |
-| `doc/` | the template, the routed block and the design review table |
-| `tools/` | the stage timer used by the Makefile |
+| `doc/` | the template, the routed block, characterisation and the design review table |
+| `tools/` | the stage timer used by the Makefile, and the README's slice table |

@@ -222,7 +222,8 @@ cell, and they are kept apart so that neither edge is understated:
 With VPB and VPWR on one source and no crediting, the rising edge of ``mux2_tg`` A0
 to Y at the smallest point came to 0.43 fJ, less than the load's 1.62 fJ, so its
 internal energy was negative. With both measures, the rising and falling edges at
-that point are 3.98 and 9.71 fJ at tt, against 3.09 and 8.91 fJ for C times VDD
+that point are 3.98 and 9.71 fJ at tt (``make lib`` on commit 56e3e14), against
+3.09 and 8.91 fJ for C times VDD
 squared of nodes Y and mb, and the smallest internal energy of any arc is 3.49 fJ
 (``mux2_tg`` A0 to Y rising, ss). The sum of a rising and a falling edge is the same
 with or without either measure, because both charges return over a cycle, and that
@@ -257,7 +258,7 @@ point, at tt, with a hand calculation or a second simulation in
 ``tests/test_char_points.py``, which runs with the other tests in ``make check``. Its
 inputs are in ``tests/cases/char/``, and every value is read from the committed
 library when the test runs. The figures below are from that test on commit
-COMMIT.
+56e3e14.
 
 .. list-table::
    :header-rows: 1

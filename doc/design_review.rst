@@ -32,7 +32,7 @@ Findings of the design review
      - A ``row = false`` cell without Verilog stops the logic check, and the name gcfg matches neither of signoff's supply patterns.
      - blocks sign-off
      - Structural Verilog for ``tile12``, ``bias = {gcfg = "0"}``, and gcfg a primary_ground ``pg_pin`` in Liberty.
-     - ``cfg_latch_1`` has ``bias = {gcfg = "0"}`` in ``signoff/imsub.toml`` now. The Liberty ``pg_pin`` and ``logic:tile12`` are pending (``plan:views:liberty``, ``plan:array:tile12``).
+     - ``cfg_latch_1`` has ``bias = {gcfg = "0"}`` in ``signoff/imsub.toml``, and gcfg is a ``primary_ground`` ``pg_pin`` and the related ground of Q and Q_N in both libraries, which ``liberty`` and ``logic`` pass. ``logic:tile12`` is pending (``plan:array:tile12``).
    * - 4
      - A 0.28 um gcfg strap that ends on the cell edge comes 0.06 um from another slice's met2 in signoff's abutment rows (met2.2). Such a pair occurs in most width sets.
      - blocks sign-off
@@ -52,7 +52,7 @@ Findings of the design review
      - Loading the combined models costs about 7 s of CPU per ngspice process. One process per point comes to about 7,000 processes and 850 core-minutes.
      - blocks a requirement (CI within 60 minutes)
      - One process per cell, corner and table, with points stepped by ``alter`` at a 10 ps step. Kit cells are measured at one point per arc, outside the per-landing run.
-     - ``make lib`` printing its run count and core-seconds. Pending (``plan:views:liberty``).
+     - ``make lib`` prints its process count, simulations and core-seconds (4 processes, 2274 simulations, about 150 core-seconds on 8 cores).
    * - 8
      - Parallel work takes four times as long on 2 cores as on 8. The first release needs about 92 to 115 core-minutes plus 9 to 15 minutes serial, and signoff takes every core regardless of make's job count.
      - blocks a requirement (CI within 60 minutes)
@@ -87,7 +87,7 @@ Findings of the design review
      - ``lut4`` has 2^21 input vectors and ``sb_mux8`` has 2,048 legal states.
      - degrades
      - Leakage for every state of a cell with up to six inputs, at most sixteen stated states otherwise, plus cell leakage.
-     - ``arcs`` leakage items. Pending (``plan:views:liberty``).
+     - ``arcs`` leakage items pass. Every state of both slices is in the libraries (eight for ``mux2_tg``, the six that ``cfg_latch_1`` can hold).
 
 Second reading of the plan
 --------------------------
@@ -112,7 +112,7 @@ A second reading of the plan found three more cases, lettered A to C.
      - Liberty for an unbuffered ``mux2_tg`` hides the load at Y from the cell that drives it. With a 10 kohm driver, a 5 kohm gate, 3 fF at A0 and 20 fF at Y, STA gives 90 ps where the path takes about 228 ps.
      - blocks a requirement (Liberty)
      - Fixed in the circuit. ``mux2_tg`` has a two-inverter output buffer, so its input capacitance and delay do not depend on the load beyond Y.
-     - Held for the unbuffered mux: at tt 27 C with 20 fF at Y, the real path was 28 to 113 percent slower than the driver delay into the pin capacitance plus the ideal-ramp mux delay. With the buffered ``mux2_tg`` the two agreed within 3.4 percent (schematic runs in ``tests/cases/review/``). The check of one driver-plus-mux path against OpenSTA is pending until Liberty exists (``plan:review:mux_path``).
+     - Held for the unbuffered mux: at tt 27 C with 20 fF at Y, the real path was 28 to 113 percent slower than the driver delay into the pin capacitance plus the ideal-ramp mux delay. With the buffered ``mux2_tg`` the two agreed within 3.4 percent (schematic runs in ``tests/cases/review/``). Two driver-plus-mux paths (``mux2_tg`` into ``mux2_tg`` A0, ``cfg_latch_1`` into ``mux2_tg`` A1, 4 fF at Y) agree with OpenSTA on the typical library within 5.2 percent, against a tolerance of 10 percent, in ``tests/test_char_points.py`` on every CI run.
    * - C
      - Counting undamaged controls towards the 90 percent lets a study pass that misses on damaged slices. With 30 damaged cases and 15 controls, 26 of 30 damaged agree (86.7 percent) but 41 of 45 (91.1 percent) passes.
      - blocks a requirement (agreement)
@@ -138,7 +138,7 @@ with no part in it. Its five findings are numbered on from the first review.
      - The revised plan put characterisation after ``tap_cfg_1``, ``tile12`` and the dense slices, while the specification asks for the central cells, the routed block and the sequential cells with their arcs to pass first.
      - blocks a requirement
      - Characterisation is step 3 again, right after the routed block.
-     - ``liberty``, ``arcs`` and ``logic`` for the first slices before ``tap_cfg_1``. Pending (``plan:views:liberty``).
+     - ``liberty``, ``arcs`` and ``logic`` pass for ``cfg_latch_1`` and ``mux2_tg`` at tt and ss, before ``tap_cfg_1`` is drawn.
    * - 16
      - The gcfg straps stop 0.07 um inside the slice edges and meet only through top-cell jumpers. An Imsub that joins slices at their edges alone leaves the gcfg taps in the VGND partition and misses a bridge drawn in the top cell.
      - blocks sign-off
@@ -290,9 +290,6 @@ refers to.
    * - ``plan:block:floorplan``
      - the block's floorplan derived from the netlist
      - block review 5
-   * - ``plan:views:liberty``
-     - characterisation, Liberty with the gcfg ``pg_pin``, and Verilog
-     - 3, 7, 14
    * - ``plan:spec:latch_write``
      - latch write bench at -40, 27 and 125 C
      - 6
@@ -308,9 +305,6 @@ refers to.
    * - ``plan:cell:lut4``
      - ``lut4``, back at design review before it is drawn
      - 12, 13
-   * - ``plan:review:mux_path``
-     - driver plus ``mux2_tg`` path in OpenSTA against simulation
-     - B
    * - ``plan:review:weak_driver``
      - S to Y of ``mux2_tg`` with a latch on its data input
      - slice review 4

@@ -26,6 +26,8 @@ class Cell:
     leakage_states: tuple = ()
     cap_states: dict = field(default_factory=dict)
     state_pins: tuple = ()
+    standby: dict = field(default_factory=dict)
+    hidden: dict = field(default_factory=dict)
 
 
 # every combination of a few pins, in binary order
@@ -46,6 +48,7 @@ MUX2_TG = Cell(
         Arc("S", "Y", "negative_unate", ({"A0": 1, "A1": 0},), when="A0&!A1"),
     ),
     leakage_states=states(("A0", "A1", "S")),
+    hidden={"S": ({"A0": 0, "A1": 0}, {"A0": 1, "A1": 1})},
     cap_states={
         "A0": states(("A1", "S")),
         "A1": states(("A0", "S")),
@@ -69,6 +72,8 @@ CFG_LATCH_1 = Cell(
     latch={"data_in": "D", "enable": "WE"},
     store="x",
     state_pins=("Q",),
+    standby={"WE": 0},
+    hidden={"WE": ({"D": 0, "Q": 0}, {"D": 1, "Q": 1})},
     leakage_states=(
         {"D": 0, "WE": 0, "Q": 0}, {"D": 0, "WE": 0, "Q": 1},
         {"D": 1, "WE": 0, "Q": 0}, {"D": 1, "WE": 0, "Q": 1},
@@ -76,7 +81,7 @@ CFG_LATCH_1 = Cell(
     ),
     cap_states={
         "D": ({"WE": 1}, {"WE": 0, "Q": 0}, {"WE": 0, "Q": 1}),
-        "WE": ({"D": 0, "Q": 0}, {"D": 1, "Q": 1}),
+        "WE": ({"D": 0, "Q": 0}, {"D": 1, "Q": 1}, {"D": 1, "Q": 0}, {"D": 0, "Q": 1}),
     },
 )
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .cells import CELLS
 from .corners import CORNERS, CharError, model_lines
-from .measure import edge, integral, settled, value_at, worst
+from .measure import crossing, edge, integral, settled, value_at, worst
 from .spice import Session, read_data
 
 # table axes, in ns and pF
@@ -21,6 +21,7 @@ STEP = 10e-12
 RELTOL = 1e-4
 FAST_RAMP = 20e-12
 BISECTION_STEPS = 13
+PUSHOUT = 1.1
 SETTLE_OHMS = 1e5
 LEAK_GMIN = 1e-15
 
@@ -326,6 +327,36 @@ class Job:
             out[pin] = {"rise": rise["rise"], "fall": fall["fall"], "states": measured}
         return out
 
+    # input edges that leave every output standing
+
+    def hidden(self, session, slews):
+        out = {}
+        for pin, cases in self.cell.hidden.items():
+            out[pin] = []
+            for number, case in enumerate(cases):
+                rise, fall, windows = [], [], []
+                for row, slew in enumerate(slews):
+                    ramp_time = ramp(slew)
+                    stimulus, first = self.prepare(case, pin)
+                    second = first + ramp_time + 1.5e-9
+                    stop = second + ramp_time + 1.5e-9
+                    stimulus.step(pin, first, 1, ramp_time)
+                    stimulus.step(pin, second, 0, ramp_time)
+                    tag = f"hidden_{pin}_{number}_{row}"
+                    wave = self.simulate(session, stimulus, {}, stop, tag)
+                    for output in self.cell.outputs:
+                        level = wave[f"v(out_{output.lower()})"]
+                        if max(level) - min(level) >= 0.5 * self.vdd:
+                            raise CharError(f"{self.label} {tag}: {output} switches, so the edge "
+                                            f"is not hidden")
+                    draw_rise, returned_rise, _, _ = self.energy(wave, pin, first, second)
+                    draw_fall, returned_fall, _, _ = self.energy(wave, pin, second, stop)
+                    rise.append((draw_rise - returned_fall) * 1e12)
+                    fall.append((draw_fall - returned_rise) * 1e12)
+                    windows.append((second - first) * 1e9)
+                out[pin].append({"state": case, "rise": rise, "fall": fall, "window": windows})
+        return out
+
     def prepare(self, case, pin):
         """Levels for a case, writing the latch's store first where the case names it."""
         levels = {name: case.get(name, 0) for name in self.cell.inputs}
@@ -342,10 +373,14 @@ class Job:
 
     # latch constraints
 
-    def captured(self, session, stimulus, stop, expect, tag):
+    def written(self, session, stimulus, stop, expect, start, tag):
+        """Delay from start to Q's 50 percent point, or None unless Q ends at expect."""
         wave = self.simulate(session, stimulus, {}, stop, tag)
-        value = value_at(wave["time"], wave["v(out_q)"], stop, f"{self.label} {tag}")
-        return abs(value - expect * self.vdd) < 0.1 * self.vdd
+        label = f"{self.label} {tag}"
+        value = value_at(wave["time"], wave["v(out_q)"], stop, label)
+        if abs(value - expect * self.vdd) >= 0.1 * self.vdd:
+            return None
+        return crossing(wave["time"], wave["v(out_q)"], 0.5 * self.vdd, expect == 1, start, label) - start
 
     def bisect(self, session, trial, low, high, tag):
         """Least passing offset by bisection; low must fail and high must pass."""
@@ -361,14 +396,26 @@ class Job:
                 low = middle
         return high
 
+    def bisect_write(self, session, measure, low, high, tag):
+        """Least offset whose write lands within PUSHOUT of the write at the range's high end."""
+        reference = measure(high, f"{tag}_ref")
+        if reference is None:
+            raise CharError(f"{self.label} {tag}: fails even at {high * 1e9:.3g} ns")
+
+        def trial(offset, name):
+            delay = measure(offset, name)
+            return delay is not None and delay <= PUSHOUT * reference
+
+        return self.bisect(session, trial, low, high, tag)
+
     def setup_trial(self, session, value, we_slew, d_slew, offset, tag):
-        """D moves to value, offset before WE falls; pass if the latch keeps it."""
+        """D moves to value, offset before WE falls; the delay from D to Q if the latch keeps it."""
         we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
         we_mid = 3e-9 + d_ramp
         stimulus = Stimulus({"D": 1 - value, "WE": 1})
         stimulus.step("D", we_mid - offset - 0.5 * d_ramp, value, d_ramp)
         stimulus.step("WE", we_mid - 0.5 * we_ramp, 0, we_ramp)
-        return self.captured(session, stimulus, we_mid + we_ramp + 2e-9, value, tag)
+        return self.written(session, stimulus, we_mid + we_ramp + 2e-9, value, we_mid - offset, tag)
 
     def hold_trial(self, session, value, we_slew, d_slew, offset, tag):
         """D moves to value, offset after WE falls; pass if neither output moves half its swing."""
@@ -387,14 +434,14 @@ class Job:
         return True
 
     def width_trial(self, session, value, we_slew, width, tag):
-        """A WE pulse of a width writes value over its opposite."""
+        """A WE pulse of a width writes value over its opposite; the delay from WE to Q."""
         we_ramp = ramp(we_slew)
         stimulus = Stimulus({"D": 1 - value, "WE": 1})
         stimulus.step("WE", 0.05e-9, 0, FAST_RAMP)
         stimulus.step("D", 0.15e-9, value, FAST_RAMP)
         rise_mid = 0.4e-9 + 0.5 * we_ramp
         stimulus.pulse("WE", rise_mid, width, we_ramp)
-        return self.captured(session, stimulus, rise_mid + width + we_ramp + 2e-9, value, tag)
+        return self.written(session, stimulus, rise_mid + width + we_ramp + 2e-9, value, rise_mid, tag)
 
     def constraints(self, session, slews):
         size = len(slews)
@@ -404,7 +451,7 @@ class Job:
             for column, d_slew in enumerate(slews):
                 for value, edge_name in ((1, "rise"), (0, "fall")):
                     tag = f"setup_{edge_name}_{row}_{column}"
-                    out[f"setup_{edge_name}"][row][column] = 1e9 * self.bisect(
+                    out[f"setup_{edge_name}"][row][column] = 1e9 * self.bisect_write(
                         session, lambda offset, name: self.setup_trial(
                             session, value, we_slew, d_slew, offset, name),
                         -1.5e-9, 2.0e-9, tag)
@@ -418,7 +465,7 @@ class Job:
             widths = []
             for value in (1, 0):
                 tag = f"width_{value}_{row}"
-                widths.append(1e9 * self.bisect(
+                widths.append(1e9 * self.bisect_write(
                     session, lambda width, name: self.width_trial(session, value, we_slew, width, name),
                     1e-12, 3.0e-9, tag))
             out["width"].append(max(widths))
@@ -473,6 +520,7 @@ class Job:
                       "cap_slew": CAP_SLEW}
             result["arcs"] = self.arcs(session, slews, loads)
             result["capacitance"] = self.capacitance(session)
+            result["hidden"] = self.hidden(session, slews)
             if self.cell.latch:
                 result["constraint_slews"] = list(constraint_slews)
                 result["constraints"] = self.constraints(session, constraint_slews)

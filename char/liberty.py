@@ -60,11 +60,43 @@ def pin_note(cell, pin, cap):
 
 
 def when_text(state, cell):
+    """Leakage condition; a transparent latch's Q follows D, so it is left out."""
+    transparent = cell.latch and state.get(cell.latch["enable"]) == 1
     parts = []
     for name in list(cell.inputs) + list(cell.state_pins):
-        if name in state:
+        if name in state and not (transparent and name in cell.state_pins):
             parts.append(name if state[name] else f"!{name}")
     return "&".join(parts)
+
+
+def standby_leakage(cell, leakage):
+    """Mean leakage over the states a slice stands in; every state where none is named."""
+    states = [item for item in leakage
+              if all(item["state"].get(pin) == value for pin, value in cell.standby.items())]
+    if not states:
+        raise CharError(f"{cell.name}: no leakage state matches its standby {cell.standby}")
+    return sum(item["power_nw"] for item in states) / len(states)
+
+
+def max_capacitance(result, pin, limit):
+    """Largest load at which every arc into pin keeps its transition within limit."""
+    loads = result["loads"]
+    best = loads[-1]
+    for arc in result["arcs"]:
+        if arc["output"] != pin:
+            continue
+        for edge_name in ("rise", "fall"):
+            for row in arc["tables"][edge_name]["slew"]:
+                if row[0] > limit:
+                    raise CharError(f"{result['cell']}/{result['corner']}: {arc['pin']}->{pin} "
+                                    f"{edge_name} transition {row[0]:.3g} ns passes {limit} ns "
+                                    f"at the least load")
+                for column in range(1, len(loads)):
+                    if row[column] > limit:
+                        share = (limit - row[column - 1]) / (row[column] - row[column - 1])
+                        best = min(best, loads[column - 1] + share * (loads[column] - loads[column - 1]))
+                        break
+    return best
 
 
 def cell_group(result, area):
@@ -73,7 +105,7 @@ def cell_group(result, area):
     leakage = result["leakage"]
     leak_mean = sum(item["power_nw"] for item in leakage) / len(leakage)
     lines = [f"  cell ({cell.name}) {{", f"    area : {area:.4f};",
-             f"    cell_leakage_power : {number(leak_mean)};"]
+             f"    cell_leakage_power : {number(standby_leakage(cell, leakage))};"]
     for item in leakage:
         lines += ["    leakage_power () {", f'      when : "{when_text(item["state"], cell)}";',
                   f"      value : {number(item['power_nw'])};", "    }"]
@@ -104,6 +136,16 @@ def cell_group(result, area):
                   f"      fall_capacitance : {number(cap['fall'])};",
                   f"      max_transition : {number(result['slews'][-1])};",
                   "      related_power_pin : VPWR;", f"      related_ground_pin : {cell.ground};"]
+        for item in result.get("hidden", {}).get(pin, []):
+            lines += ["      internal_power () {", f'        when : "{when_text(item["state"], cell)}";']
+            for name in ("rise", "fall"):
+                energy = [value - leak_mean * window * 1e-6
+                          for value, window in zip(item[name], item["window"])]
+                if min(energy) <= 0:
+                    raise CharError(f"{cell.name}/{result['corner']}: {pin} {name} energy with "
+                                    f"{item['state']} is not positive")
+                lines += table(f"{name}_power", "input_energy_template", energy, 8)
+            lines.append("      }")
         if cell.latch and pin == cell.latch["enable"]:
             widths = result["constraints"]["width"]
             lines += ["      clock : true;", "      timing () {", f'        related_pin : "{pin}";',
@@ -123,7 +165,7 @@ def cell_group(result, area):
     # output pins
     for pin, function in cell.outputs.items():
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
-                  f"      max_capacitance : {number(result['loads'][-1])};",
+                  f"      max_capacitance : {number(max_capacitance(result, pin, result['slews'][-1]))};",
                   "      related_power_pin : VPWR;", f"      related_ground_pin : {cell.ground};"]
         for arc in result["arcs"]:
             if arc["output"] != pin:
@@ -195,7 +237,9 @@ def library(corner_name, results, areas):
              f'    index_1 ("{row(slews)}");', f'    index_2 ("{row(loads)}");', "  }",
              "  power_lut_template (energy_template) {", "    variable_1 : input_transition_time;",
              "    variable_2 : total_output_net_capacitance;",
-             f'    index_1 ("{row(slews)}");', f'    index_2 ("{row(loads)}");', "  }"]
+             f'    index_1 ("{row(slews)}");', f'    index_2 ("{row(loads)}");', "  }",
+             "  power_lut_template (input_energy_template) {", "    variable_1 : input_transition_time;",
+             f'    index_1 ("{row(slews)}");', "  }"]
     if constraint:
         lines += ["  lu_table_template (constraint_template) {", "    variable_1 : related_pin_transition;",
                   "    variable_2 : constrained_pin_transition;",

@@ -47,6 +47,13 @@ ROUTINE = [
 ROUTINE_RE = [re.compile(pattern + r"\s*$") for pattern in ROUTINE]
 
 
+def echoed_tail(line, sent):
+    """ngspice's line editor echoes a long command as '<' and its last characters."""
+    text = line.strip()
+    return text.startswith("<") and len(text) > 1 and any(
+        command.endswith(text[1:].strip()) for command in sent)
+
+
 def routine(line):
     return any(pattern.match(line.strip()) for pattern in ROUTINE_RE)
 
@@ -61,7 +68,7 @@ class Session:
         (self.folder / ".spiceinit").write_text(SPICEINIT)
         self.log = open(self.folder / "ngspice.log", "w")
         self.count = 0
-        env = dict(os.environ, OMP_NUM_THREADS="1")
+        env = dict(os.environ, OMP_NUM_THREADS="1", TERM="dumb")
         try:
             self.process = subprocess.Popen(
                 ["stdbuf", "-oL", *command, "-p", str(Path(deck).resolve())], cwd=self.folder, env=env,
@@ -100,7 +107,7 @@ class Session:
             lines.append(line)
         sent = {command.strip() for command in commands} | {f"echo {mark}"}
         for line in lines:
-            if line.strip() in sent:
+            if line.strip() in sent or echoed_tail(line, sent):
                 continue
             if accept and accept.match(line.strip()):
                 continue

@@ -50,16 +50,21 @@ def model(result, library_name):
         setup = max(constraints["setup_rise"][index][index], constraints["setup_fall"][index][index])
         hold = max(constraints["hold_rise"][index][index], constraints["hold_fall"][index][index])
         width = constraints["width"][index]
-        lines += ["  reg store;", "", "  always @(D or WE)", "    if (WE)", "      store = D;", "",
+        lines += ["  reg store;", "  reg notifier;", "",
+                  "  // write while WE is high; an unknown WE makes a differing store unknown",
+                  "  always @(D or WE)", "    if (WE === 1'b1)", "      store = D;",
+                  "    else if (WE !== 1'b0 && store !== D)", "      store = 1'bx;", "",
+                  "  // lose the store on a setup, hold or width violation",
+                  "  always @(notifier)", "    store = 1'bx;", "",
                   "  assign Q = store;", "  assign Q_N = ~store;", "", "  specify"]
         lines.append(f"    (D => Q) = {delays(result, lambda arc: (arc['pin'], arc['output']) == ('D', 'Q'))};")
         lines.append(f"    (D => Q_N) = "
                      f"{delays(result, lambda arc: (arc['pin'], arc['output']) == ('D', 'Q_N'))};")
-        lines.append(f"    (posedge WE => (Q +: D)) = "
+        lines.append(f"    (posedge WE => (Q : D)) = "
                      f"{delays(result, lambda arc: (arc['pin'], arc['output']) == ('WE', 'Q'))};")
-        lines.append(f"    (posedge WE => (Q_N -: D)) = "
+        lines.append(f"    (posedge WE => (Q_N : D)) = "
                      f"{delays(result, lambda arc: (arc['pin'], arc['output']) == ('WE', 'Q_N'))};")
-        lines.append(f"    $setuphold(negedge WE, D, {setup:.4f}, {hold:.4f});")
+        lines.append(f"    $setuphold(negedge WE, D, {setup:.4f}, {hold:.4f}, notifier);")
         lines.append(f"    $width(posedge WE, {width:.4f});")
         lines.append("  endspecify")
     else:

@@ -252,8 +252,11 @@ def fill(case, folder, values):
     return case
 
 
-def ngspice(folder, deck, names):
-    """Run a deck in batch mode and return the named figures it printed."""
+def ngspice(folder, deck, names, optional=()):
+    """Run a deck in batch mode and return the named figures it printed.
+
+    A figure named in optional may fail to measure, and then comes back as None.
+    """
     command = [tool("ngspice"), "-b", deck]
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=120,
@@ -261,7 +264,8 @@ def ngspice(folder, deck, names):
     output = result.stdout + result.stderr
     (folder / f"{deck}.log").write_text(output)
     assert result.returncode == 0, f"ngspice {deck} exited {result.returncode}: {output[-2000:]}"
-    errors = [line for line in output.splitlines() if re.search(r"error|failed", line, re.IGNORECASE)]
+    errors = [line for line in output.splitlines() if re.search(r"error|failed", line, re.IGNORECASE)
+              and not any(name.lower() in line.lower() for name in optional)]
     assert not errors, f"ngspice {deck}: " + " | ".join(errors)
     values = {}
     for line in output.splitlines():
@@ -270,13 +274,18 @@ def ngspice(folder, deck, names):
             values[match.group(1).lower()] = float(match.group(2))
     missing = [name for name in names if name.lower() not in values]
     assert not missing, f"ngspice {deck} printed no {missing}"
-    return {name: values[name.lower()] for name in names}
+    figures = {name: values[name.lower()] for name in names}
+    figures.update({name: values.get(name.lower()) for name in optional})
+    return figures
 
 
 # 1. setup and hold
 
-def constraint_trial(folder, vdd, temperature, kind, edge, offset, tag):
-    """One latch transient; True when the latch does what the constraint promises."""
+def constraint_trial(folder, vdd, temperature, kind, edge, offset, tag, reference=None):
+    """One latch transient; True when the latch does what the constraint promises.
+
+    With no reference, a setup trial returns its D to Q delay, or None if Q does not end at D.
+    """
     new = 1 if edge == "rise" else 0
     old = 1 - new
     lead = offset if kind == "setup" else -offset
@@ -285,7 +294,7 @@ def constraint_trial(folder, vdd, temperature, kind, edge, offset, tag):
     deck = fill("latch_setup.sp", run, {"vdd": vdd, "we_slew": WE_SLEW * 1e-9, "d_slew": D_SLEW * 1e-9,
                                         "lead": lead * 1e-9, "d_from": old, "d_to": new})
     names = ["we_fall", "d_cross", "q_end", "q_n_end", "q_high", "q_low", "q_n_high", "q_n_low"]
-    figures = ngspice(run, deck, names)
+    figures = ngspice(run, deck, names, optional=["q_cross"])
 
     # check the deck placed D where asked
     placed = (figures["we_fall"] - figures["d_cross"]) * 1e9
@@ -294,9 +303,17 @@ def constraint_trial(folder, vdd, temperature, kind, edge, offset, tag):
     if kind == "setup":
         held = abs(figures["q_end"] - new * vdd) < 0.1 * vdd \
             and abs(figures["q_n_end"] - old * vdd) < 0.1 * vdd
+        delay = None
+        if held:
+            assert figures["q_cross"] is not None, f"{tag}: Q ends at D but never crosses half the swing"
+            delay = (figures["q_cross"] - figures["d_cross"]) * 1e9
+        words = f", D to Q {delay:.4f} ns" if delay is not None else ""
         print(f"  {tag}: offset {offset:.4f} ns, Q ends {figures['q_end']:.3f} V, "
-              f"Q_N ends {figures['q_n_end']:.3f} V")
-        return held
+              f"Q_N ends {figures['q_n_end']:.3f} V{words}")
+        if reference is None:
+            return delay
+        # pass when the write lands within 10 percent of the reference delay
+        return delay is not None and delay <= 1.1 * reference
     q_move = max(abs(figures["q_high"] - old * vdd), abs(figures["q_low"] - old * vdd))
     q_n_move = max(abs(figures["q_n_high"] - new * vdd), abs(figures["q_n_low"] - new * vdd))
     print(f"  {tag}: offset {offset:.4f} ns, Q moves {q_move:.3f} V, Q_N moves {q_n_move:.3f} V")
@@ -317,8 +334,12 @@ def test_latch_constraint_point(kind, edge, tmp_path):
     safe = value + margin
     short = value - 0.3 * abs(value)
     print(f"{kind}_falling {edge}_constraint at WE {WE_SLEW} ns, D {D_SLEW} ns: Liberty {value:.4f} ns")
-    passes = constraint_trial(tmp_path, vdd, temperature, kind, edge, safe, "safe")
-    fails = not constraint_trial(tmp_path, vdd, temperature, kind, edge, short, "short")
+    reference = None
+    if kind == "setup":
+        reference = constraint_trial(tmp_path, vdd, temperature, kind, edge, 2.0, "reference")
+        assert reference is not None, f"setup {edge}: the latch fails even with 2 ns of setup"
+    passes = constraint_trial(tmp_path, vdd, temperature, kind, edge, safe, "safe", reference)
+    fails = not constraint_trial(tmp_path, vdd, temperature, kind, edge, short, "short", reference)
     assert passes, (f"{kind} {edge}: the latch fails at the Liberty's {value:.4f} ns plus a margin "
                     f"of {margin * 1e3:.1f} ps (tolerance 5 percent or 5 ps)")
     assert fails, (f"{kind} {edge}: the latch still passes at {short:.4f} ns, 30 percent short of "

@@ -10,10 +10,18 @@ module cfg_latch_1 (D, WE, Q, Q_N);
   output Q_N;
 
   reg store;
+  reg notifier;
 
+  // write while WE is high; an unknown WE makes a differing store unknown
   always @(D or WE)
-    if (WE)
+    if (WE === 1'b1)
       store = D;
+    else if (WE !== 1'b0 && store !== D)
+      store = 1'bx;
+
+  // lose the store on a setup, hold or width violation
+  always @(notifier)
+    store = 1'bx;
 
   assign Q = store;
   assign Q_N = ~store;
@@ -21,10 +29,10 @@ module cfg_latch_1 (D, WE, Q, Q_N);
   specify
     (D => Q) = (0.2441, 0.2224);
     (D => Q_N) = (0.1715, 0.1284);
-    (posedge WE => (Q +: D)) = (0.2795, 0.2290);
-    (posedge WE => (Q_N -: D)) = (0.1756, 0.1639);
-    $setuphold(negedge WE, D, 0.1927, -0.0363);
-    $width(posedge WE, 0.1430);
+    (posedge WE => (Q : D)) = (0.2795, 0.2290);
+    (posedge WE => (Q_N : D)) = (0.1756, 0.1639);
+    $setuphold(negedge WE, D, 0.2188, -0.0363, notifier);
+    $width(posedge WE, 0.1705);
   endspecify
 endmodule
 `endcelldefine

@@ -30,6 +30,7 @@ xlatch d we q q_n 0 0 vpwr vpwr 0 cfg_latch_1
 .tran 1p {stop} 0 5p
 .meas tran we_fall when v(we) = {0.5 * vdd} fall = 1
 .meas tran d_cross when v(d) = {0.5 * vdd} cross = 1
+.meas tran q_cross when v(q) = {0.5 * vdd} cross = 1
 .meas tran q_end find v(q) at = {stop - 10p}
 .meas tran q_n_end find v(q_n) at = {stop - 10p}
 .meas tran q_high max v(q)

@@ -1,0 +1,196 @@
+"""Liberty and Verilog views of the characteriser."""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from char.cells import CELLS
+from char.corners import CharError
+from char.liberty import max_capacitance, standby_leakage, when_text
+from char.spice import echoed_tail
+from char.verilog import SPECIFY_CONSTRAINT, SPECIFY_LOAD, SPECIFY_SLEW
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import slice_table  # noqa: E402
+
+TYPICAL = ROOT / "lib" / "imsub__tt_027C_1v80.lib"
+
+
+def read(path):
+    assert path.is_file(), f"no file at {path}"
+    return path.read_text()
+
+
+def timing_groups(library, cell, pin):
+    """Bodies of every timing group under a pin of a cell."""
+    cell_body = slice_table.group(library, f"cell ({cell})")
+    pin_body = slice_table.group(cell_body, f"pin ({pin})")
+    bodies = []
+    for match in re.finditer(r"timing\s*\(\s*\)\s*\{", pin_body):
+        bodies.append(slice_table.group(pin_body, match.group(0)[:-1].rstrip(), match.start()))
+    assert bodies, f"{cell}/{pin} has no timing group"
+    return bodies
+
+
+def table_at(library, body, name, first, second=None):
+    """A table of one timing group at a point; one-axis tables take first alone."""
+    found = re.search(name + r"\s*\(\s*(\w+)\s*\)\s*\{", body)
+    assert found, f"no {name} in the timing group"
+    values = slice_table.group(body, found.group(0)[:-1].rstrip(), found.start())
+    rows = [slice_table.numbers(row) for row in re.findall(r'"([^"]*)"', values)]
+    template = slice_table.group(library, f"lu_table_template ({found.group(1)})")
+    index_1 = slice_table.numbers(re.search(r'index_1\s*\(\s*"([^"]*)"', template).group(1))
+    if second is None:
+        assert len(rows) == 1, f"{name} is not one row"
+        return rows[0][index_1.index(first)]
+    index_2 = slice_table.numbers(re.search(r'index_2\s*\(\s*"([^"]*)"', template).group(1))
+    return rows[index_1.index(first)][index_2.index(second)]
+
+
+def arc_group(library, cell, pin, related, when=None, kind=None):
+    picked = []
+    for body in timing_groups(library, cell, pin):
+        if f'related_pin : "{related}";' not in body:
+            continue
+        if when is not None and f'when : "{when}";' not in body:
+            continue
+        if kind is not None and f"timing_type : {kind};" not in body:
+            continue
+        picked.append(body)
+    assert len(picked) == 1, f"{cell} {related}->{pin} when {when}: {len(picked)} timing groups"
+    return picked[0]
+
+
+SPECIFY_PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?:posedge )?(?P<related>\w+) => "
+                          r"\(?(?P<pin>\w+)(?: : \w+\))?\) = \((?P<rise>[-0-9.]+), (?P<fall>[-0-9.]+)\);")
+
+
+@pytest.mark.parametrize("cell", ["mux2_tg", "cfg_latch_1"])
+def test_specify_delays_are_the_stated_table_point(cell):
+    library = read(TYPICAL)
+    model = read(ROOT / "verilog" / f"{cell}.v")
+    paths = [match for match in map(SPECIFY_PATH.match, model.splitlines()) if match]
+    assert len(paths) == 4, f"{cell}.v: {len(paths)} specify paths, expected 4"
+    for path in paths:
+        when = None
+        if path["cond"]:
+            when = path["cond"].replace(" ", "")
+        body = arc_group(library, cell, path["pin"], path["related"], when=when)
+        for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            expected = table_at(library, body, table, SPECIFY_SLEW, SPECIFY_LOAD)
+            print(f"{cell} {path['related']}->{path['pin']} {edge}: specify {path[edge]}, "
+                  f"table {expected:.4f}")
+            assert float(path[edge]) == pytest.approx(expected, abs=1e-4)
+
+
+def test_specify_constraints_are_the_stated_table_point():
+    library = read(TYPICAL)
+    model = read(ROOT / "verilog" / "cfg_latch_1.v")
+    setuphold = re.search(r"\$setuphold\(negedge WE, D, ([-0-9.]+), ([-0-9.]+), notifier\);", model)
+    width = re.search(r"\$width\(posedge WE, ([-0-9.]+)\);", model)
+    assert setuphold and width, "cfg_latch_1.v has no $setuphold or $width"
+    point = SPECIFY_CONSTRAINT
+    for kind, written in (("setup", setuphold.group(1)), ("hold", setuphold.group(2))):
+        body = arc_group(library, "cfg_latch_1", "D", "WE", kind=f"{kind}_falling")
+        expected = max(table_at(library, body, "rise_constraint", point, point),
+                       table_at(library, body, "fall_constraint", point, point))
+        print(f"{kind}: specify {written}, table {expected:.4f}")
+        assert float(written) == pytest.approx(expected, abs=1e-4)
+    body = arc_group(library, "cfg_latch_1", "WE", "WE", kind="min_pulse_width")
+    expected = table_at(library, body, "rise_constraint", point)
+    print(f"width: specify {width.group(1)}, table {expected:.4f}")
+    assert float(width.group(1)) == pytest.approx(expected, abs=1e-4)
+
+
+def result_with(slew_rows_by_arc, loads=(0.001, 0.002, 0.004, 0.008, 0.016)):
+    arcs = []
+    for number, rows in enumerate(slew_rows_by_arc):
+        tables = {edge: {"slew": rows} for edge in ("rise", "fall")}
+        arcs.append({"pin": f"A{number}", "output": "Y", "tables": tables})
+    return {"cell": "demo", "corner": "tt", "loads": list(loads), "arcs": arcs}
+
+
+def test_max_capacitance_interpolates_where_transition_reaches_the_limit():
+    print("finding the load where the transition reaches 1.0 ns")
+    result = result_with([[[0.2, 0.4, 0.6, 0.8, 1.2]]])
+    assert max_capacitance(result, "Y", 1.0) == pytest.approx(0.012)
+
+
+def test_max_capacitance_takes_the_least_over_arcs_in_both_orders():
+    print("taking the least load over two arcs, in both orders")
+    early = [[0.2, 0.4, 1.2, 1.4, 1.6]]
+    late = [[0.2, 0.4, 0.6, 0.8, 1.2]]
+    assert max_capacitance(result_with([early, late]), "Y", 1.0) == pytest.approx(0.0035)
+    assert max_capacitance(result_with([late, early]), "Y", 1.0) == pytest.approx(0.0035)
+
+
+def test_max_capacitance_is_the_last_load_when_never_reached():
+    print("keeping the largest load")
+    assert max_capacitance(result_with([[[0.1, 0.2, 0.3, 0.4, 0.5]]]), "Y", 1.0) == 0.016
+
+
+def test_max_capacitance_fails_past_the_limit_at_the_least_load():
+    print("refusing a table past the limit at its least load")
+    with pytest.raises(CharError, match="at the least load"):
+        max_capacitance(result_with([[[1.01, 1.2, 1.3, 1.4, 1.5]]]), "Y", 1.0)
+
+
+def test_standby_leakage_averages_only_the_holding_states():
+    print("averaging the holding states of the latch, in both orders")
+    latch = CELLS["cfg_latch_1"]
+    holding = [{"state": {"D": 0, "WE": 0, "Q": 0}, "power_nw": 0.01},
+               {"state": {"D": 1, "WE": 0, "Q": 1}, "power_nw": 0.03}]
+    writing = [{"state": {"D": 1, "WE": 1, "Q": 1}, "power_nw": 0.5}]
+    assert standby_leakage(latch, holding + writing) == pytest.approx(0.02)
+    assert standby_leakage(latch, writing + holding) == pytest.approx(0.02)
+    with pytest.raises(CharError, match="no leakage state"):
+        standby_leakage(latch, writing)
+    mux = CELLS["mux2_tg"]
+    assert standby_leakage(mux, holding + writing) == pytest.approx(0.18)
+
+
+def test_when_text_leaves_out_q_while_transparent():
+    print("writing leakage conditions")
+    latch = CELLS["cfg_latch_1"]
+    assert when_text({"D": 1, "WE": 1, "Q": 1}, latch) == "D&WE"
+    assert when_text({"D": 1, "WE": 0, "Q": 0}, latch) == "D&!WE&!Q"
+
+
+def test_echoed_tail_takes_only_the_end_of_a_sent_command():
+    print("reading ngspice's echo of a long command")
+    sent = {"alter @vin_a[pwl] = [ 0 0 1e-10 1.8 ]"}
+    assert echoed_tail("<1e-10 1.8 ]", sent)
+    assert not echoed_tail("<1e-10 1.6 ]", sent)
+    assert not echoed_tail("<", sent)
+    assert not echoed_tail("1e-10 1.8 ]", sent)
+
+
+def bare_job():
+    from char.characterise import Job
+    job = Job.__new__(Job)
+    job.label = "cfg_latch_1/tt"
+    return job
+
+
+@pytest.mark.parametrize("late_delay, expected", [(1.1, 0.3e-9), (1.1001, 0.5e-9)])
+def test_write_bisection_takes_a_pushout_up_to_ten_percent(late_delay, expected):
+    print(f"bisecting with a late write of {late_delay} times the reference")
+
+    def measure(offset, name):
+        if offset >= 0.5e-9:
+            return 1.0
+        if offset >= 0.3e-9:
+            return late_delay
+        return None
+
+    found = bare_job().bisect_write(None, measure, -1.5e-9, 2.0e-9, "setup_rise_0_0")
+    assert found == pytest.approx(expected, abs=1e-12)
+
+
+def test_write_bisection_fails_when_the_reference_write_fails():
+    print("bisecting a latch that never writes")
+    with pytest.raises(CharError, match="fails even at 2 ns"):
+        bare_job().bisect_write(None, lambda offset, name: None, -1.5e-9, 2.0e-9, "setup_rise_0_0")

@@ -17,7 +17,7 @@ many at a time as the machine has cores, and prints the process count, the numbe
 simulations and the core-seconds::
 
    char: 4 ngspice processes, 4 at a time
-   char: 4 processes, 2274 simulations, 153.1 core-s, 57.0 s wall
+   char: 4 processes, 2382 simulations, 165.0 core-s, 61.2 s wall
 
 The outputs go to ``build/lib/`` and ``build/verilog/``. The committed copies in
 ``lib/`` and ``verilog/`` are generated files and say so in their first line.
@@ -148,24 +148,29 @@ bisecting, the characteriser checks that the range's ends fail and pass, and sto
 with the point named if they do not.
 
 - Setup: D moves to the new value that long before WE's falling 50 percent point.
-  The point passes when Q ends within 10 percent of the new value.
+  The point passes when Q ends within 10 percent of the new value and its delay
+  from D (50 to 50 percent) is at most 1.1 times the delay with 2 ns of setup. The
+  10 percent push-out is the kit's own ``violation_delay_degrade_pct``. A rule that
+  only read the final value passed writes whose D to Q delay was 2.3 to 2.8 times the
+  table's, so a path timed with the table arrived up to 0.4 ns early.
 - Hold: D moves to the new value that long after WE's falling 50 percent point. The
   point passes when neither Q nor Q_N moves by half the swing or more at any time.
   This is the rule by which signoff's ``arcs`` check judges a hold, and a rule that
   only read the final value gave holds 24 to 35 ps too short at the grid point that
   signoff re-simulates.
 - Pulse width: a WE high pulse of that width between its 50 percent points writes
-  the value opposite to the stored one. The larger width of the two values is
-  written. A pulse narrower than its ramp is drawn as a triangle that stops short of
-  the rail.
+  the value opposite to the stored one, with a WE to Q delay at most 1.1 times that of
+  a 3 ns pulse. The larger width of the two values is written. A pulse narrower than
+  its ramp is drawn as a triangle that stops short of the rail.
 
 Pin capacitance
 ---------------
 
-Pin capacitance is the charge that the input's source delivers during a ramp of
-0.1 ns, divided by the swing, for the rising and the falling edge. It is measured in
-every state of the other inputs (and of the stored value), and the largest is
-written. The inputs that feed a transmission gate load their driver much more while
+Pin capacitance is the charge that the input's source delivers during an edge with
+an input transition of 0.1 ns, divided by the swing, for the rising and the falling
+edge. It is measured in every state of the other inputs and of the stored value,
+writes of WE included, and the largest is written. For WE that is a write of 0 over
+a stored 1 (3.73 fF at tt, against 3.40 fF while D equals the stored value). The inputs that feed a transmission gate load their driver much more while
 the gate is on, so the library gives the on-state value and says in a comment beside
 the pin that the load depends on state:
 
@@ -185,7 +190,8 @@ the pin that the load depends on state:
      - 5.08 (S=1)
      - 1.05 (S=0)
 
-The figures are from ``make lib`` on commit cabc14a.
+Every figure of this guide that is not otherwise named is from ``make lib`` on commit
+34d58a4.
 
 Leakage
 -------
@@ -198,7 +204,11 @@ as the devices leak (at tt 27 C, 49 pW against 26 pW for one state of ``mux2_tg`
 A stored value is set with ``.nodeset`` on the storage node, and every state's
 outputs are checked against the cell's function before its figure is used.
 ``mux2_tg`` has all eight states of A0, A1 and S, and ``cfg_latch_1`` the six states
-of D, WE and Q that the latch can hold. ``cell_leakage_power`` is their mean.
+of D, WE and Q that the latch can hold. The two states with WE high are written with
+D and WE alone, because Q follows D there. ``cell_leakage_power`` is the mean of the
+states that a slice stands in: every state of ``mux2_tg``, and the four holding states
+of ``cfg_latch_1`` (WE low), because a configuration latch is written once and then
+holds. At tt that is 20.5 pW, against 17.8 pW over all six states.
 
 Internal energy
 ---------------
@@ -222,7 +232,7 @@ cell, and they are kept apart so that neither edge is understated:
 With VPB and VPWR on one source and no crediting, the rising edge of ``mux2_tg`` A0
 to Y at the smallest point came to 0.43 fJ, less than the load's 1.62 fJ, so its
 internal energy was negative. With both measures, the rising and falling edges at
-that point are 3.98 and 9.71 fJ at tt (``make lib`` on commit 56e3e14), against
+that point are 3.98 and 9.71 fJ at tt, against
 3.09 and 8.91 fJ for C times VDD
 squared of nodes Y and mb, and the smallest internal energy of any arc is 3.49 fJ
 (``mux2_tg`` A0 to Y rising, ss). The sum of a rising and a falling edge is the same
@@ -230,25 +240,45 @@ with or without either measure, because both charges return over a cycle, and th
 sum is what signoff's ``arcs`` check compares. The writer stops if any table entry is
 zero or negative.
 
+An input edge that leaves every output standing also costs energy: S of ``mux2_tg``
+while A0 equals A1, and WE of ``cfg_latch_1`` while D equals the stored value. These
+are written as ``internal_power`` groups on the input pin, with a ``when`` for each
+state, over the input transition alone. The characteriser checks that no output
+moves by half the swing in these runs. At tt and 0.01 ns an S cycle costs 10.4 fJ and
+a WE cycle 9.7 fJ.
+
+Each output's ``max_capacitance`` is the load at which its slowest transition reaches
+the largest input transition of the tables (1.0 ns), so that an output within its
+limit never drives an input past that input's ``max_transition``. At tt it is the
+table's largest load, 32 fF, and at ss about 25 fF for Q and Q_N of ``cfg_latch_1``.
+
 Verilog models
 --------------
 
 ``verilog/CELL.v`` holds a behavioural model (``assign`` for the mux, a level-sensitive
-``always`` for the latch) and a specify block. The delays are those of the typical
+``always`` for the latch) and a specify block. The latch model is pessimistic: a WE
+that is neither 0 nor 1 turns a store that differs from D unknown, and a setup or
+hold violation turns it unknown through a notifier. Yosys and Icarus Verilog read
+both models, and the edge paths carry no polarity operator because Yosys takes
+``-:`` for a part select. The delays are those of the typical
 library at an input transition of 0.1 ns and a load of 0.004 pF, and the latch's
 ``$setuphold`` and ``$width`` are read at 0.2 ns on both transitions. For the setup
 and hold, the larger of the rising and falling D values is written. S to Y of
 ``mux2_tg`` has two conditional paths, matching the two ``when`` arcs.
+``tests/test_char_views.py`` holds every specify value to its table entry within
+0.1 ps.
 
 Sign-off
 --------
 
 Signoff's ``logic``, ``liberty`` and ``arcs`` checks pass for both slices at both
-corners. In the full ``signoff run signoff/imsub.toml`` on commit 317fc8e, which
-ended SIGNOFF PASS, ``arcs`` passed 103 of 103 items: delay and slew at one grid point
-and at the table bends within 5 percent or 2 ps, setup, hold and pulse width with the
-cell working at each figure and disturbed 30 percent short of it, pin capacitance,
-three leakage states and each pin's rise plus fall energy within a factor of 1.35.
+corners. In the CI run of commit 34d58a4 on a fresh clone, ``signoff run
+signoff/imsub.toml`` ended SIGNOFF PASS, and ``arcs`` passed 107 of 107 items: delay
+and slew at one grid point and at the table bends within 5 percent or 2 ps, setup,
+hold and pulse width with the cell working at each figure and disturbed 30 percent
+short of it, pin capacitance, three leakage states and each pin's rise plus fall
+energy within a factor of 1.35. In that run ``make lib`` took 55.7 s wall and
+146.0 core-seconds on 8 cores, and the whole CI 1 minute 45 seconds.
 
 Point checks
 ------------
@@ -258,7 +288,7 @@ point, at tt, with a hand calculation or a second simulation in
 ``tests/test_char_points.py``, which runs with the other tests in ``make check``. Its
 inputs are in ``tests/cases/char/``, and every value is read from the committed
 library when the test runs. The figures below are from that test on commit
-56e3e14.
+34d58a4.
 
 .. list-table::
    :header-rows: 1
@@ -269,9 +299,9 @@ library when the test runs. The figures below are from that test on commit
      - Result
      - Tolerance
    * - setup, D rising and falling (WE 0.02 ns, D 0.2 ns)
-     - own deck writes the latch at the Liberty value plus the margin, and 30 percent short of it
-     - figures of 80.0 and 135.1 ps: at 85.0 and 141.8 ps the latch takes the new value, at 56.0 and 94.5 ps it does not
-     - 5 percent or 5 ps margin
+     - own deck writes the latch at the Liberty value plus the margin, and 30 percent short of it, against its D to Q delay with 2 ns of setup
+     - figures of 98.3 and 153.0 ps: at 103.3 and 160.7 ps the latch takes the new value within 7 and 5 percent of its delay, at 68.8 and 107.1 ps it does not take it
+     - 5 percent or 5 ps margin, 10 percent push-out
    * - hold, D rising and falling (same point)
      - same deck, D moving after WE falls
      - figures of -44.4 and -107.6 ps: at -39.4 and -102.2 ps both outputs stay within half the swing, at -57.7 and -139.9 ps they do not
@@ -315,9 +345,9 @@ reasons.
   tt, a 0.1 ns input and 8 fF, Q rises in 224 ps (20 to 80 percent) where the kit's
   ``dlxtp_1`` rises in about 97 ps at 9 fF. Q drives select inputs that stand still
   while the fabric runs, so its rise time matters only during configuration, while
-  the hvt pull-ups keep the standby leakage of thousands of latches low (17.8 pW mean
-  at tt against 53.4 pW for ``mux2_tg``). The slowdown of S to Y when a latch drives
-  a mux data input stays open as ``plan:review:weak_driver``.
+  the hvt pull-ups keep the standby leakage of thousands of latches low (20.5 pW in
+  the holding states at tt, against 53.4 pW for ``mux2_tg``). The slowdown of S to Y
+  when a latch drives a mux data input stays open as ``plan:review:weak_driver``.
 - ``mux2_tg`` uses standard-Vt pfets throughout, because it is on the data path. Its
   mean leakage at tt is 53.4 pW against the 4.0 pW that the kit's own typical library
   gives for ``mux2_1``. A variant with hvt pfets in the select inverter and the output

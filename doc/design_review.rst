@@ -262,6 +262,94 @@ diffusion sizes of the netlists from ``signoff extract``. Tap distances on the b
 were estimated by the reviewer's own script, not by the kit's rule, and Imsub, which
 will measure them, is not built yet.
 
+Review of the characterisation
+------------------------------
+
+The characteriser, the two libraries, the Verilog models and their place in the
+build were read by one further reviewer with no part in them, who ran ngspice,
+OpenSTA, Yosys and Icarus Verilog on copies of the project. Nine faults and one
+wording error were found. Two design choices that a probe of the first slices had
+flagged are recorded here too (rows A and B).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 11 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and status
+   * - 1
+     - Setup and pulse width only asked that Q end at the new value. At the written setup (tt, WE and D 0.2 ns), D to Q took 0.62 and 0.53 ns against 0.22 and 0.23 ns in the table, and at the written least pulse WE to Q took 0.54 ns against 0.22 ns, so a path timed with the table arrives up to 0.4 ns early.
+     - degrades
+     - Fixed. A write must also land within 1.1 times the delay of a write with 2 ns of setup or a 3 ns pulse, the kit's 10 percent push-out. Signoff's ``arcs`` check passes the new figures, with the cell working at each and disturbed 30 percent short of it.
+     - ``tests/test_char_points.py`` measures the push-out at the written setup, and ``tests/test_char_views.py`` runs the bisection just inside and just past 1.1.
+   * - 2
+     - ``cfg_latch_1`` puts the whole cell's internal energy on the arcs of both Q and Q_N, so OpenSTA's ``report_power`` counts a D edge twice (20.4 fJ a transition against 10.2 fJ in ngspice with both outputs loaded).
+     - degrades
+     - None in this issue. Signoff's ``arcs`` check compares each output pin's energy with everything the supplies give, so an arc that carried only its inverter's share would fail it. Recorded as a miss.
+     - Open (``plan:review:latch_energy``).
+   * - 3
+     - An input edge that moves no output had no energy: an S cycle of ``mux2_tg`` with A0 equal to A1 costs 9.3 fJ and a WE pulse that rewrites the stored value 8.5 fJ, and OpenSTA reported none.
+     - degrades
+     - Fixed. Input pins carry ``internal_power`` with a ``when`` for such states, over the input transition.
+     - Signoff's ``arcs`` compares each such pin's rise plus fall energy with ngspice, and passes.
+   * - 4
+     - ``cell_leakage_power`` of ``cfg_latch_1`` took in the two states with WE high, which a configuration latch does not stand in (13 percent low at tt, 26 percent at ss), and those states' conditions named Q, which OpenSTA weighs as a free signal.
+     - degrades
+     - Fixed. The figure is the mean of the holding states, and the WE-high conditions name D and WE alone.
+     - ``tests/test_char_views.py``, with unequal states in both orders.
+   * - 5
+     - OpenSTA takes the negative-unate D to Q_N arc of a latch group as a latch D to Q arc, timed rise to rise and fall to fall. With D rising fast and falling slowly, its worst Q_N arrival was 238 ps early. The kit's ``dlxbp_1`` is read the same way. Writing Q_N's function as ``!IQ`` puts the sense right but takes Q_N out of the latch group.
+     - degrades
+     - None. The library follows the latch group as Liberty defines it, and the limit is OpenSTA's. Recorded as a miss, because Q_N will drive the S_N selects of ``sb_mux4``.
+     - Open (``plan:review:qn_sense``).
+   * - 6
+     - The Verilog latch held its value while WE was x or z, and its timing checks had no notifier.
+     - degrades
+     - Fixed. A WE that is neither 0 nor 1 makes a differing store unknown, and ``$setuphold`` drives a notifier that makes the store unknown. Signoff's ``logic`` drives only 0 and 1 and passes.
+     - ``logic``; the model was run in Icarus Verilog and read by Yosys on this landing.
+   * - 7
+     - Every output allowed 32 fF, but at ss Q rises in 1.27 ns there, past every input's 1.0 ns ``max_transition``. One latch on eight S pins (30 fF) broke the slew limit with no capacitance violation.
+     - degrades
+     - Fixed. Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.0 ns (about 25 fF for Q and Q_N at ss).
+     - ``tests/test_char_views.py``, including two arcs in both orders.
+   * - 8
+     - Nothing tested which table entry each specify value is. Rise and fall swapped, or the specify load moved, passed every test and signoff's ``liberty`` and ``logic``.
+     - blocks a requirement
+     - Fixed. A test reads both models and the typical library and holds each specify delay, setup, hold and width to its stated table point within 0.1 ps.
+     - ``tests/test_char_views.py``.
+   * - 9
+     - WE's capacitance left out the states that write (D unlike the store), where WE loads its driver with 3.73 fF at tt against the 3.40 fF written.
+     - degrades
+     - Fixed. WE is measured in all four states of D and the store.
+     - Signoff's ``arcs`` capacitance item for WE (3.725 fF at tt).
+   * - 10
+     - The guide called the 20 to 80 percent transition of the capacitance run a ramp of 0.1 ns.
+     - cosmetic
+     - Fixed in the guide.
+     - None needed.
+   * - A
+     - Q of ``cfg_latch_1`` rises 2.3 times slower than the kit's ``dlxtp_1`` output (224 ps against about 97 ps at 8 to 9 fF, tt), because its pull-up is a 0.42 um hvt pfet.
+     - degrades
+     - Kept. Q drives selects that stand still while the fabric runs, and the hvt pull-ups keep the standby leakage of the configuration column low.
+     - ``doc/characterisation.rst``. The slowdown of S to Y with a latch on a mux data input stays open (``plan:review:weak_driver``).
+   * - B
+     - ``mux2_tg`` leaks 53.4 pW at tt against the 4.0 pW of ``mux2_1`` in the kit's own library, from standard-Vt pfets.
+     - degrades
+     - Kept for this release. A variant with hvt pfets in the select inverter and the buffer failed li.3 in Magic's and KLayout's DRC on a copy, because the template shifts the diffusion of hvt devices.
+     - The README's slice table, from the committed library.
+
+The reviewer also found sound: a rerun on 2 cores gave libraries and models equal
+byte for byte to the committed ones, the two side states of each ``mux2_tg`` data arc
+agree within 0.1 ps, OpenSTA reads both libraries without a warning and Yosys reads
+them, an ngspice error line stops the session, and every setup plus hold window is
+positive. Not looked at by the reviewer: signoff's own checks beyond ``liberty`` and
+``logic`` on copies, extraction fidelity, -40 C, an aborted ngspice transient, a
+crash of a worker in the process pool, and timing checks in a simulator other than
+Icarus Verilog.
+
 Pending keys
 ------------
 
@@ -308,3 +396,9 @@ refers to.
    * - ``plan:review:weak_driver``
      - S to Y of ``mux2_tg`` with a latch on its data input
      - slice review 4
+   * - ``plan:review:latch_energy``
+     - the latch's internal energy on both outputs, counted twice by OpenSTA
+     - characterisation review 2
+   * - ``plan:review:qn_sense``
+     - OpenSTA's sense of the latch's D to Q_N arc
+     - characterisation review 5

@@ -82,11 +82,12 @@ The table gives each slice's main arc at tt (1.80 V) from the committed
 `sky130_fd_sc_hd__tt_025C_1v80.lib` (25 C). Delays are interpolated at an input
 transition of 0.1 ns and a load of 0.004 pF, and leakage is each library's
 `cell_leakage_power`. `python3 tools/slice_table.py` prints the table, and these
-figures are its output on commit cabc14a.
+figures are its output on commit 34d58a4. The latch's leakage is the mean of its
+holding states, with WE low.
 
 | slice | arc | rise / fall (ps) | leakage (pW) | kit cell | kit rise / fall (ps) | kit leakage (pW) |
 |---|---|---|---|---|---|---|
-| `cfg_latch_1` | D to Q | 244 / 222 | 17.8 | `sky130_fd_sc_hd__dlxtp_1` | 345 / 253 | 7.9 |
+| `cfg_latch_1` | D to Q | 244 / 222 | 20.5 | `sky130_fd_sc_hd__dlxtp_1` | 345 / 253 | 7.9 |
 | `mux2_tg` | A0 to Y | 181 / 164 | 53.4 | `sky130_fd_sc_hd__mux2_1` | 142 / 306 | 4.0 |
 
 The kit's leakage comes from its own characterisation, not from the method in

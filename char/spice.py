@@ -32,17 +32,6 @@ ROUTINE = [
     r"Reference value : .*",
     r"ngspice \d+ -> .*",
     r"ngspice \d+ ->",
-    r"\*+",
-    r"\*\* ngspice-\d+ : Circuit level simulation program",
-    r"\*\* Compiled with .*",
-    r"\*\* The U\. C\. Berkeley CAD Group",
-    r"\*\* Copyright .*",
-    r"\*\* Please get your ngspice manual .*",
-    r"\*\* Please file your bug-reports .*",
-    r"\*\* Creation Date: .*",
-    r"\*\* ngspice-\d+ : .*",
-    r"Batch mode|Warning: Pipe mode.*",
-    r"\s*Warning: .*ic/.*",
 ]
 ROUTINE_RE = [re.compile(pattern + r"\s*$") for pattern in ROUTINE]
 

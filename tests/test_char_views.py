@@ -1,21 +1,17 @@
 """Liberty and Verilog views of the characteriser."""
 
 import re
-import sys
 from pathlib import Path
 
 import pytest
+from liberty_reader import Table, read_liberty
 
 from char.cells import CELLS
 from char.corners import CharError
 from char.liberty import max_capacitance, standby_leakage, when_text
 from char.spice import echoed_tail
 from char.verilog import SPECIFY_CONSTRAINT, SPECIFY_LOAD, SPECIFY_SLEW
-
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "tools"))
-import slice_table  # noqa: E402
-
 TYPICAL = ROOT / "lib" / "imsub__tt_027C_1v80.lib"
 
 
@@ -24,44 +20,9 @@ def read(path):
     return path.read_text()
 
 
-def timing_groups(library, cell, pin):
-    """Bodies of every timing group under a pin of a cell."""
-    cell_body = slice_table.group(library, f"cell ({cell})")
-    pin_body = slice_table.group(cell_body, f"pin ({pin})")
-    bodies = []
-    for match in re.finditer(r"timing\s*\(\s*\)\s*\{", pin_body):
-        bodies.append(slice_table.group(pin_body, match.group(0)[:-1].rstrip(), match.start()))
-    assert bodies, f"{cell}/{pin} has no timing group"
-    return bodies
-
-
-def table_at(library, body, name, first, second=None):
-    """A table of one timing group at a point; one-axis tables take first alone."""
-    found = re.search(name + r"\s*\(\s*(\w+)\s*\)\s*\{", body)
-    assert found, f"no {name} in the timing group"
-    values = slice_table.group(body, found.group(0)[:-1].rstrip(), found.start())
-    rows = [slice_table.numbers(row) for row in re.findall(r'"([^"]*)"', values)]
-    template = slice_table.group(library, f"lu_table_template ({found.group(1)})")
-    index_1 = slice_table.numbers(re.search(r'index_1\s*\(\s*"([^"]*)"', template).group(1))
-    if second is None:
-        assert len(rows) == 1, f"{name} is not one row"
-        return rows[0][index_1.index(first)]
-    index_2 = slice_table.numbers(re.search(r'index_2\s*\(\s*"([^"]*)"', template).group(1))
-    return rows[index_1.index(first)][index_2.index(second)]
-
-
-def arc_group(library, cell, pin, related, when=None, kind=None):
-    picked = []
-    for body in timing_groups(library, cell, pin):
-        if f'related_pin : "{related}";' not in body:
-            continue
-        if when is not None and f'when : "{when}";' not in body:
-            continue
-        if kind is not None and f"timing_type : {kind};" not in body:
-            continue
-        picked.append(body)
-    assert len(picked) == 1, f"{cell} {related}->{pin} when {when}: {len(picked)} timing groups"
-    return picked[0]
+def arc_group(library, cell, pin, related, **attributes):
+    """The one timing group of a cell's pin with a related pin and further attributes."""
+    return library.one("cell", cell).one("pin", pin).one("timing", related_pin=related, **attributes)
 
 
 SPECIFY_PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?:posedge )?(?P<related>\w+) => "
@@ -70,37 +31,35 @@ SPECIFY_PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?:posedge )?(?P<r
 
 @pytest.mark.parametrize("cell", ["mux2_tg", "cfg_latch_1"])
 def test_specify_delays_are_the_stated_table_point(cell):
-    library = read(TYPICAL)
+    library = read_liberty(TYPICAL)
     model = read(ROOT / "verilog" / f"{cell}.v")
     paths = [match for match in map(SPECIFY_PATH.match, model.splitlines()) if match]
     assert len(paths) == 4, f"{cell}.v: {len(paths)} specify paths, expected 4"
     for path in paths:
-        when = None
-        if path["cond"]:
-            when = path["cond"].replace(" ", "")
-        body = arc_group(library, cell, path["pin"], path["related"], when=when)
+        conditions = {"when": path["cond"].replace(" ", "")} if path["cond"] else {}
+        group = arc_group(library, cell, path["pin"], path["related"], **conditions)
         for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
-            expected = table_at(library, body, table, SPECIFY_SLEW, SPECIFY_LOAD)
+            expected = Table(library, group, table).at(SPECIFY_SLEW, SPECIFY_LOAD)
             print(f"{cell} {path['related']}->{path['pin']} {edge}: specify {path[edge]}, "
                   f"table {expected:.4f}")
             assert float(path[edge]) == pytest.approx(expected, abs=1e-4)
 
 
 def test_specify_constraints_are_the_stated_table_point():
-    library = read(TYPICAL)
+    library = read_liberty(TYPICAL)
     model = read(ROOT / "verilog" / "cfg_latch_1.v")
     setuphold = re.search(r"\$setuphold\(negedge WE, D, ([-0-9.]+), ([-0-9.]+), notifier\);", model)
     width = re.search(r"\$width\(posedge WE, ([-0-9.]+)\);", model)
     assert setuphold and width, "cfg_latch_1.v has no $setuphold or $width"
     point = SPECIFY_CONSTRAINT
     for kind, written in (("setup", setuphold.group(1)), ("hold", setuphold.group(2))):
-        body = arc_group(library, "cfg_latch_1", "D", "WE", kind=f"{kind}_falling")
-        expected = max(table_at(library, body, "rise_constraint", point, point),
-                       table_at(library, body, "fall_constraint", point, point))
+        group = arc_group(library, "cfg_latch_1", "D", "WE", timing_type=f"{kind}_falling")
+        expected = max(Table(library, group, "rise_constraint").at(point, point),
+                       Table(library, group, "fall_constraint").at(point, point))
         print(f"{kind}: specify {written}, table {expected:.4f}")
         assert float(written) == pytest.approx(expected, abs=1e-4)
-    body = arc_group(library, "cfg_latch_1", "WE", "WE", kind="min_pulse_width")
-    expected = table_at(library, body, "rise_constraint", point)
+    group = arc_group(library, "cfg_latch_1", "WE", "WE", timing_type="min_pulse_width")
+    expected = Table(library, group, "rise_constraint").at(point)
     print(f"width: specify {width.group(1)}, table {expected:.4f}")
     assert float(width.group(1)) == pytest.approx(expected, abs=1e-4)
 

@@ -7,7 +7,7 @@ STAGE = $(PYTHON) tools/stage.py
 PENDING = signoff/pending
 
 # routed block
-SLICES = tap_1 cfg_latch_1 mux2_tg fill_2 fill_3 fill_4
+SLICES = tap_1 tap_cfg_1 cfg_latch_1 mux2_tg fill_2 fill_3 fill_4
 KIT = $(PDK_ROOT)/sky130A
 TECH_LEF = $(KIT)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 LAYER_MAP = $(KIT)/libs.tech/klayout/tech/sky130A.map
@@ -35,9 +35,10 @@ $(VENV)/done:
 	PIP_NO_CACHE_DIR=1 $(VENV_PYTHON) -m pip install --quiet gdstk klayout networkx pytest
 	touch $@
 
-# draw every slice
+# draw every slice, then tile the arrays from the built slices
 gds: $(VENV)/done
 	$(STAGE) gds -- $(VENV_PYTHON) -m gen.build --out build
+	$(STAGE) tile -- $(VENV_PYTHON) -m gen.tile --out build
 
 # characterise the slices on the netlists that signoff extracts
 lib: gds

@@ -55,11 +55,18 @@ initialize_floorplan -site slice -die_area [list 0 0 $die_x1 $die_y1] \
   -core_area [list $core_x0 $core_y0 $core_x1 $core_y1]
 make_tracks
 
-# configuration column: every slice with a gcfg pin, one a row, placed first
-set column_x [expr {$core_x0 + $::env(BLOCK_COLUMN_SITE) * $site}]
+# configuration column: every slice with a gcfg pin, one a row, each with a tap_cfg_1 on its left
+set tap_master [[ord::get_db] findMaster tap_cfg_1]
+if {$tap_master eq "NULL"} {
+  fail "no LEF defines tap_cfg_1, so the configuration column's rows would have no gcfg tap"
+}
 set names {}
 foreach inst [$block getInsts] {
-  if {[[$inst getMaster] findMTerm gcfg] ne "NULL"} {
+  set master [$inst getMaster]
+  if {$master eq $tap_master} {
+    fail "the flow places tap_cfg_1 beside each latch itself, so [$inst getName] must come out of the netlist"
+  }
+  if {[$master findMTerm gcfg] ne "NULL"} {
     lappend names [$inst getName]
   }
 }
@@ -70,19 +77,45 @@ foreach name [lsort -dictionary $names] {
 if {[llength $latches] != $rows} {
   fail "the configuration column holds $rows slices, one a row, but the netlist has [llength $latches] with a gcfg pin"
 }
-for {set index 0} {$index < $rows} {incr index} {
-  set inst [lindex $latches $index]
-  $inst setOrient [expr {$index % 2 ? "MX" : "R0"}]
-  $inst setLocation [expr {round($column_x * $dbu)}] [expr {round(($core_y0 + $index * $row) * $dbu)}]
-  $inst setPlacementStatus FIRM
+
+# check that the column fits in the core
+set tap_width [expr {[$tap_master getWidth] / double($dbu)}]
+set latch_width [expr {[[[lindex $latches 0] getMaster] getWidth] / double($dbu)}]
+set column_width [expr {$tap_width + $latch_width}]
+set column_sites [expr {round($column_width / $site)}]
+if {$::env(BLOCK_COLUMN_SITE) + $column_sites > $core_sites} {
+  fail "the configuration column, $column_sites sites from site $::env(BLOCK_COLUMN_SITE), runs past the core's $core_sites sites"
 }
-set latch_width [expr {[[$inst getMaster] getWidth] / double($dbu)}]
-set blockage [create_blockage -region [list $column_x $core_y0 [expr {$column_x + $latch_width}] $core_y1]]
+
+# The tap goes on the latch's left, where both gcfg straps lie 1.02 um apart, so the
+# join below the core and the pin exclusion stay short.
+set column_x [expr {$core_x0 + $::env(BLOCK_COLUMN_SITE) * $site}]
+set taps {}
+for {set index 0} {$index < $rows} {incr index} {
+  set orient [expr {$index % 2 ? "MX" : "R0"}]
+  set y [expr {round(($core_y0 + $index * $row) * $dbu)}]
+  set tap [odb::dbInst_create $block $tap_master cfg_tap$index]
+  if {$tap eq "NULL"} {
+    fail "cannot create the configuration tap cfg_tap$index, because an instance of that name exists"
+  }
+  lappend taps $tap
+  set latch [lindex $latches $index]
+  foreach inst [list $tap $latch] x [list $column_x [expr {$column_x + $tap_width}]] {
+    $inst setOrient $orient
+    $inst setLocation [expr {round($x * $dbu)}] $y
+    $inst setPlacementStatus FIRM
+  }
+}
+set blockage [create_blockage -region [list $column_x $core_y0 [expr {$column_x + $column_width}] $core_y1]]
 
 # taps and endcaps
 tapcell -distance 14 -tapcell_master tap_1 -endcap_master tap_1
 
-# supplies: every VNB on VGND until the column has its own substrate tap
+# OpenROAD ties each pin by the first rule written that matches it and skips the later
+# ones as conflicts, so the latches' VNB rule must come before the VGND rule, and
+# global_connect must never run with -force.
+set latch_pattern "^([join [lmap inst $latches {regsub -all {\W} [$inst getName] {\\&}}] |])\$"
+add_global_connection -net gcfg -inst_pattern $latch_pattern -pin_pattern {^VNB$} -ground
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -pin_pattern {^VPB$}
 add_global_connection -net VGND -pin_pattern {^VGND$} -ground
@@ -91,13 +124,13 @@ add_global_connection -net gcfg -pin_pattern {^gcfg$} -ground
 global_connect
 
 # Keep both met4 stripes, and so every met1-to-met4 via stack, off the column, because
-# a stack's met2 reaches past the rail onto the gcfg strap. pdngen takes the offset to
+# a stack's met2 reaches past the rail onto a gcfg strap. pdngen takes the offset to
 # the first stripe's centre and the spacing between the stripes' edges, and a pitch of
 # the core's width leaves one pair.
 set stripe 1.6
 set stripe_clear 2.0
 set left_centre [expr {$column_x - $stripe_clear - $stripe / 2}]
-set right_centre [expr {$column_x + $latch_width + $stripe_clear + $stripe / 2}]
+set right_centre [expr {$column_x + $column_width + $stripe_clear + $stripe / 2}]
 set spacing [expr {$right_centre - $left_centre - $stripe}]
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins met4
@@ -108,15 +141,23 @@ add_pdn_stripe -grid grid -layer met4 -width $stripe -offset [expr {$left_centre
 add_pdn_connect -grid grid -layers {met1 met4}
 pdngen
 
-# place, keeping signal pins off the gcfg pin's stretch of edge
+# place, keeping signal pins off the stretch of edge below both gcfg wires
 set strap [[[lindex $latches end] findITerm gcfg] getBBox]
 set strap_x0 [$strap xMin]
 set strap_x1 [$strap xMax]
 set strap_top [$strap yMax]
-global_placement -skip_io -density 0.6
+set tap_strap [[[lindex $taps end] findITerm gcfg] getBBox]
+set tap_strap_x0 [$tap_strap xMin]
+set tap_strap_x1 [$tap_strap xMax]
+set tap_strap_top [$tap_strap yMax]
+
+# The placer diverges (GPL-0305) at a target density of 0.6 with the column at its
+# default site, so the target is 0.5.
+set density 0.5
+global_placement -skip_io -density $density
 place_pins -hor_layers met3 -ver_layers met2 \
-  -exclude bottom:[expr {$strap_x0 / double($dbu) - 1.0}]-[expr {$strap_x1 / double($dbu) + 1.0}]
-global_placement -density 0.6
+  -exclude bottom:[expr {$tap_strap_x0 / double($dbu) - 1.0}]-[expr {$strap_x1 / double($dbu) + 1.0}]
+global_placement -density $density
 
 # The library has no one-site spacer, so the placer keeps one-site gaps out.
 detailed_placement
@@ -126,11 +167,17 @@ filler_placement {fill_4 fill_3 fill_2}
 odb::dbBlockage_destroy $blockage
 check_placement -verbose
 
-# gcfg: one met2 strap over the column's straps, down to a pin on the bottom edge
+# gcfg: one met2 wire over the latches' straps down to a pin on the bottom edge, one over
+# the taps' straps, and a join between them in the margin below the core
 set met2 [$tech findLayer met2]
 set gcfg [$block findNet gcfg]
 set wire [odb::dbSWire_create $gcfg ROUTED]
+set strap_width [expr {$strap_x1 - $strap_x0}]
+set join_y0 [expr {round($core_y0 / 2.0 * $dbu) - $strap_width / 2}]
+set join_y1 [expr {$join_y0 + $strap_width}]
 odb::dbSBox_create $wire $met2 $strap_x0 0 $strap_x1 $strap_top STRIPE
+odb::dbSBox_create $wire $met2 $tap_strap_x0 $join_y0 $tap_strap_x1 $tap_strap_top STRIPE
+odb::dbSBox_create $wire $met2 $tap_strap_x0 $join_y0 $strap_x1 $join_y1 STRIPE
 set term [odb::dbBTerm_create $gcfg gcfg]
 $term setSigType GROUND
 $term setIoType INOUT

@@ -3,9 +3,10 @@ Routed block
 
 The routed block, ``column``, is a small piece of an eFPGA column built from the
 slices and placed and routed by OpenROAD. It holds a LUT2 and a four-stage routing
-chain, both configured by one column of eight ``cfg_latch_1``. It exists so that
-signoff's ``routed`` check can judge every row cell of the library in a real block,
-and you rebuild it with ``make block`` (part of ``make`` and ``make check``).
+chain, both configured by one column of eight ``cfg_latch_1``, each with a
+``tap_cfg_1`` beside it that ties the column's own substrate to ``gcfg``. It exists
+so that signoff's ``routed`` check can judge every row cell of the library in a real
+block, and you rebuild it with ``make block`` (part of ``make`` and ``make check``).
 
 Function
 --------
@@ -53,8 +54,8 @@ on down to the LUT output when bits 4 to 7 are all 0.
      - configuration ground, met2 pin on the bottom edge under the column
 
 The netlist, ``block/column.v``, is written as source. It uses every slice with
-devices, and the flow adds ``tap_1`` as tap and endcap and the fillers, so that the
-block holds every row cell of the library.
+devices, and the flow adds ``tap_cfg_1`` to the configuration column, ``tap_1`` as tap
+and endcap, and the fillers, so that the block holds every row cell of the library.
 
 Floorplan
 ---------
@@ -71,39 +72,25 @@ Floorplan
      - (2.72, 2.72) um, a whole number of rows and sites from the die origin, so that
        no row is lost
    * - Configuration column
-     - every slice with a gcfg pin, one a row in name order (``cfg0`` in the bottom
-       row to ``cfg7``), 20 sites from the core's left edge, placed before anything
-       else and FIRM, N in even rows and FS in odd rows
+     - 19 sites from site 20 of the core, placed before anything else and FIRM, N in
+       even rows and FS in odd rows (see below)
    * - Blockage
-     - a placement blockage over the column while taps, slices and fillers are placed,
-       lifted before ``check_placement``
+     - a placement blockage over the whole column while taps, slices and fillers are
+       placed, lifted before ``check_placement``
    * - Taps
      - ``tapcell`` with ``tap_1`` as tap and as endcap, taps 14 um apart
    * - Power
      - met1 rails on every row by ``pdngen``, one VGND stripe on met4 left of the
        column and one VPWR stripe right of it, 1.6 um wide and each 2 um clear of the
-       column, with met1-to-met4 via stacks
-   * - gcfg
-     - one met2 strap, 0.28 um wide, over the latches' gcfg straps from the die's
-       bottom edge to 0.07 um below the top row's top edge, drawn after placement
-   * - Bodies
-     - VPB to VPWR and VNB to VGND on every slice, the configuration column included
+       column's taps and latches, with met1-to-met4 via stacks
+   * - Placement
+     - ``global_placement`` at a target density of 0.5, before and after
+       ``place_pins``, then ``detailed_placement``
    * - Signal pins
-     - placed by ``place_pins`` on met2 and met3, clear of the gcfg pin
+     - placed by ``place_pins`` on met2 and met3, clear of the bottom edge under both
+       gcfg wires
    * - Fillers
      - ``fill_4``, ``fill_3`` and ``fill_2`` in every gap after detailed placement
-
-The script refuses a netlist whose slices with a gcfg pin do not fill the column
-exactly, one a row, because a configuration slice left to the placer would sit
-outside the column with its strap unjoined.
-
-The column is placed FIRM under a blockage, so that neither ``tapcell`` nor the
-placer can put another slice between the latches. The configuration slices flip in x
-only, so every latch keeps its strap at the same x in N and FS rows, and the one
-met2 strap joins them all. A strap drawn before placement trips the placer's check
-for blocked layers, so it is drawn after the fillers. ``check_placement`` counts a
-slice under a blockage as out of its row, so the blockage is lifted just before that
-check.
 
 The met4 stripes keep off the column because a met1-to-met4 via stack reaches 0.185
 um from the rail centre in met2 and would land on a gcfg strap. The script places
@@ -112,14 +99,8 @@ pitch to the core's width so that no second pair repeats over the column. With n
 stripe over the column, no via stack is placed there. Signoff's LVS of the block
 would show such a short as a merged gcfg and supply.
 
-The configuration column's bodies are tied to VGND in this landing, because the
-column has no substrate of its own yet. Once ``tap_cfg_1`` and the substrate-cut
-marker exist, the marker is drawn as the union of the configuration instances and
-their VNB goes to gcfg, ahead of the rule that ties every other VNB to VGND. Until
-then this is the pending row ``plan:block:cfg_body``.
-
 OpenROAD runs with 2 threads and router seed 1. Two runs with these settings, and
-one with 8 threads, wrote the same DEF.
+one with 4 threads, wrote the same DEF.
 
 The floorplan's numbers are Makefile variables, so that you can try another
 floorplan without editing the script.
@@ -153,17 +134,87 @@ floorplan without editing the script.
      - ``build/block``
      - output folder
 
-Only some column sites place. A review of the block ran 36 column sites on a
-56-site core, and 12 of them got through placement and the power grid, while the
-others stopped in the placer or in ``pdngen``. Every such stop ends the flow with an error, never with a
-bad block, and ``plan:block:floorplan`` keeps the work of deriving the floorplan
-from the netlist open.
+Only some column sites place. A sweep of ``BLOCK_COLUMN_SITE`` from 0 to 62, with
+the script of this landing and the other defaults, ran through routing and the
+antenna check at sites 2, 4 to 37 and 45 to 49. At sites 0 and 1 the left endcaps
+overlap the column's taps and ``detailed_placement`` stops, and at site 3 the
+filler placement finds a one-site gap beside the endcap. At sites 38 to 44 the
+placer diverges (GPL-0305), and from site 50 on ``pdngen`` finds no room for the
+right stripe. Every such stop ends the flow with an error, never with a bad block,
+and ``plan:block:floorplan`` keeps the work of deriving the floorplan from the
+netlist open.
+
+The placer's target density is 0.5. At 0.6, the value before the taps joined the
+column, the same sweep also diverged at sites 20 and 21, the default among them,
+and at site 38 it ran through.
 
 The core is 81 sites wide so that the block shows a case that a narrower one did
 not: a tap in one row ends one site away from a slice in the row that shares its
 rail, with fillers on both sides of the rail between them. That is the case that
 the fillers' rail bands exist for, so ``routed`` proves them on every run, and the
 fault below plants their loss.
+
+Configuration column
+--------------------
+
+The configuration column holds every slice with a gcfg pin, one a row in name order
+(``cfg0`` in the bottom row to ``cfg7``), and a ``tap_cfg_1`` on the left of each.
+The script creates the taps itself (``cfg_tap0`` to ``cfg_tap7``), places each in
+its latch's row and orientation, and fixes both FIRM. Each row's tap lies in the
+substrate strip of that row, so every strip that the column crosses has a gcfg tap,
+and the taps and latches abut with no gap. The taps sit on the left because there
+both gcfg straps lie at the column's left edge, 1.02 um apart, and the wire that
+joins them and the stretch of edge kept free of pins stay short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Item
+     - Choice
+   * - Slices
+     - ``tap_cfg_1`` (3 sites) then ``cfg_latch_1`` (16 sites) in every row, from
+       ``BLOCK_COLUMN_SITE``
+   * - Substrate-cut marker
+     - 81/53, the union of the prBoundary (235/4) boxes of every instance whose
+       master has a gcfg pin, drawn by ``block/merge.py`` in the top cell
+   * - Bodies
+     - VNB of the latches to gcfg, VNB of every other slice to VGND, every VPB to
+       VPWR
+   * - gcfg wiring
+     - met2, 0.28 um wide: one wire over the latches' straps from the die's bottom
+       edge, one over the taps' straps, each to 0.07 um below the top row's top edge,
+       and a join between them in the middle of the margin below the core
+   * - gcfg pin
+     - met2, 1 um long, on the bottom edge under the latches' wire
+
+The column is placed FIRM under a blockage, so that neither ``tapcell`` nor the
+placer can put another slice into it. A ``tap_1`` there would tie the marked
+substrate to VGND. The configuration slices flip in x only, so every latch and every
+tap keeps its strap at the same x in N and FS rows, and one wire over each set of
+straps joins them. No gcfg met2 crosses a slice except over its own strap, because
+the join lies in the margin. A wire drawn before placement trips the placer's check
+for blocked layers, so the wires are drawn after the fillers. ``check_placement``
+counts a slice under a blockage as out of its row, so the blockage is lifted just
+before that check.
+
+The marker is taken from the prBoundary boxes and not from the instances' bounding
+boxes, because the nwell reaches 0.19 um past the slice and would carry the marker
+into the neighbouring slices. Under the marker the latches' nfets sit on
+their own substrate, which only the taps' p-taps reach, so their VNB is on gcfg.
+Outside it every p-tap ties the common substrate to VGND. A ``tap_cfg_1`` outside
+the marker would short gcfg to VGND through that substrate.
+
+OpenROAD ties each pin by the first global connection written that matches it and
+skips any later rule as a conflict. So the script writes the rule that ties the
+latches' VNB to gcfg (``-inst_pattern`` naming exactly the latches) ahead of the rule
+that ties every VNB to VGND, and never runs ``global_connect -force``, which would
+let the later rule win. In ``column.def`` the latches' VNB appear in the special net
+gcfg and the muxes' VNB in VGND. If the VGND rule comes first, every VNB lands on
+VGND, and signoff's LVS of the block reports that port vgnd lacks the latches' 56
+nfet bodies and port gcfg has them. Signoff builds the block's expected netlist from
+the DEF, so its LVS judges both connections, and the project has no check of its own
+for them.
 
 Gaps and fillers
 ----------------
@@ -216,9 +267,18 @@ below. ``tests/test_block.py`` runs each one.
    * - a cell with no LEF macro
      - ``block: cannot link column from PATH: an instance names a cell that no LEF
        defines``, after OpenROAD's ORD-2013 line naming the instance and the cell
+   * - no LEF that defines ``tap_cfg_1``
+     - ``block: no LEF defines tap_cfg_1, so the configuration column's rows would
+       have no gcfg tap``
+   * - a ``tap_cfg_1`` in the netlist
+     - ``block: the flow places tap_cfg_1 beside each latch itself, so NAME must come
+       out of the netlist``
    * - slices with a gcfg pin that do not fill the column, one a row
      - ``block: the configuration column holds 8 slices, one a row, but the netlist
        has N with a gcfg pin``
+   * - a column that runs past the core (for example ``BLOCK_COLUMN_SITE=70``)
+     - ``block: the configuration column, 19 sites from site S, runs past the core's
+       N sites``
    * - a net that breaks the antenna rules after routing (for example with
        ``BLOCK_MARGIN=100.64``, which stretches the pin nets)
      - ``block: N nets break the antenna rules (see PATH/antenna.rpt)``
@@ -231,7 +291,10 @@ routed, with fillers and taps), ``column.gds``, ``column.png``, the router's and
 the antenna checker's reports and ``flow.log``. ``block/merge.py`` writes the GDS
 with klayout.db. It reads the DEF with the kit's LEF/DEF layer map
 (``sky130A.map``) and takes every placed slice from its own GDS, never from LEF
-geometry, and stops when a slice has no GDS (``tests/test_block.py`` runs that case). ``block/picture.py`` draws
+geometry, and stops when a slice has no GDS (``tests/test_block.py`` runs that case).
+It then draws the substrate-cut marker and prints the number of configuration
+instances under it and the marker's area. ``tests/test_block.py`` checks that the
+marker is one rectangle over the column's prBoundary boxes. ``block/picture.py`` draws
 ``column.png`` in KLayout in batch mode, with the kit's layer colours. Neither the
 GDS nor the picture is committed.
 
@@ -239,7 +302,8 @@ Routing report
 --------------
 
 The figures below come from ``make block`` run on 2026-12-19 on an 8-core machine,
-on commit cbb79f2, and from ``signoff run signoff/imsub.toml`` on the same build.
+on commit cd4035c with the configuration column's taps added, and from
+``signoff run signoff/imsub.toml -j 4 --only routed -v`` on the same build.
 
 .. list-table::
    :header-rows: 1
@@ -253,23 +317,27 @@ on commit cbb79f2, and from ``signoff run signoff/imsub.toml`` on the same build
      - 27.54 by 21.76 um, 8 rows of 81 sites
    * - Slices
      - 8 ``cfg_latch_1``, 7 ``mux2_tg``
+   * - Configuration taps
+     - 8 ``tap_cfg_1``
    * - Taps and endcaps
      - 23 ``tap_1`` (16 endcaps, 7 taps)
    * - Fillers
-     - 80 ``fill_4``, 11 ``fill_3``, 8 ``fill_2``
+     - 75 ``fill_4``, 7 ``fill_3``, 12 ``fill_2``
+   * - Substrate-cut marker
+     - one rectangle over 16 instances, 6.46 by 21.76 um (140.57 um2)
    * - Utilisation
-     - 43.1 percent (slices and taps over the core, fillers left out)
+     - 46.8 percent (slices and taps over the core, fillers left out)
    * - Detailed-route violations
-     - 11 after the first pass, 0 after repair
+     - 10 after the first pass, 0 after repair
    * - Signal wire length
-     - 278 um, with 121 vias
+     - 308 um, with 130 vias
    * - Antenna violations (``check_antennas``)
      - 0 nets, 0 pins
    * - Run time of ``make block``
-     - OpenROAD 4.4 s wall and 6.5 core-s, merge 0.3 s, picture 2.7 s
+     - OpenROAD 4.6 s wall and 6.5 core-s, merge 0.2 s, picture 2.6 s
    * - Signoff ``routed``
-     - 9 of 9 items: every row cell used as drawn, LVS 182 devices matched, Magic and
-       KLayout DRC with no violation
+     - 10 of 10 items in 6 s: every row cell used as drawn (``tap_cfg_1`` included),
+       LVS 182 devices matched, Magic and KLayout DRC with no violation
 
 Signoff does not check the block's antennas or density, and the block has no timing
 constraints. The antenna figure is OpenROAD's ``check_antennas`` with the

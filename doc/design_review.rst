@@ -27,12 +27,12 @@ Findings of the design review
      - In rows N, FS, N, VPWR and VGND each lie in two pieces. A ``row = false`` cell joins only the ports in ``joined``, so LVS reports an open port or puts row 3's pfets on an unnamed net, and both LVS faults are refused.
      - blocks sign-off
      - Every rail piece is labelled, and ``tile12`` sets ``joined = ["VPWR", "VGND"]``.
-     - ``lvs:tile12`` clean, and its two ``[[fault]]`` entries. Pending (``plan:array:tile12``).
+     - ``lvs:tile12`` passes on the clean tile, with the note that the pieces of VPWR and VGND are taken as joined, and both ``[[fault]]`` entries on it (``tap_removed``, ``marker_deleted``) are caught by ``lvs:tile12`` in every CI run (``doc/tile.rst``).
    * - 3
      - A ``row = false`` cell without Verilog stops the logic check, and the name gcfg matches neither of signoff's supply patterns.
      - blocks sign-off
      - Structural Verilog for ``tile12``, ``bias = {gcfg = "0"}``, and gcfg a primary_ground ``pg_pin`` in Liberty.
-     - ``cfg_latch_1`` has ``bias = {gcfg = "0"}`` in ``signoff/imsub.toml``, and gcfg is a ``primary_ground`` ``pg_pin`` and the related ground of Q and Q_N in both libraries, which ``liberty`` and ``logic`` pass. ``logic:tile12`` is pending (``plan:array:tile12``).
+     - ``cfg_latch_1`` has ``bias = {gcfg = "0"}`` in ``signoff/imsub.toml``, and gcfg is a ``primary_ground`` ``pg_pin`` and the related ground of Q and Q_N in both libraries, which ``liberty`` and ``logic`` pass. ``tile12`` has its structural Verilog (``cells/tile12/tile12.v``) and ``bias = {gcfg = "0"}``, and ``logic:tile12`` passes at tt and ss on a sample of the input vectors.
    * - 4
      - A 0.28 um gcfg strap that ends on the cell edge comes 0.06 um from another slice's met2 in signoff's abutment rows (met2.2). Such a pair occurs in most width sets.
      - blocks sign-off
@@ -42,7 +42,7 @@ Findings of the design review
      - The platform's global connection ties every VNB to VGND, while Magic puts the bodies under the marker on gcfg. A slice placed into a gap under the marker also joins gcfg to VGND through the substrate.
      - blocks sign-off
      - The configuration column is placed first under a placement blockage, and its VNB is tied to gcfg ahead of the VGND rule.
-     - ``routed`` passes on the block of ``doc/block.rst``, whose column is placed first, FIRM under a blockage. Signoff builds the block's expected netlist from the DEF with its global connections, so its LVS judges the body ties, and the DEF test of the first plan was dropped. Every VNB, the column's included, goes to VGND until ``tap_cfg_1`` and the marker exist. Pending (``plan:block:cfg_body``).
+     - ``routed`` passes on the block of ``doc/block.rst``, whose column of latches and ``tap_cfg_1`` is placed first, FIRM under a blockage, and lies under a substrate-cut marker that ``block/merge.py`` draws as the union of the column's instances. The latches' VNB rule is written before the VGND rule, because OpenROAD ties a pin by the first rule that matches it. Signoff builds the block's expected netlist from the DEF with its global connections, so its LVS judges the body ties, and the DEF test of the first plan was dropped. A copy with the two rules swapped failed ``routed`` in LVS (56 nfet bodies on gcfg, not VGND), and a copy with the marker deleted failed it with VGND and gcfg shorted.
    * - 6
      - An input stage that overpowers the feedback, with every device at 0.42/0.15 um, lifts the stored node only to 0.31 V against a 0.68 V switching point at ss and -40 C (0.44 against 0.72 V at ss and 125 C, 0.48 against 0.78 V at tt).
      - blocks a requirement (latch write)
@@ -148,12 +148,12 @@ with no part in it. Its five findings are numbered on from the first review.
      - A ``tile12.cdl`` generated from the composition table that places the layout lets a latch drawn outside the marker match its netlist.
      - blocks a requirement
      - The tile's CDL and Verilog are written as source.
-     - ``lvs:tile12``. Pending (``plan:array:tile12``).
+     - ``cells/tile12/tile12.cdl`` and ``cells/tile12/tile12.v`` are written by hand, and ``lvs:tile12`` passes. The ``marker_deleted`` fault shows that a latch whose substrate is not marked no longer matches.
    * - 18
      - Rows of 12 and 15 sites under one marker leave a 3-site hole, and ``tapcell`` can put a ``tap_1`` there, whose p-tap joins gcfg to VGND through the marked substrate.
      - blocks sign-off
      - The column is placed under a placement blockage, and the marker is the union of the configuration instances.
-     - The block places its column FIRM under a blockage while taps, slices and fillers go in, and ``routed`` passes. The marker comes with ``tap_cfg_1`` (``plan:block:cfg_body``).
+     - The block places its column FIRM under a blockage while taps, slices and fillers go in, the marker is the union of the column's latches and ``tap_cfg_1`` instances (one rectangle, 9.52 to 15.98 um by 2.72 to 24.48 um), and ``routed`` passes. ``tests/test_block.py`` holds the marker to the column's boundary.
    * - 19
      - Imsub reads GDS through klayout.db, but the virtual environment held only gdstk, networkx and pytest and cannot see the system's module.
      - blocks sign-off
@@ -369,12 +369,6 @@ refers to.
    * - ``plan:imsub:cli``
      - Imsub's exit status for inputs it cannot check
      - 11
-   * - ``plan:array:tile12``
-     - ``tile12`` with its CDL, Verilog, LEF and LVS faults
-     - 2, 3
-   * - ``plan:block:cfg_body``
-     - configuration bodies of the block on gcfg, with ``tap_cfg_1`` under the marker
-     - 5
    * - ``plan:block:floorplan``
      - the block's floorplan derived from the netlist
      - block review 5

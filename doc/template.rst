@@ -70,7 +70,9 @@ Template
      - met2 strap 0.28 um wide centred 0.51 um from the left side, from 0.07 um above the
        bottom edge to 0.07 um below the top edge, with a met2 bus at the n contacts
      - A strap that ends on the edge breaks met2.2 against other slices. Arrays and the
-       block join the straps across row boundaries.
+       block join the straps across row boundaries. The x is ``gcfg_x`` of the rule
+       table's template, shared by every configuration slice, so straps line up in a
+       column.
    * - Body ports
      - VPB label on 64/5 and LEF pin on nwell; VNB label on 64/59 and LEF pin on pwell
      - Explicit body ports. ``tap_1`` has neither, because it ties the wells to its own
@@ -93,7 +95,8 @@ Template
      - The CDL ``.subckt`` line and the LEF agree.
 
 The substrate-cut marker (81/53) is never drawn inside a slice. The array
-generator draws it over the configuration column.
+generator draws it over the configuration column (``doc/tile.rst``), and the block
+script over the block's column (``doc/block.rst``).
 
 Wiring style
 ------------
@@ -128,6 +131,10 @@ Slices
        Q_N; pull-downs to gcfg
      - 5.44 x 2.72
      - 14.80
+   * - ``tap_cfg_1``
+     - n-tap to VPWR, p-tap to gcfg through the gcfg strap, no device
+     - 1.02 x 2.72
+     - 2.77
    * - ``mux2_tg``
      - select inverter, two transmission gates, two-inverter output buffer
      - 5.10 x 2.72
@@ -177,6 +184,47 @@ that removes the bands.
 two ports, and its ties to the wells are judged by the body comparison of the routed
 check.
 
+Configuration tap
+-----------------
+
+``tap_cfg_1`` ties the nwell to VPWR, as ``tap_1`` does, and the substrate to gcfg in
+place of VGND. You use it only in a configuration column, under the substrate-cut
+marker (81/53) that the array generator or the block script draws over that column.
+There the marker makes the column's substrate a node of its own, Magic's isosub
+region, and the p-tap of ``tap_cfg_1`` holds it at gcfg, which is also the body
+(VNB) of every configuration latch in the column. Outside a marker, the p-tap would
+tie gcfg to the common substrate, which the VGND taps of every other slice hold, so
+gcfg and VGND would be one node in extraction. gcfg and VGND are meant to meet only
+through the substrate resistance under the marker's edge, never as one net.
+
+The slice is three sites wide. Its gcfg strap sits at the template's x (0.51 um),
+and the met2 pad of the p-tap's via stack must land on it while the met1 pad keeps
+m1.2 from the VGND rail tie at the left edge, which two sites cannot hold. It has
+no VPB or VNB pin, like ``tap_1``, and carries ``SYMMETRY X``, like the latch, so
+that its strap stays in the column's strap line. Its VGND li1 rail is tied to the
+met1 rail left of the p-tap, so that no li1 lies on no net.
+
+Signoff judges the slice as it judges ``tap_1``:
+
+* ``drc`` places it between two ``tap_1`` slices. The kit's rules are geometric, so
+  its p-tap next to a ``tap_1`` p-tap in one substrate is no violation there, and
+  Magic and the KLayout deck find none. Nothing in ``drc`` extracts that placement,
+  so the short that it would be outside a marker is not judged by ``drc``.
+* ``lvs`` extracts the slice alone. It has no device, so its netlist holds only its
+  three ports (VGND, VPWR, gcfg), and its ties to the wells are not judged in its
+  own cell.
+* ``abutment`` lays it beside every row cell in every flip.
+* The ties are judged where the slice is used: ``lvs:tile12`` extracts the tile
+  with its marker, and ``routed`` extracts the block with its column's marker.
+  Both compare every transistor's body. The tile's fault that deletes the marker
+  shows the short that a ``tap_cfg_1`` makes outside one (``doc/tile.rst``).
+
+The configuration says ``verilog = ""`` for ``tap_cfg_1``. The slice has no logic
+and no model, like ``tap_1``, but signoff 1.6c asks for a Verilog file for it, even
+with ``bias = {gcfg = "0"}``, because it does not take the name gcfg for a supply.
+With the default taken away, its ``logic``, ``liberty`` and ``arcs`` items note it as
+a cell with no output.
+
 Ports
 -----
 
@@ -190,6 +238,9 @@ Ports
    * - ``tap_1``
      - none
      - VGND, VPWR
+   * - ``tap_cfg_1``
+     - none
+     - VGND, VPWR, gcfg
    * - ``cfg_latch_1``
      - D, WE (inputs); Q, Q_N (outputs)
      - VGND, VNB, VPB, VPWR, gcfg

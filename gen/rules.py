@@ -10,7 +10,7 @@ FIELDS = ("kit", "magic", "kind", "layers", "value", "source")
 SOURCES = {"magic", "klayout"}
 TEMPLATE_KEYS = ("site_width", "height", "met1_pitch", "max_width", "rail_width",
                  "li_rail_width", "nwell_overhang", "implant_overhang",
-                 "gcfg_width", "gcfg_inset")
+                 "gcfg_width", "gcfg_inset", "gcfg_x")
 
 
 class RuleError(ValueError):

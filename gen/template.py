@@ -341,6 +341,15 @@ class Slice(Layout):
         self.rect("nsdm", 0, -overhang, width, overhang)
         self.rect("psdm", 0, height - overhang, width, height + overhang)
 
+    def tap_implants(self, width):
+        """psdm over the p-tap and nsdm over the n-tap, meeting the rail bands of the neighbours."""
+        r = self.rules
+        split = self.stack.nsdm_top + r["nsdm.1"]
+        overhang = r.tpl("implant_overhang")
+        self.rail_implants(width)
+        self.rect("psdm", 0, overhang, width, split)
+        self.rect("nsdm", 0, split, width, self.stack.height - overhang)
+
     def rail_tie(self, x, net):
         """Join the li and met1 rails at x.
 

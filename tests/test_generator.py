@@ -179,3 +179,31 @@ def test_fillers_leave_no_one_site_gap(table):
             fillable.add(gap)
     assert 1 not in fillable
     assert set(range(2, 60)) <= fillable
+
+
+def test_gcfg_straps_share_one_line(table):
+    """Every configuration slice draws its strap at the template's x, so straps stack."""
+    x = table.tpl("gcfg_x")
+    half = table.tpl("gcfg_width") // 2
+    found = []
+    for name in cells.CELLS:
+        cell = cells.build(name, table)
+        straps = [box for net, layer, box, _, _ in cell.pins if net == "gcfg" and layer == "met2"]
+        if straps:
+            found.append(name)
+            assert straps == [(x - half, table.tpl("gcfg_inset"), x + half,
+                               cell.stack.height - table.tpl("gcfg_inset"))], name
+    print("configuration slices:", ", ".join(found))
+    assert {"tap_cfg_1", "cfg_latch_1"} <= set(found)
+
+
+def test_configuration_tap_ties_substrate_to_gcfg(table):
+    cell = cells.build("tap_cfg_1", table)
+    stack = cell.stack
+    taps = [box for box in cell.boxes("tap") if box[3] <= stack.nwell_bottom]
+    contacts = [box for box in cell.boxes("licon") if box[3] <= stack.nwell_bottom]
+    assert len(taps) == 1 and len(contacts) == 1
+    over = [net for layer, box, net in cell.shapes
+            if layer == "li1" and box[0] <= contacts[0][0] and contacts[0][2] <= box[2]
+            and box[1] <= contacts[0][1] and contacts[0][3] <= box[3]]
+    assert over == ["gcfg"]

@@ -5,11 +5,12 @@ import importlib
 from gen import lef
 from gen.cells import fill
 
-CELLS = ["tap_1", "cfg_latch_1", "mux2_tg", *fill.SITES]
-CLASSES = {"tap_1": "CORE WELLTAP", **{name: "CORE SPACER" for name in fill.SITES}}
+CELLS = ["tap_1", "tap_cfg_1", "cfg_latch_1", "mux2_tg", *fill.SITES]
+CLASSES = {"tap_1": "CORE WELLTAP", "tap_cfg_1": "CORE WELLTAP",
+           **{name: "CORE SPACER" for name in fill.SITES}}
 
 # Configuration slices flip about x only, so their gcfg straps stay in one column.
-SYMMETRY = {"cfg_latch_1": "X"}
+SYMMETRY = {"cfg_latch_1": "X", "tap_cfg_1": "X"}
 
 
 def build(name, rules):

@@ -4,7 +4,6 @@ from gen.template import B, G, Slice, T
 
 STRAP = 340
 CROSS = 460
-STRAP_X = 510
 
 
 def build(rules):
@@ -34,7 +33,7 @@ def build(rules):
         cell.via_m1_m2(x, stack.n_mcon, "gcfg", vertical=False)
         cell.to_rail(x, "p", "VPWR")
     cell.m2_bus(stack.n_mcon, grounds[0], grounds[-1], "gcfg")
-    cell.gcfg_strap(STRAP_X)
+    cell.gcfg_strap(rules.tpl("gcfg_x"))
 
     # write-enable inverter, pin on its gate contact
     pad = cell.gate_pad(enable, 1, "WE")

@@ -14,7 +14,6 @@ def build(rules):
     width = SITES * r.tpl("site_width")
     middle = width // 2
     left = r["difftap.3"] // 2
-    overhang = r.tpl("implant_overhang")
     height = stack.height
 
     # taps, one per well
@@ -27,10 +26,7 @@ def build(rules):
         cell.rail_tie(middle, net)
 
     # implants: complementary bands that meet the neighbours' bands at the edges
-    split = stack.nsdm_top + r["nsdm.1"]
-    cell.rail_implants(width)
-    cell.rect("psdm", 0, overhang, width, split)
-    cell.rect("nsdm", 0, split, width, height - overhang)
+    cell.tap_implants(width)
 
     cell.finish(SITES)
     return cell

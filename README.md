@@ -7,10 +7,11 @@ has its own ground, gcfg, which shares the p-substrate with VGND. The slices are
 drawn by a gdstk generator from a design-rule table, and the library is signed off
 with the `signoff` command.
 
-This landing holds the slice template, the generator, the first three slices
-(`tap_1`, `cfg_latch_1`, `mux2_tg`), the fillers (`fill_2`, `fill_3`, `fill_4`), the
-characteriser with Liberty at two corners and Verilog models, and a block that
-OpenROAD places and routes with every row cell. Imsub's own checks, the remaining
+This landing holds the slice template, the generator, the first four slices
+(`tap_1`, `tap_cfg_1`, `cfg_latch_1`, `mux2_tg`), the fillers (`fill_2`, `fill_3`,
+`fill_4`), the characteriser with Liberty at two corners and Verilog models, the
+acceptance array `tile12` from the tile generator, and a block that OpenROAD places
+and routes with every row cell. Imsub's own checks, the remaining
 slices and the studies are not built yet. Each of them is a row of
 `signoff/pending`, which CI prints.
 
@@ -20,7 +21,7 @@ You need two commands.
 
 | command | does |
 |---|---|
-| `make` | draws every slice into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, then places and routes the block into `build/block/` (the main job) |
+| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, then places and routes the block into `build/block/` (the main job) |
 | `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
 Both create a virtual environment in `.venv` on first use and install gdstk,
@@ -63,6 +64,7 @@ the corners, the tables and how each figure is measured.
 | slice | function | size (um) | area (um2) | kit cell | kit area (um2) |
 |---|---|---|---|---|---|
 | `tap_1` | n-tap to VPWR, p-tap to VGND | 0.68 x 2.72 | 1.85 | `sky130_fd_sc_hd__tapvpwrvgnd_1` | 1.25 |
+| `tap_cfg_1` | n-tap to VPWR, p-tap to gcfg, under the substrate-cut marker only | 1.02 x 2.72 | 2.77 | none | |
 | `cfg_latch_1` | Q follows D while WE is high, holds while WE is low; Q and Q_N buffered | 5.44 x 2.72 | 14.80 | `sky130_fd_sc_hd__dlxtp_1` | 15.01 |
 | `mux2_tg` | Y = S ? A1 : A0 through transmission gates, buffered output | 5.10 x 2.72 | 13.87 | `sky130_fd_sc_hd__mux2_1` | 11.26 |
 | `fill_2`, `fill_3`, `fill_4` | filler: rails, rail implant bands and nwell | 0.68, 1.02, 1.36 x 2.72 | 1.85, 2.77, 3.70 | `sky130_fd_sc_hd__fill_1`, `_2`, `_4` | 1.25, 2.50, 5.00 |
@@ -72,8 +74,10 @@ this landing's build, and each equals the width times the height of its LEF SIZE
 (5.44 x 2.72 = 14.797 for the latch). The kit areas are the SIZE of the kit's LEF. The aims of
 7.5 um2 for the latch and 6.8 um2 for the mux are not met, and each is a pending
 row with its reason. `doc/template.rst` describes the template and the slices, and
-why no filler is one site wide. `doc/block.rst` describes the routed block and its
-routing report.
+why no filler is one site wide, and why `tap_cfg_1` is legal only under the marker.
+`doc/tile.rst` describes `tile12` (three rows of four slices, 12.24 x 8.16 um, 109.04
+um2 as `tile12.area_um2`), its marked configuration column, its ports and its two LVS
+faults. `doc/block.rst` describes the routed block and its routing report.
 
 ## Timing and leakage
 
@@ -98,13 +102,13 @@ why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-ups.
 
 | folder | holds |
 |---|---|
-| `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/` |
+| `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/`, and the tile generator `tile.py` with its composition table `tiles.toml` |
 | `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py` |
-| `cells/CELL/` | the CDL schematic of each slice, written as source |
+| `cells/CELL/` | the CDL schematic of each slice and of `tile12`, and the tile's structural Verilog, written as source |
 | `char/` | the characteriser: one ngspice process a slice and corner, the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models, generated, held equal to the rebuilt ones by signoff's `rebuilt` check |
 | `benches/` | ngspice decks that signoff runs over corners |
 | `signoff/` | `imsub.toml` (the library's sign-off configuration) and `pending` |
-| `tests/` | pytest, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs) |
-| `doc/` | the template, the routed block, characterisation and the design review table |
+| `tests/` | pytest, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs, and the build step that damages copies of the built tile) |
+| `doc/` | the template, the tile, the routed block, characterisation and the design review table |
 | `tools/` | the stage timer used by the Makefile, and the README's slice table |

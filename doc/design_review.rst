@@ -148,7 +148,7 @@ with no part in it. Its five findings are numbered on from the first review.
      - A ``tile12.cdl`` generated from the composition table that places the layout lets a latch drawn outside the marker match its netlist.
      - blocks a requirement
      - The tile's CDL and Verilog are written as source.
-     - ``cells/tile12/tile12.cdl`` and ``cells/tile12/tile12.v`` are written by hand, and ``lvs:tile12`` passes. The ``marker_deleted`` fault shows that a latch whose substrate is not marked no longer matches.
+     - ``cells/tile12/tile12.cdl`` and ``cells/tile12/tile12.v`` are written by hand, and ``lvs:tile12`` passes. The ``marker_trimmed`` fault, a marker cut back to rows 1 and 2, shows that a latch drawn outside a marker that is still there no longer matches (tile review 2).
    * - 18
      - Rows of 12 and 15 sites under one marker leave a 3-site hole, and ``tapcell`` can put a ``tap_1`` there, whose p-tap joins gcfg to VGND through the marked substrate.
      - blocks sign-off
@@ -349,6 +349,86 @@ positive. Not looked at by the reviewer: signoff's own checks beyond ``liberty``
 ``logic`` on copies, extraction fidelity, -40 C, an aborted ngspice transient, a
 crash of a worker in the process pool, and timing checks in a simulator other than
 Icarus Verilog.
+
+Review of the tile and the configuration tap
+--------------------------------------------
+
+``tap_cfg_1``, the tile generator, ``tile12`` with its faults, and the block's
+configuration column with its taps and marker were read by one further reviewer with
+no part in them, who ran signoff, gdstk scripts and OpenROAD on copies of the
+project. Nine faults were found, none of which blocks sign-off, and each has been
+fixed or kept open as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 32 11 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by, and status
+   * - 1
+     - ``gen/tile.py`` tiled a column of ``tap_cfg_1`` and three latches a row (column of 51 sites), whose farthest latch n diffusion is 16.12 um from the column's only gcfg p-tap in its strip, and signoff's ``drc`` and ``lvs`` passed it, because Magic's LU.2 counts the VGND p-tap of the ``tap_1`` outside the marker.
+     - degrades
+     - Fixed. The generator measures each n diffusion under the marker to the nearest ``tap_cfg_1`` p-tap of its strip, as Magic grows a tap for LU.2, and refuses past 15 um. tile12's worst is 5.24 um.
+     - ``tests/test_tile.py``: the 51-site column refused, and the measure just at and 5 nm past 15 um, with the nearest tap picked in both orders.
+   * - 2
+     - The review table cited ``marker_deleted`` for finding 17, but that fault fails on the short of VGND and gcfg, which a CDL generated from the table would show too. A marker cut back to rows 1 and 2 fails ``lvs:tile12`` with seven nfet bodies of ``latch3`` on VGND, and nothing in CI ran that case.
+     - degrades
+     - Fixed. A fault of the project's own, ``marker_trimmed``, cuts the marker back to rows 1 and 2 of a copy of the built tile.
+     - ``marker_trimmed`` caught by ``lvs:tile12`` in every CI run. Finding 17 cites it.
+   * - 3
+     - A marker edge drawn through the last device of a latch (at 5.96 and 5.80 um) passes ``lvs`` and ``drc``, and LVS fails only with the gate wholly outside (5.65 um).
+     - degrades (study design)
+     - None in the product, because the generator and the block script draw the marker on slice boundaries only. ``doc/tile.rst`` says so, for the agreement study's recipes.
+     - Written down in ``doc/tile.rst``.
+   * - 4
+     - The top-cell label of a pin took the net's first label in the slice for every pin shape, so a two-layer pin could get a met1 label off its met1.
+     - degrades (latent)
+     - Fixed. The tile copies each slice's own signal labels, on their own layers and places, once a port.
+     - ``lvs:tile12`` and its port items.
+   * - 5
+     - A row with ``slices = []`` ended in a traceback from the drawing code.
+     - wording
+     - Fixed. The table reader refuses it with a message.
+     - ``tests/test_tile.py``.
+   * - 6
+     - ``gen/tile.py`` took 76 s for 10,000 slices, 48 s of it recomputing antenna areas for every instance.
+     - degrades (off the CI path)
+     - Fixed. Antenna areas are computed once a slice. A 10,000-slice array now takes 2.7 s to place, write the LEF and build the top cell, in a run on this landing's tree.
+     - The scaling benchmark of Imsub, which is pending (``plan:imsub:readers``).
+   * - 7
+     - The test of rows one site apart added a two-site filler, so its rows differed by two sites.
+     - wording
+     - Fixed. Row 3 takes ``fill_2`` in place of ``fill_3``.
+     - ``tests/test_tile.py``.
+   * - 8
+     - Rows of ``signoff/pending`` gave order-of-work steps one behind the plan's (the dense slices at step 4, the specification rows at 7), and ``cfg_we_drv`` had no row.
+     - wording
+     - Fixed. The steps follow the plan's order of work, and ``plan:cell:cfg_we_drv`` is a row.
+     - ``signoff/pending``.
+   * - 9
+     - The tile test compared the LEF's port order with the CDL's, which signoff's ``lvs`` port-order item already judges.
+     - wording
+     - Fixed. The test compares the names only, as the issue asks, and leaves the order to signoff.
+     - ``tests/test_tile.py``.
+
+The reviewer also found sound, each by a run: every latch nfet's body is the gcfg
+port in the extracted tile; ``tap_removed`` is caught for the floating nwell and not
+only for the split rail (a copy with ``fill_2`` in place of ``tap3`` fails
+``lvs:tile12`` on the well, and is now the ``tap_filled`` fault); every rail label
+is needed (a copy without the top VPWR label fails LVS); ``tap_cfg_1`` passes
+``drc`` between ``tap_1`` slices, ``abutment``, ``lvs``, ``lef`` and ``original``;
+five other compositions passed ``drc`` and ``lvs`` against CDLs written for them;
+``routed`` passes with the column at sites 2, 10 and 20, fails with the two global
+connection rules swapped and with the marker deleted, and stops with a message at
+sites 0, 1, 40 and 62. Removing ``tapc2`` alone passes ``lvs`` and ``drc``, because
+Magic makes the marked substrate one node and counts ``tapc1``; only the generator
+refuses that until Imsub's reach check lands (``plan:imsub:wells``). Not looked at by
+the reviewer: ``.ci/run`` on a fresh clone, a 2-core run, whether the sampled vectors
+of ``logic:tile12`` are enough, and the abutment sample's share of ``tap_cfg_1``
+pairs.
 
 Pending keys
 ------------

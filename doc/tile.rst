@@ -86,9 +86,11 @@ the marker, the same two strips are the common substrate on VGND.
 Row 3 has no configuration tap, and ``fill3`` takes its place, because the n-tap of
 a ``tap_cfg_1`` there would tie row 3's nwell too. So ``tap3`` is the only tap of
 that nwell, and removing it leaves the nwell floating. ``latch3`` takes its body
-from the marked strip that it shares with row 2, which ``tapc2`` ties to gcfg. No
-configuration device is farther from a gcfg tap than the column's width (6.46 um),
-well within the 15 um of LU.2 and LU.3.
+from the marked strip that it shares with row 2, which ``tapc2`` ties to gcfg. The
+farthest n diffusion of the column lies 5.24 um from the nearest gcfg p-tap of its
+strip, measured as Magic grows a tap for LU.2 (square, to the diffusion's far
+corner), well within the rule's 15 um. ``gen/tile.py`` measures this for every
+composition and refuses one past 15 um.
 
 The marker is the extraction's dummy separation layer. Magic makes the marked
 substrate one node, which an nwell inside it does not split, so both marked strips
@@ -187,8 +189,9 @@ sample of the input vectors against the structural model.
 Faults
 ------
 
-Both faults damage a copy of the built tile in signoff's own copy of the project,
-through ``tests/faults/tile_damage.py``, and run on every CI run.
+The faults damage a copy of the built tile in signoff's own copy of the project,
+through ``tests/faults/tile_damage.py``, and run on every CI run. The first two are
+the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -205,6 +208,25 @@ through ``tests/faults/tile_damage.py``, and run on every CI run.
    * - ``marker_deleted``
      - deletes the substrate-cut marker
      - ``lvs:tile12``: the ports VGND and gcfg are shorted through the substrate.
+   * - ``marker_trimmed`` (the project's own)
+     - cuts the marker back to rows 1 and 2, so ``latch3`` lies outside it
+     - ``lvs:tile12``: the seven nfet bodies of ``latch3`` are on VGND, where the
+       hand-written CDL puts them on gcfg.
+   * - ``tap_filled`` (the project's own)
+     - puts a ``fill_2`` in place of ``tap3``, so row 3's rails and nwell stay whole
+       and only the tap is gone
+     - ``lvs:tile12``: the twelve pfet bodies of row 3 lie on one floating well net.
+
+``marker_trimmed`` is the case that a CDL generated from the composition table
+would miss, a latch drawn outside a marker that is still there. ``marker_deleted``
+fails on the short of VGND and gcfg, which any CDL would show.
+
+Deleting ``tap3`` also splits row 3's VPWR rail, and the part right of the gap
+carries no label, so ``tap_removed`` alone cannot show that LVS sees the floating
+nwell and not only the split rail. ``tap_filled`` keeps the rail whole, and LVS
+still fails on the well. The same copy fails ``drc:tile12`` too, with Magic's
+nwell.4 (an nwell with no tap) and LU.3, in a probe run on a copy of commit
+0054223 with ``--only lvs,drc``.
 
 The generator's own refusals
 ----------------------------
@@ -221,9 +243,19 @@ it cannot tile as the library needs:
 * a slice under the marker that is neither a configuration slice nor a filler (a
   ``tap_1`` there would tie the marked substrate to VGND), or a configuration slice
   outside it;
-* a substrate strip under the marker with no ``tap_cfg_1``;
+* a row with no slices;
+* a substrate strip under the marker with no ``tap_cfg_1``, or an n diffusion under
+  the marker more than 15 um (LU.2) from every ``tap_cfg_1`` p-tap of its strip;
 * gcfg straps that the jumpers leave in more than one piece.
 
 ``tests/test_tile.py`` holds a case for each, and checks that the instance origins
 lie on the site grid, that the marker covers exactly the column, and that the LEF
 names the same ports as the CDL and the Verilog.
+
+Note that the generator and the block script draw the marker's edges on slice
+boundaries only. A marker edge drawn by hand through a slice's last device passes
+signoff's ``lvs`` and ``drc`` as long as some of the device's gate stays under the
+marker: in a reviewer's probe on a copy of the project, with the right edge at 5.96 um (through the drain) and at
+5.80 um (through the gate), matched, and LVS failed only with the gate wholly
+outside (5.65 um). A study case that moves the marker's edge by a site or less
+should record that the peers pass it.

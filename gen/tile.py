@@ -80,6 +80,8 @@ def parse(name, entry, path="table"):
             if len(words) != 2:
                 raise TileError(f"{path}: {name} row {index}: {text!r} is not 'INSTANCE CELL'")
             slices.append(tuple(words))
+        if not slices:
+            raise TileError(f"{path}: {name} row {index} has no slices")
         rows.append((row["orientation"], slices))
     if not rows:
         raise TileError(f"{path}: {name} has no rows")
@@ -153,13 +155,14 @@ def plan(composition, views, table):
         listed = ", ".join(f"row {index}: {width / 1000:.2f} um"
                            for index, width in enumerate(widths, 1))
         raise TileError(f"{name}: rows differ in width ({listed})")
-    check_column(composition, placed, views, site, widths[0])
+    check_column(composition, placed, views, table, widths[0])
     return placed
 
 
-def check_column(composition, placed, views, site, width):
-    """The marked column: whole slices, configuration slices only, a tap in every strip."""
+def check_column(composition, placed, views, table, width):
+    """The marked column: whole slices, configuration slices only, taps in reach in every strip."""
     name = composition.name
+    site = table.tpl("site_width")
     if composition.column is None:
         for item in placed:
             if is_config(views[item.cell][0]):
@@ -171,6 +174,7 @@ def check_column(composition, placed, views, site, width):
         raise TileError(f"{name}: column {composition.column} does not lie inside the "
                         f"{width // site} sites of a row")
     tapped = set()
+    inner = []
     for item in placed:
         left, right = item.x, item.x + views[item.cell][0].width
         inside = first <= left and right <= last
@@ -185,6 +189,8 @@ def check_column(composition, placed, views, site, width):
                             f"outside the marked column")
         if inside and item.cell == CONFIG_TAP:
             tapped.add(strip(item))
+        if inside:
+            inner.append(item)
 
     # A strip is the substrate between two nwell bands, named by the row index of its VGND rail.
     strips = {}
@@ -194,6 +200,52 @@ def check_column(composition, placed, views, site, width):
         if key not in tapped:
             raise TileError(f"{name}: the substrate strip of rows {', '.join(map(str, rows))} "
                             f"has no {CONFIG_TAP} under the marker")
+    check_reach(name, inner, views, table)
+
+
+def check_reach(name, inner, views, table):
+    """Refuse an n diffusion under the marker farther than LU.2 from every gcfg p-tap of its strip.
+
+    An nwell band bounds the reach, as it bounds Magic's grown taps, so only the taps of the
+    diffusion's own strip count.
+    """
+    height = table.tpl("height")
+    middle = Stack(table).nwell_bottom
+    diffusions, taps = {}, {}
+    for item in inner:
+        view = views[item.cell][0]
+        for layer, box, _ in view.shapes:
+            if box[3] > middle:
+                continue
+            if layer == "diff":
+                diffusions.setdefault(strip(item), []).append(item.box(box, height))
+            elif layer == "tap" and item.cell == CONFIG_TAP:
+                taps.setdefault(strip(item), []).append(item.box(box, height))
+    limit = table["LU.2"]
+    for key, boxes in sorted(diffusions.items()):
+        distance, box = farthest(boxes, taps[key])
+        if distance > limit:
+            where = ", ".join(f"{value / 1000:.3f}" for value in box)
+            raise TileError(f"{name}: the n diffusion at ({where}) um lies {distance / 1000:.3f} um "
+                            f"from the nearest {CONFIG_TAP} p-tap of its strip, past the "
+                            f"{limit / 1000} um of LU.2")
+
+
+def reach(diffusion, tap):
+    """How far a tap must grow, as Magic grows it for LU.2, to cover a diffusion box (nm)."""
+    across = max(tap[0] - diffusion[0], diffusion[2] - tap[2], 0)
+    along = max(tap[1] - diffusion[1], diffusion[3] - tap[3], 0)
+    return max(across, along)
+
+
+def farthest(diffusions, taps):
+    """The distance to its nearest tap of the worst-served diffusion box, and that box."""
+    worst = None
+    for box in diffusions:
+        nearest = min(reach(box, tap) for tap in taps)
+        if worst is None or nearest > worst[0]:
+            worst = (nearest, box)
+    return worst
 
 
 def strip_of(row, orientation):
@@ -271,14 +323,10 @@ class Tile:
             top.label("met2_label", "gcfg", snap((box[0] + box[2]) // 2), snap((box[1] + box[3]) // 2))
         for item in self.placed:
             view = self.views[item.cell][0]
-            for net, layer, box, _, use in view.pins:
-                if use != "SIGNAL":
-                    continue
-                text = [label for label in view.labels if label[1] == net]
-                x, y = item.point(text[0][2], text[0][3], height)
-                label = (LABEL_LAYERS[layer], f"{item.instance}_{net}", x, y)
-                if label not in top.labels:
-                    top.label(*label)
+            signals = {net for net, _, _, _, use in view.pins if use == "SIGNAL"}
+            for layer, text, x, y in view.labels:
+                if text in signals and layer in LABEL_LAYERS.values():
+                    top.label(layer, f"{item.instance}_{text}", *item.point(x, y, height))
 
     def check_gcfg(self):
         """Refuse gcfg straps that the jumpers leave in more than one piece."""
@@ -316,13 +364,16 @@ class Tile:
     def ports(self):
         """Port name, direction, use, pin shapes and antenna areas: inputs, outputs, supplies."""
         inputs, others = [], []
+        areas_of = {}
         for item in self.placed:
             view = self.views[item.cell][0]
             pins = {}
             for net, layer, box, direction, use in view.pins:
                 if use == "SIGNAL":
                     pins.setdefault(net, (direction, []))[1].append((layer, item.box(box, self.height)))
-            areas = pin_areas(view) if pins else {}
+            if pins and item.cell not in areas_of:
+                areas_of[item.cell] = pin_areas(view)
+            areas = areas_of.get(item.cell, {})
             for net in [net for net in view.ports if net in pins]:
                 direction, boxes = pins[net]
                 entry = (f"{item.instance}_{net}", direction, "SIGNAL", boxes, areas[net])

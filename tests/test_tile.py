@@ -58,14 +58,26 @@ def test_rows_of_unequal_width_refused(table, built):
 
 
 def test_rows_one_site_apart_refused(table, built):
-    longer = ROW3 + ["fill4 fill_2"]
-    refused(table, built, [("N", ROW1), ("FS", ROW2), ("N", longer)], "rows differ in width")
+    shorter = ["fill3 fill_2"] + ROW3[1:]
+    refused(table, built, [("N", ROW1), ("FS", ROW2), ("N", shorter)],
+            r"row 2: 12.24 um, row 3: 11.90 um")
 
 
 def test_slice_not_built_refused(table, built):
     row = ["tapc1 tap_cfg_1", "latch1 cfg_latch_1", "tap1 tap_1", "lut1 mux4_tg_buf"]
     refused(table, built, [("N", row), ("FS", ROW2)],
             r"slice mux4_tg_buf of lut1 is not built \(no .*mux4_tg_buf.gds\)")
+
+
+def test_gds_of_no_generator_slice_refused(table, built, tmp_path):
+    gds = tmp_path / "gds"
+    gds.mkdir()
+    for path in (built / "gds").glob("*.gds"):
+        (gds / path.name).write_bytes(path.read_bytes())
+    (gds / "nokit_slice.gds").write_bytes((built / "gds" / "tap_1.gds").read_bytes())
+    row = ["tapc1 tap_cfg_1", "latch1 cfg_latch_1", "odd nokit_slice", "lut1 mux2_tg"]
+    with pytest.raises(TileError, match="nokit_slice is not a slice of the generator"):
+        Tile(composition([("N", row), ("FS", ROW2)]), table, gds)
 
 
 def test_orientation_other_than_n_or_fs_refused(table, built):
@@ -96,6 +108,30 @@ def test_tap_outside_marker_does_not_count(table, built):
     first = ["latch1 cfg_latch_1", "tapc1 tap_cfg_1", "tap1 tap_1", "lut1 mux2_tg"]
     refused(table, built, [("N", first), ("FS", outside)],
             "tapc1 .tap_cfg_1. is a configuration slice outside the marked column", column=(0, 16))
+
+
+def test_latch_past_tap_reach_refused(table, built):
+    # The third latch's far n diffusion is 16.12 um from the column's only p-tap in its row.
+    wide = ["tapc1 tap_cfg_1", "a1 cfg_latch_1", "b1 cfg_latch_1", "c1 cfg_latch_1", "tap1 tap_1"]
+    second = ["tapc2 tap_cfg_1", "a2 cfg_latch_1", "b2 cfg_latch_1", "c2 cfg_latch_1", "tap2 tap_1"]
+    refused(table, built, [("N", wide), ("FS", second)],
+            r"n diffusion at \(16.325, 0.235, 17.005, 0.655\) um lies 16.120 um from the nearest "
+            r"tap_cfg_1 p-tap of its strip, past the 15.0 um of LU.2", column=(0, 51))
+
+
+def test_reach_limit_and_nearest_tap():
+    diffusion = (15885, 0, 16000, 420)
+    tap = (135, 0, 1000, 420)
+    assert tile.reach(diffusion, tap) == 15000
+    assert tile.reach((15890, 0, 16005, 420), tap) == 15005
+    assert tile.reach((0, 15500, 420, 16000), (0, 0, 420, 1000)) == 15000
+    far, near = (0, 0, 100, 100), (15000, 0, 15100, 100)
+    box = (14000, 0, 14500, 100)
+    assert tile.farthest([box], [far, near]) == (1000, box)
+    assert tile.farthest([box], [near, far]) == (1000, box)
+    worse = (100, 0, 200, 100)
+    assert tile.farthest([box, worse], [near]) == (14900, worse)
+    assert tile.farthest([worse, box], [near]) == (14900, worse)
 
 
 def test_tap_1_under_marker_refused(table, built):
@@ -162,6 +198,9 @@ def test_garbled_tables_refused(tmp_path):
         parse("tile", {"column": [0.5, 19], "rows": []})
     with pytest.raises(TileError, match="No such file"):
         tile.load(tmp_path / "missing.toml")
+    with pytest.raises(TileError, match="row 2 has no slices"):
+        parse("tile", {"rows": [{"orientation": "N", "slices": ROW1},
+                                {"orientation": "FS", "slices": []}]})
 
 
 def test_unknown_tile_fails_command(built, capsys):
@@ -219,14 +258,14 @@ def verilog_ports(text):
 
 
 def test_lef_ports_match_sources(tile12):
+    """The same port names in all three; signoff's lvs judges the order."""
     lef = lef_ports((tile12 / "lef" / "tile12.lef").read_text())
     cdl = cdl_ports((ROOT / "cells" / "tile12" / "tile12.cdl").read_text(), "tile12")
     verilog = verilog_ports((ROOT / "cells" / "tile12" / "tile12.v").read_text())
     print(f"{len(lef)} LEF pins, {len(cdl)} CDL ports, {len(verilog)} Verilog ports")
-    assert [name for name, _ in lef] == cdl
+    assert sorted(name for name, _ in lef) == sorted(cdl)
     signals = {name: direction for name, direction in lef if name not in ("VGND", "VPWR", "gcfg")}
     assert signals == verilog
-    assert cdl[-3:] == ["VGND", "VPWR", "gcfg"]
 
 
 def test_port_readers_see_a_changed_port():

@@ -15,7 +15,7 @@ SUBSTRATE_CUT = (81, 53)
 
 
 def remove_tap(top, row):
-    """Delete the tap_1 reference of one row (1 is the bottom row)."""
+    """Delete the tap_1 reference of one row (1 is the bottom row); returns it."""
     def in_row(reference):
         # An FS row's references have their origin on the row's top edge.
         y = reference.origin[1] - (HEIGHT if reference.x_reflection else 0)
@@ -26,25 +26,52 @@ def remove_tap(top, row):
     if len(found) != 1:
         raise SystemExit(f"tile_damage: row {row} holds {len(found)} tap_1 references, not one")
     top.remove(found[0])
-    return f"removed tap_1 at ({found[0].origin[0]:.3f}, {found[0].origin[1]:.3f}) um"
+    return found[0]
+
+
+def fill_tap(library, top, row, filler):
+    """Put a filler in place of one row's tap_1, so that rails and nwell stay whole."""
+    cells = gdstk.read_gds(filler).cells
+    if len(cells) != 1:
+        raise SystemExit(f"tile_damage: {filler} holds {len(cells)} cells, not one filler")
+    removed = remove_tap(top, row)
+    library.add(cells[0])
+    top.add(gdstk.Reference(cells[0], removed.origin, x_reflection=removed.x_reflection))
+    return removed, cells[0].name
 
 
 def delete_marker(top):
-    """Delete every substrate-cut shape of the top cell."""
+    """Delete every substrate-cut shape of the top cell; returns how many."""
     found = [polygon for polygon in top.polygons
              if (polygon.layer, polygon.datatype) == SUBSTRATE_CUT]
     if not found:
         raise SystemExit("tile_damage: the top cell has no substrate-cut marker")
     top.remove(*found)
-    return f"deleted {len(found)} substrate-cut shapes"
+    return len(found)
+
+
+def trim_marker(top, rows):
+    """Cut the substrate-cut marker back to the bottom rows, leaving the rows above unmarked."""
+    found = [polygon for polygon in top.polygons
+             if (polygon.layer, polygon.datatype) == SUBSTRATE_CUT]
+    if len(found) != 1:
+        raise SystemExit(f"tile_damage: the top cell has {len(found)} substrate-cut shapes, not one")
+    (x0, y0), (x1, y1) = found[0].bounding_box()
+    if y1 <= rows * HEIGHT:
+        raise SystemExit(f"tile_damage: the marker ends at {y1} um, below row {rows}'s top")
+    top.remove(found[0])
+    top.add(gdstk.rectangle((x0, y0), (x1, rows * HEIGHT), layer=SUBSTRATE_CUT[0], datatype=SUBSTRATE_CUT[1]))
+    return (x0, y0, x1, rows * HEIGHT)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Damage a copy of a built tile.")
-    parser.add_argument("damage", choices=("remove-tap", "delete-marker"))
+    parser.add_argument("damage", choices=("remove-tap", "fill-tap", "delete-marker", "trim-marker"))
     parser.add_argument("gds", help="built tile GDS, changed in place")
     parser.add_argument("--top", default="tile12")
-    parser.add_argument("--row", type=int, default=3, help="row of the tap to remove")
+    parser.add_argument("--row", type=int, default=3,
+                        help="row of the tap to remove, or the last row that trim-marker keeps marked")
+    parser.add_argument("--filler", default="build/gds/fill_2.gds", help="filler GDS for fill-tap")
     args = parser.parse_args(argv)
 
     # read the tile
@@ -55,9 +82,15 @@ def main(argv=None):
 
     # damage and write back
     if args.damage == "remove-tap":
-        done = remove_tap(tops[0], args.row)
+        removed = remove_tap(tops[0], args.row)
+        done = f"removed tap_1 at {tuple(removed.origin)} um"
+    elif args.damage == "fill-tap":
+        removed, name = fill_tap(library, tops[0], args.row, args.filler)
+        done = f"put {name} in place of tap_1 at {tuple(removed.origin)} um"
+    elif args.damage == "trim-marker":
+        done = f"cut the marker back to {trim_marker(tops[0], args.row)} um"
     else:
-        done = delete_marker(tops[0])
+        done = f"deleted {delete_marker(tops[0])} substrate-cut shapes"
     library.write_gds(args.gds)
     print(f"tile_damage: {args.gds}: {done}")
     return 0

@@ -76,7 +76,7 @@ this landing's build, and each equals the width times the height of its LEF SIZE
 row with its reason. `doc/template.rst` describes the template and the slices, and
 why no filler is one site wide, and why `tap_cfg_1` is legal only under the marker.
 `doc/tile.rst` describes `tile12` (three rows of four slices, 12.24 x 8.16 um, 109.04
-um2 as `tile12.area_um2`), its marked configuration column, its ports and its two LVS
+um2 as `tile12.area_um2`), its marked configuration column, its ports and its LVS
 faults. `doc/block.rst` describes the routed block and its routing report.
 
 ## Timing and leakage

@@ -302,7 +302,7 @@ Routing report
 --------------
 
 The figures below come from ``make block`` run on 2026-12-19 on an 8-core machine,
-on commit cd4035c with the configuration column's taps added, and from
+on commit 0054223, and from
 ``signoff run signoff/imsub.toml -j 4 --only routed -v`` on the same build.
 
 .. list-table::

@@ -148,7 +148,7 @@ with no part in it. Its five findings are numbered on from the first review.
      - A ``tile12.cdl`` generated from the composition table that places the layout lets a latch drawn outside the marker match its netlist.
      - blocks a requirement
      - The tile's CDL and Verilog are written as source.
-     - ``cells/tile12/tile12.cdl`` and ``cells/tile12/tile12.v`` are written by hand, and ``lvs:tile12`` passes. The ``marker_trimmed`` fault, a marker cut back to rows 1 and 2, shows that a latch drawn outside a marker that is still there no longer matches (tile review 2).
+     - ``cells/tile12/tile12.cdl`` and ``cells/tile12/tile12.v`` are written as source, and ``lvs:tile12`` passes. The ``marker_trimmed`` fault, a marker cut back to rows 1 and 2, shows that a latch drawn outside a marker that is still there no longer matches (tile review 2).
    * - 18
      - Rows of 12 and 15 sites under one marker leave a 3-site hole, and ``tapcell`` can put a ``tap_1`` there, whose p-tap joins gcfg to VGND through the marked substrate.
      - blocks sign-off

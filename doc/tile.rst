@@ -160,7 +160,7 @@ slice whose boundary differs from the one the generator draws now.
 Schematic and model
 -------------------
 
-``cells/tile12/tile12.cdl`` and ``cells/tile12/tile12.v`` are written by hand from
+``cells/tile12/tile12.cdl`` and ``cells/tile12/tile12.v`` are written as source from
 the floorplan above, never generated from ``gen/tiles.toml``. A table flag that
 both drew the marker and set a slice's body net would let a latch drawn outside the
 marker match its netlist. The CDL instantiates every slice, taps and filler too,
@@ -211,7 +211,7 @@ the specification's.
    * - ``marker_trimmed`` (the project's own)
      - cuts the marker back to rows 1 and 2, so ``latch3`` lies outside it
      - ``lvs:tile12``: the seven nfet bodies of ``latch3`` are on VGND, where the
-       hand-written CDL puts them on gcfg.
+       CDL written as source puts them on gcfg.
    * - ``tap_filled`` (the project's own)
      - puts a ``fill_2`` in place of ``tap3``, so row 3's rails and nwell stay whole
        and only the tap is gone
@@ -253,7 +253,7 @@ lie on the site grid, that the marker covers exactly the column, and that the LE
 names the same ports as the CDL and the Verilog.
 
 Note that the generator and the block script draw the marker's edges on slice
-boundaries only. A marker edge drawn by hand through a slice's last device passes
+boundaries only. A marker edge drawn elsewhere, through a slice's last device, passes
 signoff's ``lvs`` and ``drc`` as long as some of the device's gate stays under the
 marker: in a reviewer's probe on a copy of the project, with the right edge at 5.96 um (through the drain) and at
 5.80 um (through the gate), matched, and LVS failed only with the gate wholly

@@ -45,12 +45,18 @@ def test_missing_netlist_stops_block(tmp_path):
     assert f"block: netlist {tmp_path / 'column.v'} does not exist" in result.output
 
 
+def netlist_with(tmp_path, name, line):
+    """The block's own netlist with one more instance line."""
+    netlist = tmp_path / name
+    text = (ROOT / "block" / "column.v").read_text()
+    netlist.write_text(text.replace("\nendmodule", f"\n  {line}\n\nendmodule", 1))
+    return netlist
+
+
 def test_slice_left_out_of_column_stops_block(tmp_path):
     """The block's own netlist with a ninth configuration latch."""
-    netlist = tmp_path / "nine_latches.v"
-    text = (ROOT / "block" / "column.v").read_text()
-    extra = "  cfg_latch_1 cfg8 (.D(cfg_d), .WE(we7), .Q(), .Q_N());\n\nendmodule"
-    netlist.write_text(text.replace("\nendmodule", "\n" + extra, 1))
+    netlist = netlist_with(tmp_path, "nine_latches.v",
+                           "cfg_latch_1 cfg8 (.D(cfg_d), .WE(we7), .Q(), .Q_N());")
     result = make_block(tmp_path, BLOCK_NETLIST=netlist)
     assert result.returncode != 0
     assert "block: the configuration column holds 8 slices, one a row, but the netlist has 9" in result.output
@@ -69,10 +75,7 @@ def test_missing_tap_stops_block(tmp_path):
 
 def test_netlist_tap_stops_block(tmp_path):
     """The flow places the column's taps itself, so the netlist must not hold one."""
-    netlist = tmp_path / "netlist_tap.v"
-    text = (ROOT / "block" / "column.v").read_text()
-    extra = "  tap_cfg_1 extra_tap ();\n\nendmodule"
-    netlist.write_text(text.replace("\nendmodule", "\n" + extra, 1))
+    netlist = netlist_with(tmp_path, "netlist_tap.v", "tap_cfg_1 extra_tap ();")
     result = make_block(tmp_path, BLOCK_NETLIST=netlist)
     assert result.returncode != 0
     assert "block: the flow places tap_cfg_1 beside each latch itself, so extra_tap must come out" in result.output

@@ -1,5 +1,5 @@
 * tile12: acceptance array of twelve slices in three rows (N, FS, N)
-* Written by hand from the tile's floorplan in the tile guide, not from the generator's table.
+* Written as source from the tile's floorplan in the tile guide, not from the generator's table.
 * The configuration column lies under the substrate-cut marker, so the body (VNB) of every
 * cfg_latch_1 is the marked substrate, which tap_cfg_1 ties to gcfg. Every other slice's
 * body is the common substrate on VGND. Rows 1 and 2 share one nwell band, and row 3 has

@@ -1,5 +1,5 @@
 // tile12: structural model of the acceptance array
-// Written by hand, like tile12.cdl. Taps and fillers have no logic and no model.
+// Written as source, like tile12.cdl. Taps and fillers have no logic and no model.
 
 module tile12 (
   input  latch1_D, latch1_WE, lut1_A0, lut1_A1, lut1_S,

@@ -396,7 +396,7 @@ fixed or kept open as below.
    * - 6
      - ``gen/tile.py`` took 76 s for 10,000 slices, 48 s of it recomputing antenna areas for every instance.
      - degrades (off the CI path)
-     - Fixed. Antenna areas are computed once a slice. A 10,000-slice array now takes 2.7 s to place, write the LEF and build the top cell, in a run on this landing's tree.
+     - Fixed. Antenna areas are computed once a slice. A 10,000-slice array now takes 1.8 s to place, write the LEF and build the top cell, in a run on this landing's tree.
      - The scaling benchmark of Imsub, which is pending (``plan:imsub:readers``).
    * - 7
      - The test of rows one site apart added a two-site filler, so its rows differed by two sites.

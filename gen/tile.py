@@ -9,7 +9,8 @@ from pathlib import Path
 import gdstk
 
 from gen import cells, lef, rules
-from gen.antenna import pin_areas, touch
+from gen.antenna import CONDUCTORS, CUTS, pin_areas
+from gen.antenna import reach as connected
 from gen.draw import LABEL_LAYERS, Layout, write_gds
 from gen.template import Stack
 
@@ -297,14 +298,14 @@ class Tile:
                                           "gcfg"))
 
         # jump each row boundary where straps meet end to end
-        reach = 2 * table.tpl("gcfg_inset")
+        overlap = 2 * table.tpl("gcfg_inset")
         for row in range(1, self.rows):
             boundary = row * height
             above = {(box[0], box[2]) for box in straps.get(row + 1, [])}
             for box in straps.get(row, []):
                 if (box[0], box[2]) in above:
-                    self.gcfg.append(top.rect("met2", box[0], boundary - reach, box[2],
-                                              boundary + reach, "gcfg"))
+                    self.gcfg.append(top.rect("met2", box[0], boundary - overlap, box[2],
+                                              boundary + overlap, "gcfg"))
         self.check_gcfg()
 
         # substrate-cut marker and boundary
@@ -318,32 +319,30 @@ class Tile:
         for index in range(self.rows + 1):
             net = rail_net(index, self.composition.rows)
             top.label("met1_label", net, self.width // 2, index * height)
-        if self.gcfg:
-            box = self.gcfg[0]
-            top.label("met2_label", "gcfg", snap((box[0] + box[2]) // 2), snap((box[1] + box[3]) // 2))
+        gcfg_labelled = False
         for item in self.placed:
             view = self.views[item.cell][0]
             signals = {net for net, _, _, _, use in view.pins if use == "SIGNAL"}
             for layer, text, x, y in view.labels:
-                if text in signals and layer in LABEL_LAYERS.values():
+                if layer not in LABEL_LAYERS.values():
+                    continue
+                if text in signals:
                     top.label(layer, f"{item.instance}_{text}", *item.point(x, y, height))
+                elif text == "gcfg" and not gcfg_labelled:
+                    top.label(layer, "gcfg", *item.point(x, y, height))
+                    gcfg_labelled = True
 
     def check_gcfg(self):
         """Refuse gcfg straps that the jumpers leave in more than one piece."""
-        pieces = list(range(len(self.gcfg)))
-
-        def find(index):
-            while pieces[index] != index:
-                index = pieces[index]
-            return index
-
-        for a, first in enumerate(self.gcfg):
-            for b, second in enumerate(self.gcfg[:a]):
-                if touch(first, second):
-                    pieces[find(a)] = find(b)
-        groups = {find(index) for index in range(len(self.gcfg))}
-        if len(groups) > 1:
-            raise TileError(f"{self.composition.name}: the gcfg straps fall into {len(groups)} "
+        shapes = {layer: [] for layer in (*CONDUCTORS, *CUTS)}
+        shapes["met2"] = self.gcfg
+        left = {("met2", box) for box in self.gcfg}
+        pieces = 0
+        while left:
+            left -= connected(shapes, [min(left)])
+            pieces += 1
+        if pieces > 1:
+            raise TileError(f"{self.composition.name}: the gcfg straps fall into {pieces} "
                             f"pieces, because some meet no strap in the next row or their own")
 
     def cell(self):
@@ -431,10 +430,6 @@ def rail_net(index, rows):
         orientation = rows[index][0]
         return "VGND" if orientation == "N" else "VPWR"
     return "VPWR" if rows[-1][0] == "N" else "VGND"
-
-
-def snap(value, grid=5):
-    return value - value % grid
 
 
 def main(argv=None):

@@ -25,14 +25,20 @@ BLOCK_MARGIN = 2.72
 CHAR_CELLS = cfg_latch_1 mux2_tg
 CHAR_JOBS = $(shell nproc)
 
-.PHONY: all gds lib block test signoff pending check clean
+.PHONY: all gds lib block imsub test signoff pending check clean
 
-all: gds lib block
+all: gds lib block imsub
 
-# create the venv
-$(VENV)/done:
-	$(PYTHON) -m venv $(VENV)
-	PIP_NO_CACHE_DIR=1 $(VENV_PYTHON) -m pip install --quiet gdstk klayout networkx pytest
+# Imsub
+IMSUB = $(VENV)/bin/imsub
+TILE_NETS = cells/tile12/nets.toml
+
+# Create the venv and install the package in editable form, so that the imsub
+# command follows the tree. A plain install would also write setuptools' own
+# build/lib into the project's build folder.
+$(VENV)/done: pyproject.toml
+	test -x $(VENV_PYTHON) || $(PYTHON) -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV_PYTHON) -m pip install --quiet -e . pytest
 	touch $@
 
 # draw every slice, then tile the arrays from the built slices
@@ -62,6 +68,11 @@ block: gds
 	$(STAGE) picture -- klayout -zz -r block/picture.py -rd gds=$(BLOCK_OUT)/column.gds \
 		-rd lyp=$(LAYER_PROPS) -rd png=$(BLOCK_OUT)/column.png
 
+# check the acceptance array with Imsub
+imsub: gds
+	$(STAGE) imsub -- $(IMSUB) check build/gds/tile12.gds --nets $(TILE_NETS) \
+		--json build/imsub/tile12.json
+
 # run the unit tests
 test: $(VENV)/done
 	$(STAGE) test -- $(VENV_PYTHON) -m pytest -q
@@ -85,6 +96,7 @@ check:
 	$(MAKE) --no-print-directory lib
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory block
+	$(MAKE) --no-print-directory imsub
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$status
 

@@ -22,7 +22,7 @@ Findings of the design review
      - The substrate was taken as the extent less the nwell. The nwell band shared by rows 1 and 2 of ``tile12`` then cuts the marked column into strips, and a strip of latches with no gcfg tap is flagged on the clean tile. Magic keeps 81/53 as one substrate node that an nwell does not split.
      - blocks sign-off
      - One partition per connected 81/53 polygon, one for the substrate outside markers, each nwell apart. Reach is measured as LU.2 and LU.3 measure it, to the declared net only.
-     - Unit cases of a marked column across an nwell band, with and without its gcfg tap, and ``imsub check`` clean on ``tile12``. Pending (``plan:imsub:wells``).
+     - ``tests/test_imsub_checks.py`` draws a marked column across an nwell band, clean with a gcfg tap in each strip and flagged out of reach without the upper one, and ``make`` runs ``imsub check`` on ``tile12``, which must exit 0 (``doc/imsub.rst``).
    * - 2
      - In rows N, FS, N, VPWR and VGND each lie in two pieces. A ``row = false`` cell joins only the ports in ``joined``, so LVS reports an open port or puts row 3's pfets on an unnamed net, and both LVS faults are refused.
      - blocks sign-off
@@ -72,7 +72,7 @@ Findings of the design review
      - With no nets file, or a ground that labels nothing (GCFG for gcfg), the bridge case exits 0 while LVS fails. ``imsub kit`` always exits 1, which hides an exit 2 from an unreadable cell.
      - blocks a requirement (bridge fault)
      - Exit 2 for a wells or grounds check with no nets file or a net that labels nothing. ``imsub kit`` exits 0 with findings and 2 on any error.
-     - A unit test for each case. Pending (``plan:imsub:cli``).
+     - ``tests/test_imsub_cli.py`` gives exit 2 for a check with no nets file, for a nets file that says ``GCFG``, and for the bridged tile with ``GCFG``. ``imsub kit`` exits 0 on a kit cell with or without findings, and 2 on a garbled kit library or a pattern that matches no cell.
    * - 12
      - Sixteen latches and a 16:1 tree in one row are at least 34 um wide, which leaves the centre 17 um from the taps on both sides, past the 15 um of LU.2 and LU.3.
      - blocks sign-off (second release)
@@ -143,7 +143,7 @@ with no part in it. Its five findings are numbered on from the first review.
      - The gcfg straps stop 0.07 um inside the slice edges and meet only through top-cell jumpers. An Imsub that joins slices at their edges alone leaves the gcfg taps in the VGND partition and misses a bridge drawn in the top cell.
      - blocks sign-off
      - Top-cell shapes join every instance shape that they overlap.
-     - Unit cases for a jumper and for a bridge over a slice's inside. Pending (``plan:imsub:wells``, ``plan:imsub:grounds``).
+     - ``tests/test_imsub_checks.py`` has two cells whose straps a top-cell jumper joins (clean, and a tap on no labelled net without the jumper) and a top-cell bridge over the inside of a cell, and ``imsub check`` exits 0 on ``tile12``, whose straps meet only through jumpers.
    * - 17
      - A ``tile12.cdl`` generated from the composition table that places the layout lets a latch drawn outside the marker match its netlist.
      - blocks a requirement
@@ -158,7 +158,7 @@ with no part in it. Its five findings are numbered on from the first review.
      - Imsub reads GDS through klayout.db, but the virtual environment held only gdstk, networkx and pytest and cannot see the system's module.
      - blocks sign-off
      - klayout (the PyPI package) is installed in the virtual environment.
-     - The Makefile installs it, and ``block/merge.py`` uses it in every CI run. Imsub itself is pending (``plan:imsub:readers``).
+     - ``pyproject.toml`` names it as a dependency of the package, the Makefile installs the package with it, and ``imsub check`` reads ``tile12`` through it in every CI run.
 
 Review of the first slices
 --------------------------
@@ -425,7 +425,7 @@ five other compositions passed ``drc`` and ``lvs`` against CDLs written for them
 connection rules swapped and with the marker deleted, and stops with a message at
 sites 0, 1, 40 and 62. Removing ``tapc2`` alone passes ``lvs`` and ``drc``, because
 Magic makes the marked substrate one node and counts ``tapc1``; only the generator
-refuses that until Imsub's reach check lands (``plan:imsub:wells``). Not looked at by
+refused that until Imsub's reach check landed. Imsub now flags it (``doc/imsub.rst``). Not looked at by
 the reviewer: ``.ci/run`` on a fresh clone, a 2-core run, whether the sampled vectors
 of ``logic:tile12`` are enough, and the abutment sample's share of ``tap_cfg_1``
 pairs.
@@ -443,12 +443,6 @@ refers to.
    * - Key
      - Waits for
      - Rows
-   * - ``plan:imsub:wells``
-     - Imsub's well check with marker partitions
-     - 1
-   * - ``plan:imsub:cli``
-     - Imsub's exit status for inputs it cannot check
-     - 11
    * - ``plan:block:floorplan``
      - the block's floorplan derived from the netlist
      - block review 5

@@ -12,19 +12,21 @@ import gdstk
 
 HEIGHT = 2.72
 SUBSTRATE_CUT = (81, 53)
+MET1 = (68, 20)
+VIA = (68, 44)
 
 
-def remove_tap(top, row):
-    """Delete the tap_1 reference of one row (1 is the bottom row); returns it."""
+def remove_tap(top, row, name="tap_1"):
+    """Delete the tap reference of one row (1 is the bottom row); returns it."""
     def in_row(reference):
         # An FS row's references have their origin on the row's top edge.
         y = reference.origin[1] - (HEIGHT if reference.x_reflection else 0)
         return abs(y - (row - 1) * HEIGHT) < 1e-6
 
     found = [reference for reference in top.references
-             if reference.cell.name == "tap_1" and in_row(reference)]
+             if reference.cell.name == name and in_row(reference)]
     if len(found) != 1:
-        raise SystemExit(f"tile_damage: row {row} holds {len(found)} tap_1 references, not one")
+        raise SystemExit(f"tile_damage: row {row} holds {len(found)} {name} references, not one")
     top.remove(found[0])
     return found[0]
 
@@ -64,14 +66,47 @@ def trim_marker(top, rows):
     return (x0, y0, x1, rows * HEIGHT)
 
 
+def add_bridge(top, row):
+    """Draw met1 from the gcfg pad of one row's tap_cfg_1 down onto its VGND rail; returns the box."""
+    found = [reference for reference in top.references
+             if reference.cell.name == "tap_cfg_1" and not reference.x_reflection
+             and abs(reference.origin[1] - (row - 1) * HEIGHT) < 1e-6]
+    if len(found) != 1:
+        raise SystemExit(f"tile_damage: row {row} holds {len(found)} tap_cfg_1 references in N, not one")
+    cell = found[0].cell
+
+    # find the met1 pad under the via to the gcfg strap
+    vias = [polygon.bounding_box() for polygon in cell.polygons
+            if (polygon.layer, polygon.datatype) == VIA]
+    pads = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) != MET1:
+            continue
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if any(x0 <= v0[0] and v1[0] <= x1 and y0 <= v0[1] and v1[1] <= y1 for v0, v1 in vias):
+            pads.append((x0, y0, x1, y1))
+    if not pads:
+        raise SystemExit("tile_damage: tap_cfg_1 has no met1 pad under a via")
+    x0, y0, x1, _ = min(pads, key=lambda pad: (pad[1], pad[0]))
+
+    # join the pad to the rail, which is centred on the row's bottom edge
+    dx, dy = found[0].origin
+    box = (dx + x0, dy, dx + x1, dy + y0 + 0.05)
+    top.add(gdstk.rectangle(box[:2], box[2:], layer=MET1[0], datatype=MET1[1]))
+    return box
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Damage a copy of a built tile.")
-    parser.add_argument("damage", choices=("remove-tap", "fill-tap", "delete-marker", "trim-marker"))
+    parser.add_argument("damage", choices=("remove-tap", "fill-tap", "delete-marker", "trim-marker",
+                                                 "bridge"))
     parser.add_argument("gds", help="built tile GDS, changed in place")
     parser.add_argument("--top", default="tile12")
     parser.add_argument("--row", type=int, default=3,
-                        help="row of the tap to remove, or the last row that trim-marker keeps marked")
+                        help="row of the tap to remove or bridge, or the last row that trim-marker "
+                             "keeps marked")
     parser.add_argument("--filler", default="build/gds/fill_2.gds", help="filler GDS for fill-tap")
+    parser.add_argument("--cell", default="tap_1", help="tap cell that remove-tap deletes")
     args = parser.parse_args(argv)
 
     # read the tile
@@ -82,11 +117,14 @@ def main(argv=None):
 
     # damage and write back
     if args.damage == "remove-tap":
-        removed = remove_tap(tops[0], args.row)
-        done = f"removed tap_1 at {tuple(removed.origin)} um"
+        removed = remove_tap(tops[0], args.row, args.cell)
+        done = f"removed {args.cell} at {tuple(removed.origin)} um"
     elif args.damage == "fill-tap":
         removed, name = fill_tap(library, tops[0], args.row, args.filler)
         done = f"put {name} in place of tap_1 at {tuple(removed.origin)} um"
+    elif args.damage == "bridge":
+        box = add_bridge(tops[0], args.row)
+        done = "drew a met1 bridge at ({:.3f}, {:.3f})-({:.3f}, {:.3f}) um".format(*box)
     elif args.damage == "trim-marker":
         done = f"cut the marker back to {trim_marker(tops[0], args.row)} um"
     else:

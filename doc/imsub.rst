@@ -1,0 +1,291 @@
+Imsub
+=====
+
+Imsub reads a layout and reports what extraction hides when two grounds share
+one p-substrate: wells and substrate partitions with no tap, taps out of reach,
+partitions tapped to the wrong net, and metal that joins two grounds which
+should meet only through the substrate. It is a Python package with one
+command, ``imsub``, and it reads GDS through gdstk (hierarchy, references and
+labels) and klayout.db (merged regions and booleans), and LEF through its own
+parser.
+
+``make`` installs the package into ``.venv`` and runs it on the acceptance
+array::
+
+    .venv/bin/imsub check build/gds/tile12.gds --nets cells/tile12/nets.toml
+
+The Makefile installs the package in editable form (``pip install -e .``), so
+the command always runs the code in the tree. ``pip install .`` installs it
+anywhere else, with gdstk, klayout (the PyPI package) and networkx.
+
+Commands
+--------
+
+.. code-block:: text
+
+   imsub check LAYOUT.gds [--top CELL] [--lef FILE ...] [--nets NETS.toml]
+                          [--between TAP] [--checks wells,grounds] [--tech sky130]
+                          [--json OUT]
+   imsub kit [--cells PATTERN] [--json OUT]
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Option
+     - Meaning
+   * - ``--top CELL``
+     - The cell to check. Without it the file must hold exactly one top cell.
+   * - ``--lef FILE``
+     - LEF to read, repeated for more files. In this release the LEF gives the
+       width of a cell that has no prBoundary (235/4), for ``--between``.
+   * - ``--nets NETS.toml``
+     - The design's nets. The wells and grounds checks cannot run without it.
+   * - ``--between TAP``
+     - Places the cell between two tap cells first, as signoff's DRC places a
+       row cell. ``TAP`` is a GDS file holding one top cell, or a cell of the
+       layout's own file. The cell's labels are lifted into the new top cell.
+   * - ``--checks``
+     - The checks to run, comma-separated. This release has ``wells`` and
+       ``grounds``, and runs both by default. ``grid``, ``abutment``, ``pins``
+       and ``views`` are refused with exit status 2 until they are built.
+   * - ``--tech``
+     - The technology table, ``imsub/tech/NAME.toml``. Only ``sky130`` exists.
+   * - ``--json OUT``
+     - Writes the findings, or the error, to a file (see `Report`_).
+
+``imsub kit`` checks every cell of ``sky130_fd_sc_hd`` whose name matches the
+pattern, each placed between two ``sky130_fd_sc_hd__tapvpwrvgnd_1`` cells, with
+the nets of ``imsub/tech/sky130_fd_sc_hd.nets.toml`` (VPWR and VGND). Its
+findings are reported and not required to be zero. On the kit's 152 cells whose
+names end in ``_1``, 147 have no finding. The other five tie their wells to
+their own body or low-voltage pins (``sky130_fd_sc_hd__tap_1`` to VPB and VNB,
+the level shifters to VPB, VPWRIN and LOWLVPWR), which the kit's nets file
+does not declare.
+
+Exit status
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Status
+     - Meaning
+   * - 0
+     - Every check ran and found nothing. For ``imsub kit``: every cell was read
+       and checked, whatever was found.
+   * - 1
+     - Every check ran, and there are findings.
+   * - 2
+     - An input could not be read or a check could not run, and nothing is
+       reported as clean. For ``imsub kit``: at least one cell could not be read
+       or checked.
+
+Status 2 comes with one line on standard error that names the file, and the
+line where there is one. These inputs give it:
+
+* a layout that is missing, truncated or not a GDS stream, or whose database
+  unit is not 1 nm;
+* a shape on a layer that the kit's KLayout layer properties do not define;
+* an unknown top cell, or a file with several top cells and no ``--top``;
+* a reference that is magnified, or turned by other than a multiple of 90
+  degrees, or deep nwell (64/18), which Imsub does not model;
+* a LEF with a missing ``END``, a statement without its ``;``, or any other
+  fault that the LEF reader refuses;
+* a wells or grounds check with no nets file, and an empty or malformed nets
+  file;
+* a nets file that names a net which labels no shape of the layout (``GCFG``
+  where the layout says ``gcfg``), and a layout with a substrate-cut marker
+  whose nets file declares no ``cut`` net;
+* an unknown technology (``--tech nokit``), or ``PDK_ROOT`` unset;
+* an unknown check, or one not built yet;
+* any crash of Imsub itself, which prints its traceback.
+
+Nets file
+---------
+
+Each design states its nets in a small TOML file. ``cells/tile12/nets.toml`` is
+the one for ``tile12`` and the arrays of ``gen/tile.py``.
+
+.. code-block:: toml
+
+   [supplies]
+   power = ["VPWR"]
+   grounds = ["VGND", "gcfg"]       # these meet only through the substrate
+
+   [wells]
+   nwell = "VPWR"
+   substrate = "VGND"
+   cut = "gcfg"                     # substrate under the substrate-cut marker
+
+   [placement]
+   site = [0.34, 2.72]
+
+``[supplies]`` lists the power and ground nets, and no net may be named twice.
+``[wells]`` gives the declared net of every nwell, which must be a power net,
+of the substrate, and of the substrate under the marker, both of which must be
+grounds. ``cut`` may be left out when the design has no marker, and must
+differ from ``substrate``. ``[placement] site`` is in um, on the 5 nm grid, and
+is read for the placement checks that come later. Any other section or key is
+an error.
+
+Every net of the file must label a shape. A label in the top cell names the
+shape under it, whatever its text. A label inside a placed cell names its shape
+only when its text is one of the file's supply nets, so that the rails and
+straps of every slice are named while twelve latches do not all name a net
+``D``. A label on a layer with no conducting shape under it names nothing.
+
+How the checks work
+-------------------
+
+Imsub reads each cell that the top cell places once, flattened, and builds its
+graph: each merged polygon of each conductor is a node, and each cut is a node
+joined to the conductors that it overlaps. The conductors are active (diffusion
+and tap together, split into pieces by poly, because silicide joins a tap
+butted against a source), poly, li1 and met1 to met5. The cuts are licon,
+mcon and via to via4. The technology table ``imsub/tech/sky130.toml`` holds the
+layer numbers, each checked against the kit's layer properties when Imsub
+starts, and the tap reach.
+
+The placed cells are then joined into one networkx graph whose nodes are the
+connected pieces of each instance:
+
+* two instances whose extents touch are joined where their shapes touch (same
+  conductor) or where a cut of one overlaps a conductor of the other. The
+  result is kept for each arrangement (two cells at one relative placement),
+  so a regular array costs about one lookup an instance;
+* every shape of the top cell (a gcfg jumper, a planted bridge) is joined to
+  every instance shape that it touches or overlaps, wherever that lies in the
+  instance, because the gcfg straps stop inside the slice edges and meet only
+  through top-cell jumpers.
+
+The substrate is partitioned as Magic's extraction partitions it. Each
+connected substrate-cut polygon (81/53) is one partition, which an nwell inside
+it does not split, all substrate outside the markers is one more, and each
+nwell is a node of its own. A tap is a licon on tap under li1, as the kit
+counts one. A tap inside an nwell is an n-tap of that nwell, and any other is
+a p-tap of the partition that holds it. Each tap is an edge from its partition
+to its piece of active, so the partition reaches the nets that its taps carry.
+A device is a gate (poly over diffusion), and its body is the nwell or the
+partition under it.
+
+Wells
+~~~~~
+
+For each nwell and each partition, the wells check reports:
+
+* a partition with devices and no tap (``floating``);
+* a partition with devices and taps, none of them to its declared net
+  (``untied``);
+* a tap to a net other than the declared one, or to no labelled net
+  (``wrong net``), once for each such net;
+* taps to two ground nets in one partition (``two grounds``);
+* a device diffusion that no tap of the partition's declared net reaches
+  (``out of reach``);
+* a gate across the edge of a substrate-cut marker (``marker edge``).
+
+Tap reach is measured as the kit's Magic deck measures LU.2 and LU.3 (the
+latch-up rules of its DRC section). The contacts of the partition's taps to
+its declared net are grown in square steps to 15 um from the contact's centre
+(14.915 um from its edge). A p-tap grows 0.84 um a step and loses whatever
+enters an nwell after each step, and an n-tap grows 1.27 um a step and keeps
+only what stays in its nwell, so no reach crosses an nwell band. Any
+diffusion (diffusion less poly) of the partition left outside the grown
+region is out of reach. Imsub asks more than the kit's rule, which any tap
+satisfies: the tap must be in the device's own partition and connected to
+its declared net, and the grow is also clipped to that partition, so a gcfg
+tap reaches only through the marked substrate and a VGND tap only outside
+it. A latch in a marked strip is therefore out of reach when its only gcfg
+tap lies across an nwell band, although VGND taps lie close by and the
+grow could pass round the end of the band outside the marker. Removing
+``tapc2`` from ``tile12`` is such a case, which signoff's LVS and DRC pass.
+
+Each diffusion shape that is out of reach is reported once, with the nearest
+tap of the declared net and its distance to the diffusion's far corner,
+measured from the contact's centre as a square grow measures it. A distance of
+15 um or less means that the grow was stopped by an nwell or by the edge of
+the partition, and the line says so. A diffusion with no such tap within 45 um says that instead. The kit's
+deck also closes gaps of one licon width between contacts before it grows
+them, which changes nothing here because the first step is wider than the
+gap.
+
+Grounds
+~~~~~~~
+
+The grounds check looks at the graph without its partition nodes, so a
+connection through the substrate alone is never reported. Any connected piece
+of metal, contacts, diffusion and poly that carries two supply names of the
+nets file is reported with the chain of shapes from one label to the other,
+each with its layer, its box in um and the instance it lies in. Two grounds
+joined are a ``bridge``, and a power net joined to a ground is a ``short``.
+
+Findings
+--------
+
+Each finding is one line, ``CHECK: KIND: MESSAGE``, followed by a summary line.
+These are from ``tile12``, its damaged copies, the unit cases and the kit's cells.
+
+.. code-block:: text
+
+   wells: floating: nwell (-0.190, 6.800)-(6.650, 8.350) holds devices and no tap
+   wells: untied: nwell (1.920, 1.305)-(2.980, 4.135) holds devices and no n-tap to its declared net VPWR
+   wells: wrong net: the substrate outside the markers is declared VGND and is tapped to gcfg by the p-tap (0.575, 0.360)-(0.745, 0.530) in tap_cfg_1 at (0.000, 0.000)
+   wells: two grounds: the substrate outside the markers is tapped to VGND and gcfg
+   wells: out of reach: diffusion (1.155, 4.785)-(1.960, 5.205) in cfg_latch_1 at (1.020, 5.440) (marked substrate (0.000, 0.000)-(6.460, 8.160)) lies beyond LU.2's 15 um: the nearest gcfg tap (0.575, 0.360)-(0.745, 0.530) in tap_cfg_1 at (0.000, 0.000) is 4.760 um away, and an nwell or the partition's edge stops the grow
+   wells: marker edge: the gate (2.425, 1.000)-(2.575, 1.420) in top cell lies across a substrate-cut edge
+   grounds: bridge: VGND and gcfg are joined by 10 shapes: met1 (1.020, -0.240)-(6.460, 0.295) in cfg_latch_1 at (1.020, 0.000); ...; met1 (0.545, 0.000)-(0.775, 0.430) in top cell; ...
+   imsub: build/gds/tile12.gds (tile12): wells, grounds: 3 findings
+
+Places are in the top cell's um. An instance is named by its cell and origin,
+because GDS references carry no names.
+
+Report
+------
+
+``--json OUT`` writes one object: ``command``, ``layout``, ``top``,
+``checks`` (the checks run), ``findings`` (each with ``check``, ``kind``,
+``message``, and ``box_um`` or ``chain`` where there is one) and ``status``,
+the exit status. When the status is 2 it holds ``error`` instead of findings.
+
+In CI
+-----
+
+``make`` runs ``imsub check`` on the clean ``tile12``, and the build stops
+unless it exits 0. Two faults of ``signoff/imsub.toml`` run the same command on
+damaged copies that ``tests/faults/tile_damage.py`` makes, and signoff fails
+unless each exits non-zero and prints its finding:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - Damage
+     - Imsub prints
+   * - ``gcfg_bridge``
+     - met1 from the gcfg pad of row 1's ``tap_cfg_1`` down onto its VGND rail,
+       with the marker kept
+     - ``grounds: bridge: VGND and gcfg are joined``
+   * - ``tap_removed_imsub``
+     - row 3's ``tap_1`` deleted, so the row's nwell floats
+     - ``wells: floating: nwell``
+
+The unit cases of ``tests/cases/imsub/layouts.py`` are small layouts that the
+tests draw, each with the finding it must cause: a marked column across an
+nwell band with and without its upper gcfg tap, a device at 15.000 um from its
+tap and one 5 nm past it (for p-taps and n-taps), two taps 16 and 18 um away in
+either order, VGND and gcfg bridged through li1 and through diffusion, the two
+grounds meeting through the substrate alone (no finding), two configuration
+cells whose straps a top-cell jumper joins (with and without it), a top-cell
+bridge over the inside of a cell, and a gate across a marker edge.
+
+Limits
+------
+
+* A cell placed by the top cell is flattened, so an array of arrays is joined
+  at the first level only. Two instances that overlap are joined wherever
+  their shapes meet, and the overlap itself is the abutment check's.
+* Deep nwell is refused, and antennas are not checked.
+* The LEF is read and checked for form, and its pins and obstructions are not
+  yet compared with the layout. That is the views check.

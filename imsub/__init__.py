@@ -1,0 +1,3 @@
+"""Imsub layout QA kit."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,259 @@
+"""The imsub command."""
+
+import argparse
+import fnmatch
+import json
+import sys
+import tempfile
+import traceback
+from pathlib import Path
+
+import gdstk
+
+from imsub import __version__, checks, graph, layout, tech
+from imsub.errors import InputError
+from imsub.lef import read_lef
+from imsub.nets import read_nets
+
+CHECKS = ("wells", "grounds")
+LATER = ("grid", "abutment", "pins", "views")
+KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
+KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+KIT_NETS = Path(__file__).with_name("tech") / "sky130_fd_sc_hd.nets.toml"
+BETWEEN_TOP = "imsub_between"
+
+
+def parse_checks(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    for name in names:
+        if name in LATER:
+            raise InputError(f"the {name} check is not built in this release of Imsub "
+                             f"(it has {', '.join(CHECKS)})")
+        if name not in CHECKS:
+            raise InputError(f"unknown check {name!r} (Imsub has {', '.join(CHECKS)})")
+    if not names:
+        raise InputError("--checks names no check")
+    return names
+
+
+def boundary_size(cell, macros, technology):
+    """Width and height of a cell in nm, from its prBoundary or else its LEF macro."""
+    pair = technology.gds("prBoundary.boundary")
+    boxes = [polygon.bounding_box() for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == pair]
+    if len(boxes) == 1:
+        (x0, y0), (x1, y1) = boxes[0]
+        return layout.nm(x1 - x0), layout.nm(y1 - y0), (layout.nm(x0), layout.nm(y0))
+    if cell.name in macros:
+        macro = macros[cell.name]
+        return macro.size[0], macro.size[1], (-macro.origin[0], -macro.origin[1])
+    raise InputError(f"cell {cell.name} has {len(boxes)} prBoundary shapes and no LEF macro, "
+                     f"so its width is unknown (give its LEF with --lef)")
+
+
+def between(middle, tap, macros, technology, folder):
+    """Write a GDS that places a cell between two taps, with the cell's labels on top."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    seen = set()
+    for cell in [middle, *middle.dependencies(True), tap, *tap.dependencies(True)]:
+        if cell.name not in seen:
+            library.add(cell)
+            seen.add(cell.name)
+    tap_width, _, tap_origin = boundary_size(tap, macros, technology)
+    width, _, origin = boundary_size(middle, macros, technology)
+    top = gdstk.Cell(BETWEEN_TOP)
+    top.add(gdstk.Reference(tap, ((-tap_width - tap_origin[0]) / 1000, -tap_origin[1] / 1000)))
+    top.add(gdstk.Reference(middle, (-origin[0] / 1000, -origin[1] / 1000)))
+    top.add(gdstk.Reference(tap, ((width - tap_origin[0]) / 1000, -tap_origin[1] / 1000)))
+    for label in middle.get_labels(apply_repetitions=True, depth=None):
+        x, y = label.origin
+        top.add(gdstk.Label(label.text, (x - origin[0] / 1000, y - origin[1] / 1000),
+                            layer=label.layer, texttype=label.texttype))
+    library.add(top)
+    path = Path(folder) / f"{middle.name}.between.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def find_cell(path, name):
+    """One cell of a GDS file by name, or its only top cell."""
+    try:
+        library = gdstk.read_gds(str(path))
+    except (OSError, RuntimeError) as error:
+        raise InputError(f"{path}: not a readable GDS file ({error})") from None
+    cells = {cell.name: cell for cell in library.cells}
+    if name is None:
+        tops = library.top_level()
+        if len(tops) != 1:
+            raise InputError(f"{path}: {len(tops)} top cells; name one with --top")
+        return tops[0], cells
+    if name not in cells:
+        raise InputError(f"{path}: no cell {name!r}")
+    return cells[name], cells
+
+
+def run_checks(design, nets, names):
+    findings = []
+    if "wells" in names:
+        findings += checks.wells(design, nets)
+    if "grounds" in names:
+        findings += checks.grounds(design, nets)
+    return findings
+
+
+def check_layout(path, top, nets, macros, technology, names, tap=None):
+    """Read one layout, build its graph and run the checks; returns the findings."""
+    if tap is not None:
+        with tempfile.TemporaryDirectory(prefix="imsub-") as folder:
+            middle, cells = find_cell(path, top)
+            if isinstance(tap, str):
+                if tap.endswith(".gds"):
+                    tap, _ = find_cell(tap, None)
+                elif tap in cells:
+                    tap = cells[tap]
+                else:
+                    raise InputError(f"--between {tap}: no such cell in {path}, and no such GDS file")
+            placed = between(middle, tap, macros, technology, folder)
+            design = layout.read(placed, technology, BETWEEN_TOP)
+            design.path = str(path)
+            design.top = f"{middle.name} between two {tap.name}"
+    else:
+        design = layout.read(path, technology, top)
+    joined = graph.build(design, technology, set(nets.power) | set(nets.grounds))
+    graph.check_labels(joined, nets)
+    for text, layer, x, y in joined.stray:
+        print(f"imsub: note: label {text} on {layer} at ({x / 1000:.3f}, {y / 1000:.3f}) lies on "
+              f"no shape and names nothing", file=sys.stderr)
+    return design, run_checks(joined, nets, names)
+
+
+def write_json(path, record):
+    if path:
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def command_check(args):
+    record = {"tool": f"imsub {__version__}", "command": "check", "layout": args.layout,
+              "top": args.top, "checks": [], "findings": [], "status": 2}
+    try:
+        names = parse_checks(args.checks)
+        record["checks"] = names
+        technology = tech.load(args.tech)
+        if args.nets is None:
+            raise InputError(f"the {' and '.join(names)} check{'s' if len(names) > 1 else ''} "
+                             f"need a nets file (--nets)")
+        nets = read_nets(args.nets)
+        macros = read_lef(*args.lef).macros if args.lef else {}
+        design, findings = check_layout(args.layout, args.top, nets, macros, technology, names,
+                                        args.between)
+    except InputError as error:
+        record["error"] = str(error)
+        write_json(args.json, record)
+        print(f"imsub: {error}", file=sys.stderr)
+        return 2
+
+    # report
+    record["top"] = design.top
+    record["findings"] = [finding.record() for finding in findings]
+    for finding in findings:
+        print(finding.line())
+    verdict = f"{len(findings)} finding{'' if len(findings) == 1 else 's'}"
+    print(f"imsub: {args.layout} ({design.top}): {', '.join(names)}: {verdict}")
+    record["status"] = 1 if findings else 0
+    write_json(args.json, record)
+    return record["status"]
+
+
+def command_kit(args):
+    record = {"tool": f"imsub {__version__}", "command": "kit", "cells": [], "status": 2}
+    try:
+        technology = tech.load(args.tech)
+        folder = tech.expand(KIT_LIBRARY, "imsub kit")
+        gds = folder / "gds" / "sky130_fd_sc_hd.gds"
+        macros = read_lef(folder / "lef" / "sky130_fd_sc_hd.lef").macros
+        nets = read_nets(KIT_NETS)
+        library = gdstk.read_gds(str(gds))
+    except (OSError, RuntimeError) as error:
+        print(f"imsub: kit library: {error}", file=sys.stderr)
+        return 2
+    except InputError as error:
+        print(f"imsub: {error}", file=sys.stderr)
+        return 2
+    cells = {cell.name: cell for cell in library.cells}
+    if KIT_TAP not in cells:
+        print(f"imsub: {gds}: no cell {KIT_TAP}", file=sys.stderr)
+        return 2
+    chosen = sorted(name for name in cells if fnmatch.fnmatch(name, args.cells))
+    if not chosen:
+        print(f"imsub: no kit cell matches {args.cells!r}", file=sys.stderr)
+        return 2
+
+    # check each cell between two kit taps
+    failed = 0
+    with tempfile.TemporaryDirectory(prefix="imsub-kit-") as temporary:
+        for count, name in enumerate(chosen, 1):
+            entry = {"cell": name}
+            try:
+                placed = between(cells[name], cells[KIT_TAP], macros, technology, temporary)
+                design = layout.read(placed, technology, BETWEEN_TOP)
+                joined = graph.build(design, technology, set(nets.power) | set(nets.grounds))
+                findings = run_checks(joined, nets, CHECKS)
+                entry["findings"] = [finding.record() for finding in findings]
+                print(f"imsub kit [{count}/{len(chosen)}] {name}: {len(findings)} findings")
+                for finding in findings:
+                    print(f"  {finding.line()}")
+            except InputError as error:
+                failed += 1
+                entry["error"] = str(error)
+                print(f"imsub kit [{count}/{len(chosen)}] {name}: not checked: {error}")
+            record["cells"].append(entry)
+    record["status"] = 2 if failed else 0
+    print(f"imsub kit: {len(chosen)} cells, {failed} not checked")
+    write_json(args.json, record)
+    return record["status"]
+
+
+def parser():
+    main = argparse.ArgumentParser(prog="imsub", description="Layout QA for SKY130 slices.")
+    main.add_argument("--version", action="version", version=f"imsub {__version__}")
+    commands = main.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("check", help="check one layout")
+    check.add_argument("layout", help="GDS file")
+    check.add_argument("--top", help="top cell (default: the file's only top cell)")
+    check.add_argument("--lef", action="append", default=[], help="LEF file (repeat for more)")
+    check.add_argument("--cdl", action="append", default=[], help=argparse.SUPPRESS)
+    check.add_argument("--nets", help="nets file (TOML)")
+    check.add_argument("--between", metavar="TAP",
+                       help="place the cell between two of this tap cell (a cell name or a GDS file)")
+    check.add_argument("--checks", default=",".join(CHECKS), help="checks to run, comma-separated")
+    check.add_argument("--tech", default="sky130", help="technology (default sky130)")
+    check.add_argument("--json", help="write the findings to this file")
+    check.set_defaults(run=command_check)
+
+    kit = commands.add_parser("kit", help="check the kit's hd cells, each between two kit taps")
+    kit.add_argument("--cells", default="*", help="cell name pattern (default every cell)")
+    kit.add_argument("--tech", default="sky130", help="technology (default sky130)")
+    kit.add_argument("--json", help="write the findings to this file")
+    kit.set_defaults(run=command_kit)
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if getattr(args, "cdl", None):
+        print("imsub: --cdl is read by the views check, which is not built in this release",
+              file=sys.stderr)
+        return 2
+    try:
+        return args.run(args)
+    except Exception:
+        # A crash is never a clean report.
+        traceback.print_exc()
+        print("imsub: internal error; nothing was checked", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

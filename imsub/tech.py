@@ -1,0 +1,122 @@
+"""Technology tables."""
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from imsub.errors import InputError
+
+TECH_DIR = Path(__file__).with_name("tech")
+LAYER_NAME = re.compile(r"^(\S+)\s+-\s+(\d+)/(\d+)$")
+
+
+@dataclass
+class Conductor:
+    name: str
+    drawing: tuple
+    labels: tuple
+
+
+@dataclass
+class Cut:
+    name: str
+    drawing: str
+    joins: tuple
+
+
+@dataclass
+class Tech:
+    name: str
+    layers: dict
+    conductors: list
+    cuts: list
+    known: set
+    grid: int
+    reach: dict
+    source: str
+    label_layers: dict = field(default_factory=dict)
+
+    def gds(self, name):
+        return self.layers[name]
+
+
+def expand(path_text, where):
+    """Expand $PDK_ROOT in a path of the technology file."""
+    if "$PDK_ROOT" in path_text and not os.environ.get("PDK_ROOT"):
+        raise InputError(f"{where}: PDK_ROOT is not set, so {path_text} cannot be found")
+    return Path(os.path.expandvars(path_text))
+
+
+def kit_layers(path):
+    """Every layer that the kit's KLayout layer properties define, by name, and every number."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise InputError(f"{path}: cannot read the kit's layer properties ({error.strerror})") from None
+    layers, numbers = {}, set()
+    for match in re.finditer(r"<name>(.*?)</name>", text):
+        found = LAYER_NAME.match(match.group(1).strip())
+        if found:
+            number = (int(found.group(2)), int(found.group(3)))
+            layers.setdefault(found.group(1), number)
+            numbers.add(number)
+    if not layers:
+        raise InputError(f"{path}: no layer of the form 'NAME - L/D' found")
+    return layers, numbers
+
+
+def um_to_nm(value, where):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        raise InputError(f"{where}: {value!r} is not a positive length in um")
+    return int(round(value * 1000))
+
+
+def load(name="sky130", folder=TECH_DIR):
+    """Load a technology by name from imsub/tech/NAME.toml."""
+    path = Path(folder) / f"{name}.toml"
+    if not path.is_file() or name.endswith(".nets"):
+        known = ", ".join(sorted(p.stem for p in Path(folder).glob("*.toml")
+                                 if not p.stem.endswith(".nets")))
+        raise InputError(f"no technology {name!r} (Imsub knows {known})")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path}: {error}") from None
+    try:
+        layers = {key: tuple(value) for key, value in table["layers"].items()}
+        conductors = [Conductor(c["name"], tuple(c["drawing"]), tuple(c["labels"]))
+                      for c in table["conductor"]]
+        cuts = [Cut(c["name"], c["drawing"], tuple(c["joins"])) for c in table["cut"]]
+        reach = table["reach"]
+        grid = um_to_nm(table["manufacturing_grid"], f"{path}: manufacturing_grid")
+        properties = expand(table["layer_properties"], path)
+    except (KeyError, TypeError) as error:
+        raise InputError(f"{path}: missing or malformed entry {error}") from None
+
+    # check every layer number against the kit
+    kit, numbers = kit_layers(properties)
+    for layer, number in layers.items():
+        if kit.get(layer) != number:
+            raise InputError(f"{path}: layer {layer} is {number[0]}/{number[1]}, and the kit's "
+                             f"{properties.name} says {kit.get(layer, 'nothing')}")
+
+    # check the stack names
+    names = {c.name for c in conductors}
+    for conductor in conductors:
+        for layer in conductor.drawing + conductor.labels:
+            if layer not in layers:
+                raise InputError(f"{path}: conductor {conductor.name} names unknown layer {layer}")
+    for cut in cuts:
+        if cut.drawing not in layers or not set(cut.joins) <= names:
+            raise InputError(f"{path}: cut {cut.name} names an unknown layer or conductor")
+
+    reach_nm = {key: um_to_nm(reach[key], f"{path}: reach.{key}")
+                for key in ("distance", "contact", "ptap_step", "ntap_step")}
+    tech = Tech(table.get("name", name), layers, conductors, cuts, numbers, grid,
+                reach_nm, str(path))
+    for conductor in conductors:
+        for layer in conductor.labels:
+            tech.label_layers.setdefault(layers[layer], conductor.name)
+    return tech

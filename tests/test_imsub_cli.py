@@ -1,0 +1,233 @@
+"""Imsub command and exit status."""
+
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from gen import build, tile
+from imsub import cli
+
+ROOT = Path(__file__).resolve().parent.parent
+NETS = ROOT / "cells" / "tile12" / "nets.toml"
+DAMAGE = ROOT / "tests" / "faults" / "tile_damage.py"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Slices and tile12 drawn into a build folder of the tests' own."""
+    out = tmp_path_factory.mktemp("build")
+    print(f"drawing slices and tile12 into {out}")
+    assert build.main(["--out", str(out)]) == 0
+    assert tile.main(["--out", str(out), "tile12"]) == 0
+    return out
+
+
+def run(*words):
+    print("imsub", *words)
+    return cli.main([str(word) for word in words])
+
+
+def damaged(built, tmp_path, *words):
+    """A copy of the built tile12, damaged by the fault step."""
+    copy = tmp_path / "tile12.gds"
+    shutil.copy(built / "gds" / "tile12.gds", copy)
+    subprocess.run([sys.executable, str(DAMAGE), words[0], str(copy), *words[1:]], check=True)
+    return copy
+
+
+def test_clean_tile(built, tmp_path, capsys):
+    report = tmp_path / "out" / "tile12.json"
+    assert run("check", built / "gds" / "tile12.gds", "--nets", NETS, "--json", report) == 0
+    record = json.loads(report.read_text())
+    assert (record["status"], record["findings"], record["top"]) == (0, [], "tile12")
+    assert "0 findings" in capsys.readouterr().out
+
+
+def test_console_command(built):
+    # Run the installed entry point, as CI and the faults do.
+    result = subprocess.run([sys.executable, "-m", "imsub", "check", str(built / "gds" / "tile12.gds"),
+                             "--nets", str(NETS)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+
+def test_bridge_fault(built, tmp_path, capsys):
+    copy = damaged(built, tmp_path, "bridge", "--row", "1")
+    assert run("check", copy, "--nets", NETS) == 1
+    out = capsys.readouterr().out
+    assert "grounds: bridge: VGND and gcfg are joined" in out
+    assert "met1 (0.545, 0.000)-(0.775, 0.430) in top cell" in out
+
+
+def test_tap_removed_fault(built, tmp_path, capsys):
+    copy = damaged(built, tmp_path, "remove-tap", "--row", "3")
+    assert run("check", copy, "--nets", NETS) == 1
+    assert "wells: floating: nwell" in capsys.readouterr().out
+
+
+def test_configuration_tap_removed(built, tmp_path, capsys):
+    # Signoff's LVS and DRC pass this copy, because the marked substrate is one node and
+    # LU.2 counts the VGND taps; the gcfg reach of row 1's tap stops at the nwell band.
+    copy = damaged(built, tmp_path, "remove-tap", "--row", "2", "--cell", "tap_cfg_1")
+    assert run("check", copy, "--nets", NETS) == 1
+    out = capsys.readouterr().out
+    assert "wells: out of reach: diffusion (1.155, 4.785)-(1.960, 5.205) in cfg_latch_1 at (1.020, 5.440)" in out
+    assert "the nearest gcfg tap (0.575, 0.360)-(0.745, 0.530) in tap_cfg_1 at (0.000, 0.000) is 4.760 um" in out
+
+
+def test_marker_deleted(built, tmp_path, capsys):
+    copy = damaged(built, tmp_path, "delete-marker")
+    assert run("check", copy, "--nets", NETS) == 1
+    out = capsys.readouterr().out
+    assert "wells: two grounds: the substrate outside the markers is tapped to VGND and gcfg" in out
+
+
+def test_tapless_slice_alone_floats(built, capsys):
+    assert run("check", built / "gds" / "cfg_latch_1.gds", "--nets", NETS) == 1
+    out = capsys.readouterr().out
+    assert "wells: floating: nwell" in out
+    assert "wells: floating: the substrate outside the markers" in out
+
+
+def test_slice_between_taps(built, capsys):
+    assert run("check", built / "gds" / "cfg_latch_1.gds", "--nets", NETS,
+               "--between", built / "gds" / "tap_1.gds") == 0
+
+
+def test_between_unknown_tap(built, capsys):
+    assert run("check", built / "gds" / "cfg_latch_1.gds", "--nets", NETS, "--between", "notap") == 2
+    assert "--between notap" in capsys.readouterr().err
+
+
+# inputs that cannot be read or checked
+
+def refused(capsys, *words, says):
+    assert run(*words) == 2
+    err = capsys.readouterr().err
+    assert says in err
+    assert len(err.strip().splitlines()) == 1
+
+
+def test_missing_layout(built, tmp_path, capsys):
+    refused(capsys, "check", tmp_path / "none.gds", "--nets", NETS, says="none.gds: no such file")
+
+
+def test_truncated_layout(built, tmp_path, capsys):
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes((built / "gds" / "tile12.gds").read_bytes()[:3000])
+    refused(capsys, "check", cut, "--nets", NETS, says="cut.gds: not a readable GDS file")
+
+
+def test_garbled_layout(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_text("not a stream file\n")
+    refused(capsys, "check", garbled, "--nets", NETS, says="garbled.gds: not a readable GDS file")
+
+
+def test_unknown_layer(tmp_path, capsys):
+    library = gdstk.Library()
+    cell = library.new_cell("odd")
+    cell.add(gdstk.rectangle((0, 0), (1, 1), layer=1, datatype=0))
+    library.write_gds(str(tmp_path / "odd.gds"))
+    refused(capsys, "check", tmp_path / "odd.gds", "--nets", NETS,
+            says="layer 1/0, which the kit does not define")
+
+
+def test_unknown_top(built, capsys):
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--top", "nocell", "--nets", NETS,
+            says="no cell 'nocell'")
+
+
+def test_two_tops_need_a_name(tmp_path, capsys):
+    library = gdstk.Library()
+    library.new_cell("one")
+    library.new_cell("two")
+    library.write_gds(str(tmp_path / "two.gds"))
+    refused(capsys, "check", tmp_path / "two.gds", "--nets", NETS, says="2 top cells (one, two)")
+
+
+def test_lef_missing_end(built, tmp_path, capsys):
+    text = (ROOT / "lef" / "tap_1.lef").read_text().replace("END tap_1\n", "")
+    broken = tmp_path / "broken.lef"
+    broken.write_text(text)
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--lef", broken,
+            says="broken.lef")
+
+
+def test_no_nets_file(built, capsys):
+    refused(capsys, "check", built / "gds" / "tile12.gds", says="need a nets file (--nets)")
+
+
+@pytest.mark.parametrize("text", ["", "[supplies\npower = 1\n"])
+def test_empty_or_malformed_nets(built, tmp_path, capsys, text):
+    nets = tmp_path / "nets.toml"
+    nets.write_text(text)
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", nets, says="nets.toml")
+
+
+def test_net_that_labels_nothing(built, tmp_path, capsys):
+    nets = tmp_path / "nets.toml"
+    nets.write_text(NETS.read_text().replace('"gcfg"', '"GCFG"'))
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", nets,
+            says="net GCFG labels no shape of tile12")
+
+
+def test_bridge_with_misnamed_ground_is_no_pass(built, tmp_path, capsys):
+    copy = damaged(built, tmp_path, "bridge", "--row", "1")
+    nets = tmp_path / "nets.toml"
+    nets.write_text(NETS.read_text().replace('"gcfg"', '"GCFG"'))
+    assert run("check", copy, "--nets", nets) == 2
+
+
+def test_wrong_kit(built, capsys):
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--tech", "nokit",
+            says="no technology 'nokit'")
+
+
+def test_check_not_built(built, capsys):
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--checks", "grid",
+            says="the grid check is not built")
+
+
+def test_unknown_check(built, capsys):
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--checks", "wels",
+            says="unknown check 'wels'")
+
+
+def test_error_json(built, tmp_path, capsys):
+    report = tmp_path / "error.json"
+    assert run("check", built / "gds" / "tile12.gds", "--json", report) == 2
+    record = json.loads(report.read_text())
+    assert record["status"] == 2 and "nets file" in record["error"]
+
+
+# kit cells
+
+def test_kit_cell(capsys):
+    assert run("kit", "--cells", "sky130_fd_sc_hd__inv_1") == 0
+    assert "sky130_fd_sc_hd__inv_1:" in capsys.readouterr().out
+
+
+def test_kit_no_match(capsys):
+    assert run("kit", "--cells", "nocell*") == 2
+
+
+def test_kit_unreadable(tmp_path, monkeypatch, capsys):
+    # Point PDK_ROOT at a copy of the kit's layer table beside a garbled cell library.
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A"
+    fake = tmp_path / "sky130A"
+    (fake / "libs.tech" / "klayout" / "tech").mkdir(parents=True)
+    shutil.copy(kit / "libs.tech" / "klayout" / "tech" / "sky130A.lyp",
+                fake / "libs.tech" / "klayout" / "tech")
+    library = fake / "libs.ref" / "sky130_fd_sc_hd"
+    (library / "gds").mkdir(parents=True)
+    (library / "lef").mkdir(parents=True)
+    shutil.copy(kit / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef", library / "lef")
+    (library / "gds" / "sky130_fd_sc_hd.gds").write_text("garbled\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert run("kit", "--cells", "sky130_fd_sc_hd__inv_1") == 2

@@ -10,9 +10,11 @@ with the `signoff` command.
 This landing holds the slice template, the generator, the first four slices
 (`tap_1`, `tap_cfg_1`, `cfg_latch_1`, `mux2_tg`), the fillers (`fill_2`, `fill_3`,
 `fill_4`), the characteriser with Liberty at two corners and Verilog models, the
-acceptance array `tile12` from the tile generator, and a block that OpenROAD places
-and routes with every row cell. Imsub's own checks, the remaining
-slices and the studies are not built yet. Each of them is a row of
+acceptance array `tile12` from the tile generator, a block that OpenROAD places
+and routes with every row cell, and the core of Imsub: its GDS, LEF and nets-file
+readers, the well check with substrate partitions and tap reach, the ground-bridge
+check and the `imsub` command. Imsub's placement, pins and views checks, the
+remaining slices and the studies are not built yet. Each of them is a row of
 `signoff/pending`, which CI prints.
 
 ## Commands
@@ -21,11 +23,15 @@ You need two commands.
 
 | command | does |
 |---|---|
-| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, then places and routes the block into `build/block/` (the main job) |
-| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
+| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, and runs `imsub check` on `tile12` (the main job) |
+| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, runs `imsub check` on `tile12`, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
-Both create a virtual environment in `.venv` on first use and install gdstk,
-klayout (the PyPI package, for klayout.db), networkx and pytest into it. `.ci/run`
+Both create a virtual environment in `.venv` on first use and install the
+project's package into it in editable form (`pip install -e .`), which brings
+gdstk, klayout (the PyPI package, for klayout.db) and networkx, and pytest.
+The package gives the `imsub` command (`.venv/bin/imsub`), whose guide is
+`doc/imsub.rst`. `make bench` runs Imsub's scaling benchmark against Magic
+extraction and netgen LVS, and is not part of `make check`. `.ci/run`
 runs `make check` and is what CI runs. Every stage prints its wall time and
 core-seconds. `make block` alone redraws the slices and rebuilds the block, and
 `make lib` alone redraws and characterises them. The tests read the extracted
@@ -43,7 +49,7 @@ Imsub needs these tools on the machine, as installed on the project's machines:
 | OpenSTA (`sta`) | times a path through two slices in the tests, against ngspice |
 | OpenROAD | places and routes the block (`make block`) |
 | KLayout | run by `signoff`, and draws the block's picture |
-| Python 3.11 | the generator, the block's GDS merge and the tests |
+| Python 3.11 | Imsub, the generator, the block's GDS merge and the tests |
 | the sky130A kit under `$PDK_ROOT` | rule values, device models, the hd library's technology LEF and KLayout layer map for the block, the kit's cells for comparison |
 
 `PDK_ROOT` must be set in the environment, as it is on the project's machines.
@@ -102,13 +108,14 @@ why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-ups.
 
 | folder | holds |
 |---|---|
+| `imsub/` | the QA kit: GDS reader (`layout.py`), LEF reader (`lef.py`), nets file (`nets.py`), graph, checks and command, and the technology table `tech/sky130.toml` |
 | `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/`, and the tile generator `tile.py` with its composition table `tiles.toml` |
 | `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py` |
-| `cells/CELL/` | the CDL schematic of each slice and of `tile12`, and the tile's structural Verilog, written as source |
+| `cells/CELL/` | the CDL schematic of each slice and of `tile12`, the tile's structural Verilog, written as source, and its nets file for Imsub |
 | `char/` | the characteriser: one ngspice process a slice and corner, the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models, generated, held equal to the rebuilt ones by signoff's `rebuilt` check |
 | `benches/` | ngspice decks that signoff runs over corners |
 | `signoff/` | `imsub.toml` (the library's sign-off configuration) and `pending` |
-| `tests/` | pytest, `cases/` (the project's own inputs), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs, and the build step that damages copies of the built tile) |
-| `doc/` | the template, the tile, the routed block, characterisation and the design review table |
+| `tests/` | pytest, `cases/` (the project's own inputs, among them Imsub's unit case layouts), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs, and the build step that damages copies of the built tile) |
+| `doc/` | Imsub's user guide, the template, the tile, the routed block, characterisation and the design review table |
 | `tools/` | the stage timer used by the Makefile, and the README's slice table |

@@ -77,10 +77,7 @@ def between(middle, tap, macros, technology, folder):
 
 def find_cell(path, name):
     """One cell of a GDS file by name, or its only top cell."""
-    try:
-        library = gdstk.read_gds(str(path))
-    except (OSError, RuntimeError) as error:
-        raise InputError(f"{path}: not a readable GDS file ({error})") from None
+    _, library = layout.read_stream(path)
     cells = {cell.name: cell for cell in library.cells}
     if name is None:
         tops = library.top_level()

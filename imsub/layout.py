@@ -61,12 +61,29 @@ def nm(value):
     return int(round(value * 1000))
 
 
-def read_hierarchy(path, top):
-    """Top cell, its references and its labels through gdstk."""
+def read_stream(path):
+    """Both readings of a GDS file: klayout.db's, and gdstk's library.
+
+    klayout reads first, because it refuses a damaged stream with a message of its own,
+    while gdstk also prints its complaint to the process's standard error.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
     try:
         library = gdstk.read_gds(str(path))
     except (OSError, RuntimeError) as error:
         raise InputError(f"{path}: not a readable GDS file ({error})") from None
+    return layout, library
+
+
+def read_hierarchy(path, library, top):
+    """Top cell and every cell by name, through gdstk."""
     if not math.isclose(library.precision / library.unit, 1e-3, rel_tol=1e-9) or \
             not math.isclose(library.unit, 1e-6, rel_tol=1e-9):
         raise InputError(f"{path}: database unit {library.precision:g} m in user unit "
@@ -134,15 +151,8 @@ def regions_of(layout, cell, tech, recursive, path):
 def read(path, tech, top=None):
     """Read a GDS file into its top cell's own shapes and one unit for each placed cell."""
     path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path}: no such file")
-    top_cell, cells = read_hierarchy(path, top)
-
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
+    layout, library = read_stream(path)
+    top_cell, cells = read_hierarchy(path, library, top)
     if layout.dbu != 0.001:
         raise InputError(f"{path}: database unit {layout.dbu} um; Imsub reads 0.001 um only")
     kl_top = layout.cell(top_cell.name)

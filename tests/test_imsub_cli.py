@@ -123,6 +123,18 @@ def test_truncated_layout(built, tmp_path, capsys):
     refused(capsys, "check", cut, "--nets", NETS, says="cut.gds: not a readable GDS file")
 
 
+def test_truncated_layout_one_line(built, tmp_path):
+    # Run a separate process, because gdstk writes its own complaints to the stderr file.
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes((built / "gds" / "tile12.gds").read_bytes()[:3000])
+    result = subprocess.run([sys.executable, "-m", "imsub", "check", str(cut), "--nets", str(NETS)],
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert result.stderr.strip().splitlines() == [
+        f"imsub: {cut}: not a readable GDS file (Unexpected end-of-file (position=2970, record "
+        f"number=342, cell=tap_cfg_1), in file: {cut} in Layout.read)"]
+
+
 def test_garbled_layout(tmp_path, capsys):
     garbled = tmp_path / "garbled.gds"
     garbled.write_text("not a stream file\n")

@@ -54,14 +54,17 @@ Commands
    * - ``--json OUT``
      - Writes the findings, or the error, to a file (see `Report`_).
 
-``imsub kit`` checks every cell of ``sky130_fd_sc_hd`` whose name matches the
-pattern, each placed between two ``sky130_fd_sc_hd__tapvpwrvgnd_1`` cells, with
-the nets of ``imsub/tech/sky130_fd_sc_hd.nets.toml`` (VPWR and VGND). Its
-findings are reported and not required to be zero. On the kit's 152 cells whose
-names end in ``_1``, 147 have no finding. The other five tie their wells to
-their own body or low-voltage pins (``sky130_fd_sc_hd__tap_1`` to VPB and VNB,
-the level shifters to VPB, VPWRIN and LOWLVPWR), which the kit's nets file
-does not declare.
+``imsub kit`` checks the cells of the kit's hd library whose names match the
+pattern (every ``sky130_fd_sc_hd__`` cell by default), each placed between two
+``sky130_fd_sc_hd__tapvpwrvgnd_1`` cells, with the nets of
+``imsub/tech/sky130_fd_sc_hd.nets.toml`` (VPWR and VGND). Its findings are
+reported and not required to be zero. The library's GDS also holds nine
+``sky130_ef_sc_hd__`` cells, which ``sky130_fd_sc_hd.lef`` does not describe, so
+a pattern that takes them in exits 2. Of the 152 cells whose names end in
+``_1``, 147 have no finding. Five tie a well to a body or low-voltage pin that
+the kit's nets file does not declare: ``sky130_fd_sc_hd__tap_1`` (VPB and VNB),
+``tapvgnd_1`` and ``tapvgnd2_1`` (VPB), and the two
+``lpflow_lsbuf_*_isowell_tap_1`` level shifters (VPB, VPWRIN and LOWLVPWR).
 
 Exit status
 -----------
@@ -86,11 +89,12 @@ Status 2 comes with one line on standard error that names the file, and the
 line where there is one. These inputs give it:
 
 * a layout that is missing, truncated or not a GDS stream, or whose database
-  unit is not 1 nm;
+  unit is not 1 nm, and a cell that is placed and not defined in the file;
 * a shape on a layer that the kit's KLayout layer properties do not define;
 * an unknown top cell, or a file with several top cells and no ``--top``;
-* a reference that is magnified, or turned by other than a multiple of 90
-  degrees, or deep nwell (64/18), which Imsub does not model;
+* a reference at any depth that is magnified, or turned by other than a
+  multiple of 90 degrees, deep nwell (64/18), and poly of one cell over the
+  diffusion of another, none of which Imsub models;
 * a LEF with a missing ``END``, a statement without its ``;``, or any other
   fault that the LEF reader refuses;
 * a wells or grounds check with no nets file, and an empty or malformed nets
@@ -152,7 +156,9 @@ The placed cells are then joined into one networkx graph whose nodes are the
 connected pieces of each instance:
 
 * two instances whose extents touch are joined where their shapes touch (same
-  conductor) or where a cut of one overlaps a conductor of the other. The
+  conductor, along an edge or more, because shapes that meet at a corner only
+  are not joined, as in Magic) or where a cut of one overlaps a conductor of
+  the other. The
   result is kept for each arrangement (two cells at one relative placement),
   so a regular array costs about one lookup an instance;
 * every shape of the top cell (a gcfg jumper, a planted bridge) is joined to
@@ -165,7 +171,8 @@ connected substrate-cut polygon (81/53) is one partition, which an nwell inside
 it does not split, all substrate outside the markers is one more, and each
 nwell is a node of its own. A tap is a licon on tap under li1, as the kit
 counts one. A tap inside an nwell is an n-tap of that nwell, and any other is
-a p-tap of the partition that holds it. Each tap is an edge from its partition
+a p-tap of the partition that holds it, provided that it carries the implant
+of its kind. Each tap is an edge from its partition
 to its piece of active, so the partition reaches the nets that its taps carry.
 A device is a gate (poly over diffusion), and its body is the nwell or the
 partition under it.
@@ -183,6 +190,13 @@ For each nwell and each partition, the wells check reports:
 * taps to two ground nets in one partition (``two grounds``);
 * a device diffusion that no tap of the partition's declared net reaches
   (``out of reach``);
+* a tap contact whose implant does not make it a tap where it lies, an n-tap
+  needing nsdm in its nwell and a p-tap psdm outside it, as the kit's deck
+  counts them (``tap implant``). Such a contact ties nothing;
+* gates whose source or drain is on a supply of the same kind as the
+  partition's declared net, and not on that net (``body``), for example a
+  latch outside the marker with its nfet sources on gcfg. One line is given
+  for each instance and net;
 * a gate across the edge of a substrate-cut marker (``marker edge``).
 
 Tap reach is measured as the kit's Magic deck measures LU.2 and LU.3 (the
@@ -232,13 +246,16 @@ These are from ``tile12``, its damaged copies, the unit cases and the kit's cell
    wells: untied: nwell (1.920, 1.305)-(2.980, 4.135) holds devices and no n-tap to its declared net VPWR
    wells: wrong net: the substrate outside the markers is declared VGND and is tapped to gcfg by the p-tap (0.575, 0.360)-(0.745, 0.530) in tap_cfg_1 at (0.000, 0.000)
    wells: two grounds: the substrate outside the markers is tapped to VGND and gcfg
-   wells: out of reach: diffusion (1.155, 4.785)-(1.960, 5.205) in cfg_latch_1 at (1.020, 5.440) (marked substrate (0.000, 0.000)-(6.460, 8.160)) lies beyond LU.2's 15 um: the nearest gcfg tap (0.575, 0.360)-(0.745, 0.530) in tap_cfg_1 at (0.000, 0.000) is 4.760 um away, and an nwell or the partition's edge stops the grow
+   wells: out of reach: diffusion (1.155, 4.785)-(1.960, 5.205) in cfg_latch_1 MX at (1.020, 5.440) (marked substrate (0.000, 0.000)-(6.460, 8.160)) lies beyond LU.2's 15 um: the nearest gcfg tap (0.575, 0.360)-(0.745, 0.530) in tap_cfg_1 at (0.000, 0.000) is 4.760 um away, and an nwell or the partition's edge stops the grow
+   wells: tap implant: the tap contact (0.000, 0.000)-(0.170, 0.170) in top cell carries psdm, so it is no n-tap in its nwell
+   wells: body: 5 gates of cfg_latch_1 at (1.020, 5.440) have a source or drain on gcfg, and their body lies in the substrate outside the markers, declared VGND
    wells: marker edge: the gate (2.425, 1.000)-(2.575, 1.420) in top cell lies across a substrate-cut edge
    grounds: bridge: VGND and gcfg are joined by 10 shapes: met1 (1.020, -0.240)-(6.460, 0.295) in cfg_latch_1 at (1.020, 0.000); ...; met1 (0.545, 0.000)-(0.775, 0.430) in top cell; ...
    imsub: build/gds/tile12.gds (tile12): wells, grounds: 3 findings
 
-Places are in the top cell's um. An instance is named by its cell and origin,
-because GDS references carry no names.
+Places are in the top cell's um. An instance is named by its cell, its
+turn (``MX`` for mirrored about x, ``R90`` and so on) and its origin, because
+GDS references carry no names.
 
 Report
 ------
@@ -277,14 +294,19 @@ nwell band with and without its upper gcfg tap, a device at 15.000 um from its
 tap and one 5 nm past it (for p-taps and n-taps), two taps 16 and 18 um away in
 either order, VGND and gcfg bridged through li1 and through diffusion, the two
 grounds meeting through the substrate alone (no finding), two configuration
-cells whose straps a top-cell jumper joins (with and without it), a top-cell
-bridge over the inside of a cell, and a gate across a marker edge.
+cells whose straps a top-cell jumper joins (with and without it, and as an AREF
+turned and mirrored four ways), a top-cell bridge over the inside of a cell, a
+gate across a marker edge, an n-tap with nsdm, with psdm and with no implant,
+two nwells that meet at a corner, and a gate whose poly and diffusion lie in
+different cells. The command's tests also run Imsub on ``tile12`` with
+``tapc2`` removed and with the marker cut back to rows 1 and 2, both of which
+it flags.
 
 Limits
 ------
 
 * A cell placed by the top cell is flattened, so an array of arrays is joined
-  at the first level only. Two instances that overlap are joined wherever
+  at the first level only. AREFs are read as one instance for each place. Two instances that overlap are joined wherever
   their shapes meet, and the overlap itself is the abutment check's.
 * Deep nwell is refused, and antennas are not checked.
 * The LEF is read and checked for form, and its pins and obstructions are not

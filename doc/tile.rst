@@ -5,7 +5,8 @@ Tile arrays
 abutted with no wiring between them, with a configuration column under one
 substrate-cut marker. Signoff judges it as a cell of its own, with Magic DRC, the
 KLayout deck and netgen LVS on the whole array, and two damaged copies of it must
-fail LVS. Imsub's checks run on it too, once Imsub is built.
+fail LVS. Imsub's well and ground checks run on it in every build too
+(``doc/imsub.rst``).
 
 You build it with ``make gds``, which draws the slices into ``build/gds/`` and then
 runs ``python -m gen.tile --out build``. The tile generator reads the built slice
@@ -204,7 +205,8 @@ the specification's.
      - deletes ``tap3``, row 3's ``tap_1``, so row 3's nwell is left floating
        (in two pieces, with the tap's nwell gone)
      - ``lvs:tile12``: the pfet bodies of row 3 lie on well nets that are not VPWR.
-       Imsub's half of this fault comes with Imsub and is pending.
+       The ``tap_removed_imsub`` fault runs Imsub on the same damage, which prints
+       both pieces of the nwell as floating.
    * - ``marker_deleted``
      - deletes the substrate-cut marker
      - ``lvs:tile12``: the ports VGND and gcfg are shorted through the substrate.
@@ -216,6 +218,10 @@ the specification's.
      - puts a ``fill_2`` in place of ``tap3``, so row 3's rails and nwell stay whole
        and only the tap is gone
      - ``lvs:tile12``: the twelve pfet bodies of row 3 lie on one floating well net.
+   * - ``gcfg_bridge``
+     - draws met1 from the gcfg pad of ``tapc1`` down onto row 1's VGND rail, with
+       the marker kept
+     - Imsub, which prints the bridge and its chain of shapes (``doc/imsub.rst``).
 
 ``marker_trimmed`` is the case that a CDL generated from the composition table
 would miss, a latch drawn outside a marker that is still there. ``marker_deleted``

@@ -74,8 +74,8 @@ def partitions(design, nets):
     layout, tech = design.layout, design.tech
     if not layout.flat(tech.gds("dnwell.drawing")).is_empty():
         raise InputError(f"{layout.path}: {layout.top} has deep nwell, which Imsub does not model")
-    nwell = layout.flat(tech.gds("nwell.drawing")).merged()
-    marker = layout.flat(tech.gds("areaid.substrateCut")).merged()
+    nwell = layout.flat(tech.gds("nwell.drawing")).merged(True, 0)
+    marker = layout.flat(tech.gds("areaid.substrateCut")).merged(True, 0)
     if not marker.is_empty() and nets.cut is None:
         raise InputError(f"{nets.path}: {layout.top} has a substrate-cut marker, and the nets "
                          f"file declares no cut net")
@@ -91,18 +91,28 @@ def partitions(design, nets):
                                               f"{graph.um_box(graph.box_of(polygon))}",
                                               nets.cut, db.Region(polygon))
 
-    # join each tap to its partition
+    # join each tap of the right implant to its partition
     well_index, mark_index = locator(wells), locator(marks)
+
+    def under(box):
+        """The partition under the centre of a box."""
+        centre = db.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+        k = containing(well_index, wells, centre)
+        if k is not None:
+            return ("well", "nwell", k)
+        k = containing(mark_index, marks, centre)
+        return ("well", "substrate") if k is None else ("well", "cut", k)
+
+    design.under = under
+    misplaced = []
     for item in design.placed:
         for contact in item.graph.taps:
             box = item.global_box(contact.box)
-            centre = db.Point((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
-            k = containing(well_index, wells, centre)
-            if k is not None:
-                node = ("well", "nwell", k)
-            else:
-                k = containing(mark_index, marks, centre)
-                node = ("well", "substrate") if k is None else ("well", "cut", k)
+            node = under(box)
+            wanted = "n" if node[1] == "nwell" else "p"
+            if contact.implant != wanted:
+                misplaced.append((box, item.where, contact.implant, wanted))
+                continue
             key = graph.key(item, contact.node)
             design.graph.add_edge(node, key, ends=None)
             found[node].taps.append(Tap(box, key, item.where))
@@ -114,11 +124,12 @@ def partitions(design, nets):
     ngates = gates - nwell
     for node, partition in found.items():
         if node[1] == "nwell":
-            partition.devices = not gates.interacting(partition.region).is_empty()
+            partition.devices = not gates.overlapping(partition.region).is_empty()
         elif node[1] == "cut":
-            partition.devices = not ngates.interacting(partition.region).is_empty()
+            partition.devices = not ngates.overlapping(partition.region).is_empty()
         else:
             partition.devices = not (ngates - marker).is_empty()
+    design.misplaced = misplaced
     return found, nwell, marker, gates, diffusion - poly
 
 
@@ -205,8 +216,39 @@ def wells(design, nets):
                                     f"{' and '.join(sorted(grounds))}"))
         partition.tied = tied
 
+    # taps whose implant does not make them taps where they lie
+    for box, where, implant, wanted in design.misplaced:
+        drawn = {"n": "nsdm", "p": "psdm", None: "no single implant"}[implant]
+        findings.append(Finding("wells", "tap implant", f"the tap contact {graph.um_box(box)} in "
+                                f"{where} carries {drawn}, so it is no {wanted}-tap "
+                                f"{'in its nwell' if wanted == 'n' else 'of the substrate'}", box))
+
     # reach, for partitions with a tap of their declared net
     findings += reach(design, found, nwell, marker, diffusion, tech)
+
+    # devices whose source or drain is on another partition's supply
+    supplies = set(nets.power) | set(nets.grounds)
+    for item in design.placed:
+        wrong = {}
+        for box, sides in item.graph.gates:
+            partition = found[design.under(item.global_box(box))]
+            nets_on = set()
+            for side in sides:
+                key = graph.key(item, side)
+                if key in member:
+                    nets_on |= names[member[key]] & supplies
+            for net in sorted(nets_on - {partition.declared}):
+                kind = "power" if net in nets.power else "ground"
+                declared_kind = "power" if partition.declared in nets.power else "ground"
+                if kind == declared_kind:
+                    wrong.setdefault((net, partition.title, partition.declared), []).append(box)
+        for (net, title, declared), boxes in sorted(wrong.items()):
+            box = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                   max(b[2] for b in boxes), max(b[3] for b in boxes))
+            findings.append(Finding("wells", "body", f"{len(boxes)} gate{'s' if len(boxes) > 1 else ''} "
+                                    f"of {item.where} have a source or drain on {net}, and their "
+                                    f"body lies in {title}, declared {declared}",
+                                    item.global_box(box)))
 
     # devices across a marker edge
     straddling = (gates - nwell).overlapping(marker) - (gates - nwell).inside(marker)

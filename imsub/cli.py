@@ -230,7 +230,8 @@ def parser():
     check.set_defaults(run=command_check)
 
     kit = commands.add_parser("kit", help="check the kit's hd cells, each between two kit taps")
-    kit.add_argument("--cells", default="*", help="cell name pattern (default every cell)")
+    kit.add_argument("--cells", default="sky130_fd_sc_hd__*",
+                     help="cell name pattern (default every sky130_fd_sc_hd__ cell)")
     kit.add_argument("--tech", default="sky130", help="technology (default sky130)")
     kit.add_argument("--json", help="write the findings to this file")
     kit.set_defaults(run=command_kit)

@@ -34,6 +34,7 @@ class Node:
 class TapContact:
     box: tuple
     node: int
+    implant: str
 
 
 class UnitGraph:
@@ -48,15 +49,15 @@ class UnitGraph:
         for layer, pair in tech.layers.items():
             region[layer] = unit.regions.get(pair, db.Region())
 
-        # conductors, with active split by poly
-        poly = region["poly.drawing"].merged()
+        # conductors, with active split by poly; shapes meeting at a corner stay apart
+        poly = region["poly.drawing"].merged(True, 0)
         for conductor in tech.conductors:
             merged = db.Region()
             for layer in conductor.drawing:
                 merged += region[layer]
-            merged = merged.merged()
+            merged = merged.merged(True, 0)
             if conductor.name == "active":
-                merged = merged - poly
+                merged = (merged - poly).merged(True, 0)
             for polygon in merged.each():
                 self.add(conductor.name, False, polygon)
 
@@ -69,7 +70,7 @@ class UnitGraph:
                         if overlaps(polygon, self.nodes[other].polygon):
                             self.graph.add_edge(node, other)
 
-        # tap contacts: licon on tap, under li1
+        # tap contacts: licon on tap, under li1, with the implant that sets their kind
         self.taps = []
         tap = region["tap.drawing"]
         li1 = region["li1.drawing"]
@@ -78,8 +79,19 @@ class UnitGraph:
             box = box_of(polygon)
             active = [k for k in self.find("active", box)
                       if overlaps(polygon, self.nodes[k].polygon)]
+            single = db.Region(polygon)
+            implants = {kind for kind, layer in (("n", "nsdm.drawing"), ("p", "psdm.drawing"))
+                        if not region[layer].overlapping(single).is_empty()}
+            implant = implants.pop() if len(implants) == 1 else None
             if active:
-                self.taps.append(TapContact(box, active[0]))
+                self.taps.append(TapContact(box, active[0], implant))
+
+        # gates and the active pieces on either side
+        self.gates = []
+        for polygon in (region["diff.drawing"] & poly).merged().each():
+            box = box_of(polygon)
+            sides = [k for k in self.find("active", box) if touches(polygon, self.nodes[k].polygon)]
+            self.gates.append((box, sides))
 
         # local components
         self.component = [0] * len(self.nodes)
@@ -132,14 +144,24 @@ def overlaps(a, b):
 
 
 def touches(a, b):
-    """True when two polygons overlap or touch."""
+    """True when two polygons overlap or share a stretch of edge; a corner alone is no joint."""
     if a.is_box() and b.is_box():
-        return touch(box_of(a), box_of(b))
-    return not db.Region(a).interacting(db.Region(b)).is_empty()
+        first, second = box_of(a), box_of(b)
+        across = min(first[2], second[2]) - max(first[0], second[0])
+        along = min(first[3], second[3]) - max(first[1], second[1])
+        return across >= 0 and along >= 0 and (across > 0 or along > 0)
+    return (db.Region(a) + db.Region(b)).merged(True, 0).count() == 1
 
 
 def joined(node_a, polygon_a, node_b, polygon_b, tech_cuts):
     """True when two nodes of different units connect."""
+    if {node_a.layer, node_b.layer} == {"active", "poly"}:
+        # A gate drawn across two cells would need the devices split after joining.
+        if overlaps(polygon_a, polygon_b):
+            box = box_of(polygon_a if node_a.layer == "poly" else polygon_b)
+            raise InputError(f"poly {um_box(box)} of one cell crosses the diffusion of another, "
+                             f"and Imsub reads a transistor only within one cell")
+        return False
     if not node_a.cut and not node_b.cut:
         return node_a.layer == node_b.layer and touches(polygon_a, polygon_b)
     if node_a.cut and node_b.cut:
@@ -173,6 +195,7 @@ class Design:
     names: dict = field(default_factory=dict)
     anchors: dict = field(default_factory=dict)
     stray: list = field(default_factory=list)
+    misplaced: list = field(default_factory=list)
 
 
 def progress(message, count):
@@ -182,6 +205,13 @@ def progress(message, count):
 
 def build(layout, tech, supplies):
     """Join the units of a design into one graph and name its components."""
+    try:
+        return join(layout, tech, supplies)
+    except InputError as error:
+        raise InputError(f"{layout.path}: {error}") from None
+
+
+def join(layout, tech, supplies):
     cuts = {cut.name: cut.joins for cut in tech.cuts}
     graphs = {name: UnitGraph(unit, tech) for name, unit in layout.units.items()}
     own = UnitGraph(layout.own, tech)
@@ -197,7 +227,7 @@ def build(layout, tech, supplies):
     progress(f"read {count} instances of {len(graphs)} cells", count)
 
     # join neighbouring instances, once for each arrangement
-    index = GridIndex(bucket=max(4000, *(p.box[2] - p.box[0] for p in placed[1:]), 0))
+    index = GridIndex()
     for k, item in enumerate(placed[1:], 1):
         index.insert(item.box, k)
     cache = {}
@@ -243,10 +273,11 @@ def build(layout, tech, supplies):
 
 
 def candidates(node, cuts):
-    """Layers of another unit that a node can join."""
+    """Layers of another unit that a node can join, or form a gate with."""
     if node.cut:
         return cuts[node.layer]
-    return [node.layer] + [cut for cut, joins in cuts.items() if node.layer in joins]
+    gate = {"active": ["poly"], "poly": ["active"]}.get(node.layer, [])
+    return [node.layer] + gate + [cut for cut, joins in cuts.items() if node.layer in joins]
 
 
 def pairs(item, other, relative, cuts):

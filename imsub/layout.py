@@ -35,7 +35,10 @@ class Instance:
 
     def where(self):
         origin = self.trans.disp
-        return f"{self.unit} at ({origin.x / 1000:.3f}, {origin.y / 1000:.3f})"
+        parts = (["MX"] if self.trans.is_mirror() else []) + \
+            ([f"R{self.trans.angle}"] if self.trans.angle else [])
+        turn = "".join(f" {part}" for part in parts)
+        return f"{self.unit}{turn} at ({origin.x / 1000:.3f}, {origin.y / 1000:.3f})"
 
 
 @dataclass
@@ -75,6 +78,9 @@ def read_stream(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise InputError(f"{path}: not a readable GDS file ({str(error).splitlines()[0]})") from None
+    for cell in layout.each_cell():
+        if cell.is_ghost_cell():
+            raise InputError(f"{path}: cell {cell.name} is placed and is not defined in the file")
     try:
         library = gdstk.read_gds(str(path))
     except (OSError, RuntimeError) as error:
@@ -113,7 +119,7 @@ def trans_of(path, reference):
     x, y = reference.origin
     offsets = [(0.0, 0.0)]
     if reference.repetition.size > 0:
-        offsets = reference.repetition.offsets
+        offsets = reference.repetition.get_offsets()
     return name, [db.Trans(rotation, bool(reference.x_reflection), nm(x + dx), nm(y + dy))
                   for dx, dy in offsets]
 
@@ -156,6 +162,11 @@ def read(path, tech, top=None):
     if layout.dbu != 0.001:
         raise InputError(f"{path}: database unit {layout.dbu} um; Imsub reads 0.001 um only")
     kl_top = layout.cell(top_cell.name)
+
+    # refuse references that Imsub cannot place, at any depth
+    for cell in [top_cell, *top_cell.dependencies(True)]:
+        for reference in getattr(cell, "references", []):
+            trans_of(path, reference)
 
     # top cell's own shapes
     own_regions = regions_of(layout, kl_top, tech, False, path)

@@ -125,3 +125,66 @@ def test_straddling_gate(technology, tmp_path):
     layouts.label(top, layouts.LI1_LABEL, "VPWR", 5100, 5100)
     found = findings(technology, layouts.library(top), tmp_path)
     assert kinds(found) == ["marker edge"]
+
+
+def test_ntap_with_nsdm(technology, tmp_path):
+    assert findings(technology, layouts.implant(layouts.NSDM), tmp_path) == []
+
+
+@pytest.mark.parametrize("drawn, says", [(layouts.PSDM, "carries psdm"), (None, "carries no single implant")])
+def test_ntap_of_the_wrong_implant(technology, tmp_path, drawn, says):
+    found = findings(technology, layouts.implant(drawn), tmp_path)
+    assert kinds(found) == ["floating", "tap implant"]
+    assert says in found[1].message and "no n-tap in its nwell" in found[1].message
+
+
+@pytest.mark.parametrize("rotation, mirror", [(0, False), (1, False), (2, True), (3, True)])
+def test_array_reference(technology, tmp_path, rotation, mirror):
+    # The jumper case with its two cells as one AREF, and the whole case turned and mirrored.
+    import math
+
+    def turn(x, y):
+        y = -y if mirror else y
+        for _ in range(rotation):
+            x, y = -y, x
+        return x, y
+
+    cell = layouts.strap_cell()
+    top = layouts.gdstk.Cell("aref")
+    v2 = turn(0, 2.72)
+    repetition = layouts.gdstk.Repetition(columns=1, rows=2, v1=(0, 0), v2=v2)
+    reference = layouts.gdstk.Reference(cell, (0, 0), rotation=rotation * math.pi / 2,
+                                        x_reflection=mirror)
+    reference.repetition = repetition
+    top.add(reference)
+
+    def rect(layer, x0, y0, x1, y1):
+        (a, b), (c, d) = turn(x0 / 1000, y0 / 1000), turn(x1 / 1000, y1 / 1000)
+        top.add(layouts.gdstk.rectangle((a, b), (c, d), layer=layer[0], datatype=layer[1]))
+
+    def label(layer, text, x, y):
+        top.add(layouts.gdstk.Label(text, turn(x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
+
+    rect(layouts.MARKER, 0, 0, 4000, 5440)
+    label(layouts.MET2_LABEL, "gcfg", 590, 1000)
+    rect(layouts.MET2, 440, 2580, 740, 2860)
+    for layer, x0, y0, x1, y1 in ((layouts.TAP, 5915, 415, 6255, 755), (layouts.LICON, 6000, 500, 6170, 670),
+                                  (layouts.LI1, 5915, 415, 6255, 755), (layouts.PSDM, 5790, 290, 6380, 880),
+                                  (layouts.LI1, 6000, 4000, 6300, 4300)):
+        rect(layer, x0, y0, x1, y1)
+    label(layouts.LI1_LABEL, "VGND", 6085, 585)
+    label(layouts.LI1_LABEL, "VPWR", 6100, 4100)
+    assert findings(technology, layouts.library(top, cell), tmp_path) == []
+
+
+def test_wells_meeting_at_a_corner(technology, tmp_path):
+    found = findings(technology, layouts.corner_wells(), tmp_path)
+    assert kinds(found) == ["floating"]
+    assert "nwell (3.000, 3.000)-(6.000, 6.000)" in found[0].message
+
+
+def test_gate_across_two_cells_is_refused(technology, tmp_path):
+    from imsub.errors import InputError
+    with pytest.raises(InputError, match=r"case.gds: poly \(0.425, -0.130\)-\(0.575, 0.550\) of one "
+                                         r"cell crosses the diffusion of another"):
+        findings(technology, layouts.split_gate(), tmp_path)

@@ -76,7 +76,7 @@ def test_configuration_tap_removed(built, tmp_path, capsys):
     copy = damaged(built, tmp_path, "remove-tap", "--row", "2", "--cell", "tap_cfg_1")
     assert run("check", copy, "--nets", NETS) == 1
     out = capsys.readouterr().out
-    assert "wells: out of reach: diffusion (1.155, 4.785)-(1.960, 5.205) in cfg_latch_1 at (1.020, 5.440)" in out
+    assert "wells: out of reach: diffusion (1.155, 4.785)-(1.960, 5.205) in cfg_latch_1 MX at (1.020, 5.440)" in out
     assert "the nearest gcfg tap (0.575, 0.360)-(0.745, 0.530) in tap_cfg_1 at (0.000, 0.000) is 4.760 um" in out
 
 
@@ -94,9 +94,27 @@ def test_tapless_slice_alone_floats(built, capsys):
     assert "wells: floating: the substrate outside the markers" in out
 
 
-def test_slice_between_taps(built, capsys):
-    assert run("check", built / "gds" / "cfg_latch_1.gds", "--nets", NETS,
+def test_slice_between_taps(built, tmp_path, capsys):
+    nets = tmp_path / "nets.toml"
+    nets.write_text(NETS.read_text().replace('"VGND", "gcfg"', '"VGND"').replace('cut = "gcfg"\n', ""))
+    assert run("check", built / "gds" / "mux2_tg.gds", "--nets", nets,
                "--between", built / "gds" / "tap_1.gds") == 0
+
+
+def test_configuration_slice_between_taps(built, capsys):
+    # With no marker, the latch's nfets sit on the VGND substrate with their sources on gcfg.
+    assert run("check", built / "gds" / "cfg_latch_1.gds", "--nets", NETS,
+               "--between", built / "gds" / "tap_1.gds") == 1
+    lines = [line for line in capsys.readouterr().out.splitlines() if line.startswith("wells")]
+    assert lines == ["wells: body: 5 gates of cfg_latch_1 at (0.000, 0.000) have a source or drain "
+                     "on gcfg, and their body lies in the substrate outside the markers, declared VGND"]
+
+
+def test_marker_trimmed(built, tmp_path, capsys):
+    copy = damaged(built, tmp_path, "trim-marker", "--row", "2")
+    assert run("check", copy, "--nets", NETS) == 1
+    assert ("wells: body: 5 gates of cfg_latch_1 at (1.020, 5.440) have a source or drain on gcfg"
+            in capsys.readouterr().out)
 
 
 def test_between_unknown_tap(built, capsys):
@@ -148,6 +166,34 @@ def test_unknown_layer(tmp_path, capsys):
     library.write_gds(str(tmp_path / "odd.gds"))
     refused(capsys, "check", tmp_path / "odd.gds", "--nets", NETS,
             says="layer 1/0, which the kit does not define")
+
+
+def test_undefined_cell_below_the_top(built, tmp_path, capsys):
+    library = gdstk.read_gds(str(built / "gds" / "tile12.gds"))
+    cells = {cell.name: cell for cell in library.cells}
+    wrapper = gdstk.Cell("wrapper")
+    wrapper.add(gdstk.Reference(cells["tile12"], (0, 0)))
+    library.add(wrapper)
+    for reference in cells["tile12"].references:
+        if reference.cell.name == "mux2_tg":
+            reference.cell = "mux2_tg"
+    library.remove(cells["mux2_tg"])
+    library.write_gds(str(tmp_path / "wrapped.gds"))
+    refused(capsys, "check", tmp_path / "wrapped.gds", "--nets", NETS,
+            says="cell mux2_tg is placed and is not defined in the file")
+
+
+def test_magnified_reference_below_the_top(built, tmp_path, capsys):
+    library = gdstk.read_gds(str(built / "gds" / "tile12.gds"))
+    cells = {cell.name: cell for cell in library.cells}
+    holder = gdstk.Cell("holder")
+    holder.add(gdstk.Reference(cells["tile12"], (0, 0), magnification=2))
+    wrapper = gdstk.Cell("wrapper")
+    wrapper.add(gdstk.Reference(holder, (0, 0)))
+    library.add(holder, wrapper)
+    library.write_gds(str(tmp_path / "wrapped.gds"))
+    refused(capsys, "check", tmp_path / "wrapped.gds", "--nets", NETS,
+            says="reference to tile12 is magnified by 2")
 
 
 def test_unknown_top(built, capsys):

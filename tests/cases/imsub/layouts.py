@@ -16,6 +16,8 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MARKER = (81, 53)
+NSDM = (93, 44)
+PSDM = (94, 20)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -28,9 +30,11 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
 
 
-def tap(cell, x, y, net=None):
+def tap(cell, x, y, net=None, implant=PSDM):
     """A tap whose licon spans (x, y) to (x + 170, y + 170), under an li1 pad."""
     rect(cell, TAP, x - 85, y - 85, x + 255, y + 255)
+    if implant:
+        rect(cell, implant, x - 210, y - 210, x + 380, y + 380)
     rect(cell, LICON, x, y, x + 170, y + 170)
     rect(cell, LI1, x - 85, y - 85, x + 255, y + 255)
     if net:
@@ -72,7 +76,7 @@ def column_across_nwell(upper_tap=True):
 
     # a pfet in the band and its VPWR tap
     device(top, 12000, 4000, 13000, 4420)
-    tap(top, 10000, 4000, "VPWR")
+    tap(top, 10000, 4000, "VPWR", NSDM)
     return library(top)
 
 
@@ -81,7 +85,7 @@ def reach(offset, well=False):
     top = gdstk.Cell("reach")
     if well:
         rect(top, NWELL, -2000, -2000, 20000, 2000)
-        tap(top, 0, 0, "VPWR")
+        tap(top, 0, 0, "VPWR", NSDM)
         rect(top, LI1, 5000, 3000, 5300, 3300)
         label(top, LI1_LABEL, "VGND", 5100, 3100)
     else:
@@ -173,4 +177,37 @@ def inner_bridge(bridge=True):
     label(top, LI1_LABEL, "VPWR", 5600, 3100)
     if bridge:
         rect(top, MET1, 1000, 200, 1170, 1300)
+    return library(top, cell)
+
+
+def implant(drawn):
+    """A pfet in an nwell whose only tap carries the given implant."""
+    top = gdstk.Cell("implant")
+    rect(top, NWELL, -2000, -2000, 6000, 2000)
+    tap(top, 0, 0, "VPWR", drawn)
+    device(top, 2000, 0, 3000, 420)
+    tap(top, 0, 4000, "VGND")
+    return library(top)
+
+
+def corner_wells():
+    """Two nwells that meet only at a corner, each with a pfet, and an n-tap in one."""
+    top = gdstk.Cell("corner")
+    rect(top, NWELL, 0, 0, 3000, 3000)
+    rect(top, NWELL, 3000, 3000, 6000, 6000)
+    tap(top, 500, 500, "VPWR", NSDM)
+    device(top, 1500, 1000, 2500, 1420)
+    device(top, 4000, 4000, 5000, 4420)
+    tap(top, 8000, 500, "VGND")
+    return library(top)
+
+
+def split_gate():
+    """An nfet whose diffusion is in a placed cell and whose poly is in the top cell."""
+    cell = gdstk.Cell("diffusion")
+    rect(cell, DIFF, 0, 0, 1000, 420)
+    top = gdstk.Cell("split")
+    top.add(gdstk.Reference(cell, (0, 0)))
+    rect(top, POLY, 425, -130, 575, 550)
+    tap(top, 3000, 100, "VGND")
     return library(top, cell)

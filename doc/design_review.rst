@@ -430,6 +430,86 @@ the reviewer: ``.ci/run`` on a fresh clone, a 2-core run, whether the sampled ve
 of ``logic:tile12`` are enough, and the abutment sample's share of ``tap_cfg_1``
 pairs.
 
+Review of the Imsub core
+------------------------
+
+Imsub's readers, well graph, checks and command were read by one further reviewer
+with no part in them, who drew probe layouts with gdstk, damaged copies of the
+built ``tile12`` and ran Magic extraction and full DRC beside Imsub on them. Ten
+findings were made, and each has been fixed or kept open as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 11 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - ``tile12`` inside a wrapper cell, with ``mux2_tg`` referenced and not defined, gave exit 0 with three slices unread. klayout makes an empty ghost cell and gdstk only warns.
+     - blocks a requirement
+     - A cell that is placed and not defined anywhere in the file gives exit 2.
+     - ``test_undefined_cell_below_the_top``.
+   * - 2
+     - Every GDS with an AREF crashed, because a regular repetition has no explicit offsets.
+     - blocks a requirement
+     - Offsets are taken from the repetition's own list of places.
+     - ``test_array_reference``, an AREF of two configuration cells joined by a top-cell jumper, in four turns and mirrors.
+   * - 3
+     - A tap in an nwell drawn with psdm counted as that nwell's n-tap, so row 3's floating nwell was missed, where Magic reports LU.3 and puts the pfets on a well of their own.
+     - blocks a requirement
+     - An n-tap must carry nsdm inside its nwell, and a p-tap psdm outside one, as the kit's deck counts them. Any other tap contact is reported and ties nothing.
+     - ``test_ntap_of_the_wrong_implant`` (psdm, and no implant), ``test_ntap_with_nsdm``.
+   * - 4
+     - Two nwells that meet at a corner were merged and shared one tap, where Magic keeps two wells.
+     - degrades
+     - Wells, markers and conductors are merged without corner contacts, and shapes of two cells that meet at a corner alone are not joined.
+     - ``test_wells_meeting_at_a_corner``.
+   * - 5
+     - An nfet whose poly was in the top cell and whose diffusion was in a placed cell was read as diffusion that conducts, and gave a false bridge.
+     - degrades
+     - Poly of one cell over the diffusion of another gives exit 2, because Imsub reads a transistor only within one cell.
+     - ``test_gate_across_two_cells_is_refused``.
+   * - 6
+     - One instance as wide as the array made every index query scan every instance. 8,000 instances took 40 s with it, 6 s without.
+     - degrades
+     - The index has fixed buckets, and a wide box is entered in every bucket that it covers.
+     - The same probe takes 12 s with the wide instance.
+   * - 7
+     - A reference magnified by 2 below the top cell gave exit 0, while the guide says that a magnified reference gives exit 2.
+     - cosmetic
+     - Every reference at every depth is checked.
+     - ``test_magnified_reference_below_the_top``.
+   * - 8
+     - ``imsub kit`` with no pattern took the nine ``sky130_ef_sc_hd__`` cells of the kit's GDS, which its LEF does not describe, and always exited 2. The guide named the five cells with findings wrongly.
+     - cosmetic
+     - The default pattern is ``sky130_fd_sc_hd__*``, and the guide names the five cells.
+     - ``doc/imsub.rst``.
+   * - 9
+     - ``doc/tile.rst`` still called Imsub's half of ``tap_removed`` pending.
+     - cosmetic
+     - The fault table names ``tap_removed_imsub`` and ``gcfg_bridge``.
+     - ``doc/tile.rst``.
+   * - 10
+     - With the marker cut back to rows 1 and 2, ``latch3``'s nfets sit on the VGND substrate with their sources on gcfg. LVS fails this copy, and Imsub gave exit 0.
+     - degrades (agreement study)
+     - A new wells finding, ``body``, reports gates whose source or drain is on a supply of the same kind as the partition's declared net and not on that net.
+     - ``test_marker_trimmed``, and ``test_configuration_slice_between_taps``, where the latch with no marker is reported the same way.
+
+The reviewer also found sound: both Imsub faults are caught for the reason they
+name, and the bridge chain runs through the planted met1; ``tile12`` and its bridged,
+tap-removed and ``tapc2``-removed copies give the same verdicts in all eight
+orientations; bridges across an abutting edge, through a met3 via stack, through
+top-cell poly and through a top label inside another instance's extent are found;
+labels on pin and drawing datatypes name the same nets; a marker drawn inside the
+slices is clean; and LU.2 reach round an nwell corner agrees with Magic to the grid
+step (first flagged at 14.400 um, clean at 14.395 um, in both). Not checked by the
+reviewer: Magic's verdict on an n+ p-tap, LU.3 against Magic at the limit, the
+marker-edge and body findings against Magic, the JSON of the error paths, and run
+times beyond 8,000 instances.
+
 Pending keys
 ------------
 

@@ -25,7 +25,7 @@ BLOCK_MARGIN = 2.72
 CHAR_CELLS = cfg_latch_1 mux2_tg
 CHAR_JOBS = $(shell nproc)
 
-.PHONY: all gds lib block imsub test signoff pending check clean
+.PHONY: all gds lib block imsub test signoff bench pending check clean
 
 all: gds lib block imsub
 
@@ -80,6 +80,10 @@ test: $(VENV)/done
 # judge the built library
 signoff:
 	$(STAGE) signoff -- signoff run signoff/imsub.toml -j $$(nproc)
+
+# time imsub check against signoff LVS on arrays of about 100, 1,000 and 10,000 slices
+bench: gds
+	$(VENV_PYTHON) -m tools.bench --jobs $$(nproc)
 
 # list open items
 pending:

@@ -252,7 +252,13 @@ it cannot tile as the library needs:
 * a row with no slices;
 * a substrate strip under the marker with no ``tap_cfg_1``, or an n diffusion under
   the marker more than 15 um (LU.2) from every ``tap_cfg_1`` p-tap of its strip;
-* gcfg straps that the jumpers leave in more than one piece.
+* gcfg straps that the jumpers leave in more than one piece;
+* an array (below) of no rows or no columns.
+
+The generator does not measure how far an nwell's devices lie from its n-taps, and
+the straps' one-piece check compares every strap with every other, so a
+10,000-slice array takes about 38 s to build. Imsub measures both tap reaches on
+every tile that it checks.
 
 ``tests/test_tile.py`` holds a case for each, and checks that the instance origins
 lie on the site grid, that the marker covers exactly the column, and that the LEF
@@ -265,3 +271,16 @@ marker: in a reviewer's probe on a copy of the project, with the right edge at 5
 5.80 um (through the gate), matched, and LVS failed only with the gate wholly
 outside (5.65 um). A study case that moves the marker's edge by a site or less
 should record that the peers pass it.
+
+Scaling arrays
+--------------
+
+``python -m gen.tile --array ROWS COLUMNS --into DIR`` builds ``tile_ROWSxCOLUMNS``
+for Imsub's scaling benchmark, never for sign-off. Rows alternate N and FS. Each row
+holds, under one marked column at its left end, a ``tap_cfg_1`` or a ``fill_3`` and a
+``cfg_latch_1`` for every column, followed by a ``tap_1`` and a ``mux2_tg`` for every
+column, so an array holds four slices for each row and column. Row 1, every FS row
+and the top row take ``tap_cfg_1``, so every substrate strip and nwell band under
+the marker has taps of its own, and the other N rows take the filler, as row 3 of
+``tile12`` does. The LEF of an array names the array builder, not the table, as its
+source.

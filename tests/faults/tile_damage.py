@@ -67,13 +67,14 @@ def trim_marker(top, rows):
 
 
 def add_bridge(top, row):
-    """Draw met1 from the gcfg pad of one row's tap_cfg_1 down onto its VGND rail; returns the box."""
+    """Draw met1 from the gcfg pad of one row's first tap_cfg_1 down onto its VGND rail; returns the box."""
     found = [reference for reference in top.references
              if reference.cell.name == "tap_cfg_1" and not reference.x_reflection
              and abs(reference.origin[1] - (row - 1) * HEIGHT) < 1e-6]
-    if len(found) != 1:
-        raise SystemExit(f"tile_damage: row {row} holds {len(found)} tap_cfg_1 references in N, not one")
-    cell = found[0].cell
+    if not found:
+        raise SystemExit(f"tile_damage: row {row} holds no tap_cfg_1 in N")
+    first = min(found, key=lambda reference: reference.origin[0])
+    cell = first.cell
 
     # find the met1 pad under the via to the gcfg strap
     vias = [polygon.bounding_box() for polygon in cell.polygons
@@ -90,7 +91,7 @@ def add_bridge(top, row):
     x0, y0, x1, _ = min(pads, key=lambda pad: (pad[1], pad[0]))
 
     # join the pad to the rail, which is centred on the row's bottom edge
-    dx, dy = found[0].origin
+    dx, dy = first.origin
     box = (dx + x0, dy, dx + x1, dy + y0 + 0.05)
     top.add(gdstk.rectangle(box[:2], box[2:], layer=MET1[0], datatype=MET1[1]))
     return box
@@ -101,7 +102,7 @@ def main(argv=None):
     parser.add_argument("damage", choices=("remove-tap", "fill-tap", "delete-marker", "trim-marker",
                                                  "bridge"))
     parser.add_argument("gds", help="built tile GDS, changed in place")
-    parser.add_argument("--top", default="tile12")
+    parser.add_argument("--top", default="tile12", help="top cell of the tile")
     parser.add_argument("--row", type=int, default=3,
                         help="row of the tap to remove or bridge, or the last row that trim-marker "
                              "keeps marked")

@@ -168,12 +168,23 @@ def test_unknown_layer(tmp_path, capsys):
             says="layer 1/0, which the kit does not define")
 
 
-def test_undefined_cell_below_the_top(built, tmp_path, capsys):
+def wrapped(built, holder=None):
+    """The built tile12 under a wrapper cell, or through a holder that magnifies it by 2."""
     library = gdstk.read_gds(str(built / "gds" / "tile12.gds"))
     cells = {cell.name: cell for cell in library.cells}
     wrapper = gdstk.Cell("wrapper")
-    wrapper.add(gdstk.Reference(cells["tile12"], (0, 0)))
+    if holder is None:
+        wrapper.add(gdstk.Reference(cells["tile12"], (0, 0)))
+    else:
+        holder.add(gdstk.Reference(cells["tile12"], (0, 0), magnification=2))
+        wrapper.add(gdstk.Reference(holder, (0, 0)))
+        library.add(holder)
     library.add(wrapper)
+    return library, cells
+
+
+def test_undefined_cell_below_the_top(built, tmp_path, capsys):
+    library, cells = wrapped(built)
     for reference in cells["tile12"].references:
         if reference.cell.name == "mux2_tg":
             reference.cell = "mux2_tg"
@@ -184,13 +195,7 @@ def test_undefined_cell_below_the_top(built, tmp_path, capsys):
 
 
 def test_magnified_reference_below_the_top(built, tmp_path, capsys):
-    library = gdstk.read_gds(str(built / "gds" / "tile12.gds"))
-    cells = {cell.name: cell for cell in library.cells}
-    holder = gdstk.Cell("holder")
-    holder.add(gdstk.Reference(cells["tile12"], (0, 0), magnification=2))
-    wrapper = gdstk.Cell("wrapper")
-    wrapper.add(gdstk.Reference(holder, (0, 0)))
-    library.add(holder, wrapper)
+    library, _ = wrapped(built, gdstk.Cell("holder"))
     library.write_gds(str(tmp_path / "wrapped.gds"))
     refused(capsys, "check", tmp_path / "wrapped.gds", "--nets", NETS,
             says="reference to tile12 is magnified by 2")

@@ -302,6 +302,81 @@ different cells. The command's tests also run Imsub on ``tile12`` with
 ``tapc2`` removed and with the marker cut back to rows 1 and 2, both of which
 it flags.
 
+Scaling
+-------
+
+``make bench`` times ``imsub check`` against signoff's LVS (Magic extraction and
+netgen) on arrays of 100, 1,000 and 10,000 slices, and plants one met1 bridge
+between gcfg and VGND in a copy of each array (the ``bridge`` step of the fault
+runs, in row 1) to show whether each tool catches it. It is not part of
+``make check``, and it exits 1 unless both tools pass every clean array and
+catch every bridge.
+
+The arrays come from the tile generator (``python -m gen.tile --array ROWS
+COLUMNS``, described in ``doc/tile.rst``). LVS needs a schematic, so the bench
+writes one for each array into ``build/bench/`` from the array's composition,
+with the body of every configuration slice on gcfg, and says so in its first
+line. Such a schematic cannot show a latch drawn outside the marker, so it is
+fit for timing and never for sign-off. The schematic of ``tile12`` stays
+written as source. Each tool runs in a fresh process, which records its wall
+time and the peak resident set of its largest process, and every process is
+capped at two thirds of the machine's memory, so a tool that outgrows the
+machine fails alone.
+
+These figures are from one ``make bench`` on commit ``24db65d``, on 8 cores and
+24 GB, with ``signoff -j 8``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 10 10 10 10 10 14 13
+
+   * - Array
+     - Slices
+     - Imsub (s)
+     - Imsub (MB)
+     - LVS (s)
+     - LVS (MB)
+     - LVS / Imsub
+     - Clean (Imsub, LVS)
+     - Bridge (Imsub, LVS)
+   * - ``tile_5x5``
+     - 100
+     - 0.9
+     - 115
+     - 3.3
+     - 411
+     - 3.5
+     - clean, clean
+     - caught, caught
+   * - ``tile_25x10``
+     - 1,000
+     - 1.6
+     - 133
+     - 30.2
+     - 3,922
+     - 18.6
+     - clean, clean
+     - caught, caught
+   * - ``tile_100x25``
+     - 10,000
+     - 9.5
+     - 306
+     - 167.9 (error)
+     - 16,065
+     - none
+     - clean, error
+     - caught, caught
+
+Imsub's time grows about linearly with the instance count, at about 1 ms an
+instance after a start of about 0.6 s, which dominates below 1,000 instances.
+In the bench's helper runs on the same machine, 2,000, 5,000 and 20,000 slices
+took 2.4 to 2.6 s, 4.9 to 5.5 s and 20.6 to 22.4 s, at 157, 218 and 505 MB.
+netgen needs about 2 MB for every port of the top cell, and every slice pin is
+a port of an array, so on the 10,000-slice array (20,003 ports) it ran out of
+its 15.7 GB cap while it read the netlist, and that LVS has no verdict. Signoff
+finds the shorted VGND and gcfg ports right after extraction, before netgen
+runs, so it still catches the bridge there.
+
 Limits
 ------
 

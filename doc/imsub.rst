@@ -369,8 +369,9 @@ These figures are from one ``make bench`` on commit ``24db65d``, on 8 cores and
 
 Imsub's time grows about linearly with the instance count, at about 1 ms an
 instance after a start of about 0.6 s, which dominates below 1,000 instances.
-In the bench's helper runs on the same machine, 2,000, 5,000 and 20,000 slices
-took 2.4 to 2.6 s, 4.9 to 5.5 s and 20.6 to 22.4 s, at 157, 218 and 505 MB.
+Single runs of ``imsub check`` on commit ``67788a8``, on arrays of 2,000, 5,000
+and 20,000 slices from the same builder, took 2.8, 6.2 and 22.7 s at 157, 218
+and 508 MB.
 netgen needs about 2 MB for every port of the top cell, and every slice pin is
 a port of an array, so on the 10,000-slice array (20,003 ports) it ran out of
 its 15.7 GB cap while it read the netlist, and that LVS has no verdict. Signoff

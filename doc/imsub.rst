@@ -60,11 +60,12 @@ pattern (every ``sky130_fd_sc_hd__`` cell by default), each placed between two
 ``imsub/tech/sky130_fd_sc_hd.nets.toml`` (VPWR and VGND). Its findings are
 reported and not required to be zero. The library's GDS also holds nine
 ``sky130_ef_sc_hd__`` cells, which ``sky130_fd_sc_hd.lef`` does not describe, so
-a pattern that takes them in exits 2. Of the 152 cells whose names end in
-``_1``, 147 have no finding. Five tie a well to a body or low-voltage pin that
-the kit's nets file does not declare: ``sky130_fd_sc_hd__tap_1`` (VPB and VNB),
-``tapvgnd_1`` and ``tapvgnd2_1`` (VPB), and the two
-``lpflow_lsbuf_*_isowell_tap_1`` level shifters (VPB, VPWRIN and LOWLVPWR).
+a pattern that takes them in exits 2. A run of ``imsub kit`` on commit
+``f078d1c`` checked all 437 cells in about 10 s and found nothing in 426. The
+other eleven tie a well to a body or low-voltage pin that the kit's nets file
+does not declare: ``sky130_fd_sc_hd__tap_1`` and ``tap_2`` (VPB and VNB),
+``tapvgnd_1`` and ``tapvgnd2_1`` (VPB), and seven ``lpflow_lsbuf_*_isowell``
+level shifters (VPB, VPWRIN and LOWLVPWR).
 
 Exit status
 -----------

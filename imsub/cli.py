@@ -197,7 +197,8 @@ def command_kit(args):
                 joined = graph.build(design, technology, set(nets.power) | set(nets.grounds))
                 findings = run_checks(joined, nets, CHECKS)
                 entry["findings"] = [finding.record() for finding in findings]
-                print(f"imsub kit [{count}/{len(chosen)}] {name}: {len(findings)} findings")
+                print(f"imsub kit [{count}/{len(chosen)}] {name}: {len(findings)} "
+                      f"finding{'' if len(findings) == 1 else 's'}")
                 for finding in findings:
                     print(f"  {finding.line()}")
             except InputError as error:

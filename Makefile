@@ -21,11 +21,19 @@ BLOCK_CORE_SITES = 81
 BLOCK_COLUMN_SITE = 20
 BLOCK_MARGIN = 2.72
 
+# gate-level simulation of the routed block
+GATESIM_OUT = build/gatesim
+GATESIM_LIB = lib/imsub__tt_027C_1v80.lib
+GATESIM_RCX = $(KIT)/libs.tech/openlane/rules.openrcx.sky130A.nom.calibre
+GATESIM_MODELS = $(SLICES:%=verilog/%.v)
+GATESIM_FUNCTION = block/column_function.v
+GATESIM_SDF = $(GATESIM_OUT)/column.sdf
+
 # characterisation
 CHAR_CELLS = cfg_latch_1 mux2_tg
 CHAR_JOBS = $(shell nproc)
 
-.PHONY: all gds lib block imsub test signoff bench pending check clean
+.PHONY: all gds lib block gatesim imsub test signoff bench pending check clean
 
 all: gds lib block imsub
 
@@ -68,6 +76,20 @@ block: gds
 	$(STAGE) picture -- klayout -zz -r block/picture.py -rd gds=$(BLOCK_OUT)/column.gds \
 		-rd lyp=$(LAYER_PROPS) -rd png=$(BLOCK_OUT)/column.png
 
+# simulate the routed block at gate level, at zero delay and with its SDF
+gatesim: $(VENV)/done
+	@if [ -z "$(PDK_ROOT)" ]; then echo "gatesim: PDK_ROOT is not set" >&2; exit 1; fi
+	mkdir -p $(GATESIM_OUT)
+	GATESIM_ODB=$(BLOCK_OUT)/column.odb GATESIM_LIB=$(GATESIM_LIB) GATESIM_RCX=$(GATESIM_RCX) \
+		GATESIM_OUT=$(GATESIM_OUT) \
+		$(STAGE) gatesim-views -- openroad -no_init -no_splash -exit -threads 1 \
+		-log $(GATESIM_OUT)/views.log block/gatesim.tcl
+	$(STAGE) gatesim-zero -- $(VENV_PYTHON) block/gatesim.py --netlist $(GATESIM_OUT)/column.v \
+		--models $(GATESIM_MODELS) --function $(GATESIM_FUNCTION) --out $(GATESIM_OUT)/zero
+	$(STAGE) gatesim-sdf -- $(VENV_PYTHON) block/gatesim.py --netlist $(GATESIM_OUT)/column.v \
+		--models $(GATESIM_MODELS) --function $(GATESIM_FUNCTION) --sdf $(GATESIM_SDF) \
+		--out $(GATESIM_OUT)/sdf
+
 # check the acceptance array with Imsub
 imsub: gds
 	$(STAGE) imsub -- $(IMSUB) check build/gds/tile12.gds --nets $(TILE_NETS) \
@@ -100,6 +122,7 @@ check:
 	$(MAKE) --no-print-directory lib
 	$(MAKE) --no-print-directory test
 	$(MAKE) --no-print-directory block
+	$(MAKE) --no-print-directory gatesim
 	$(MAKE) --no-print-directory imsub
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$status

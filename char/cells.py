@@ -9,7 +9,6 @@ class Arc:
     output: str
     sense: str
     sides: tuple
-    when: str = ""
     kind: str = "combinational"
 
 
@@ -19,8 +18,11 @@ class Cell:
     inputs: tuple
     outputs: dict
     supplies: dict
-    arcs: tuple
+    arcs: tuple = ()
+    power: str = "VPWR"
     ground: str = "VGND"
+    nwell: str = "VPB"
+    pwell: str = "VNB"
     latch: dict = field(default_factory=dict)
     store: str = ""
     leakage_states: tuple = ()
@@ -29,6 +31,16 @@ class Cell:
     standby: dict = field(default_factory=dict)
     hidden: dict = field(default_factory=dict)
 
+    @property
+    def characterised(self):
+        """A slice with a function is characterised; taps and fillers only get a model."""
+        return bool(self.outputs)
+
+    @property
+    def stored(self):
+        """The output that shows the latch's store, which the state dicts name."""
+        return self.state_pins[0] if self.state_pins else ""
+
 
 # every combination of a few pins, in binary order
 def states(pins):
@@ -36,16 +48,19 @@ def states(pins):
                  for number in range(2 ** len(pins)))
 
 
+RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# S to Y is one arc over both side states, the slower taken at each point, because an
+# SDF COND is read by vvp and applied to none of its delays.
 MUX2_TG = Cell(
     name="mux2_tg",
     inputs=("A0", "A1", "S"),
     outputs={"Y": "(A0&!S) | (A1&S)"},
-    supplies={"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"},
+    supplies=RAILS,
     arcs=(
         Arc("A0", "Y", "positive_unate", ({"S": 0, "A1": 0}, {"S": 0, "A1": 1})),
         Arc("A1", "Y", "positive_unate", ({"S": 1, "A0": 0}, {"S": 1, "A0": 1})),
-        Arc("S", "Y", "positive_unate", ({"A0": 0, "A1": 1},), when="!A0&A1"),
-        Arc("S", "Y", "negative_unate", ({"A0": 1, "A1": 0},), when="A0&!A1"),
+        Arc("S", "Y", "non_unate", ({"A0": 0, "A1": 1}, {"A0": 1, "A1": 0})),
     ),
     leakage_states=states(("A0", "A1", "S")),
     hidden={"S": ({"A0": 0, "A1": 0}, {"A0": 1, "A1": 1})},
@@ -61,7 +76,7 @@ CFG_LATCH_1 = Cell(
     name="cfg_latch_1",
     inputs=("D", "WE"),
     outputs={"Q": "IQ", "Q_N": "IQ_N"},
-    supplies={"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "gcfg": "0"},
+    supplies=dict(RAILS, gcfg="0"),
     ground="gcfg",
     arcs=(
         Arc("D", "Q", "positive_unate", ({"WE": 1},)),
@@ -85,4 +100,11 @@ CFG_LATCH_1 = Cell(
     },
 )
 
-CELLS = {cell.name: cell for cell in (CFG_LATCH_1, MUX2_TG)}
+# taps and fillers: supplies only, no function
+TAP_1 = Cell(name="tap_1", inputs=(), outputs={}, supplies={"VPWR": "vdd", "VGND": "0"})
+TAP_CFG_1 = Cell(name="tap_cfg_1", inputs=(), outputs={},
+                 supplies={"VPWR": "vdd", "VGND": "0", "gcfg": "0"}, ground="gcfg")
+FILLERS = tuple(Cell(name=f"fill_{width}", inputs=(), outputs={}, supplies={"VPWR": "vdd", "VGND": "0"})
+                for width in (2, 3, 4))
+
+CELLS = {cell.name: cell for cell in (CFG_LATCH_1, MUX2_TG, TAP_1, TAP_CFG_1, *FILLERS)}

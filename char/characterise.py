@@ -10,19 +10,29 @@ from .measure import crossing, edge, integral, settled, value_at, worst
 from .spice import Session, read_data
 
 # table axes, in ns and pF
-SLEWS = (0.01, 0.025, 0.05, 0.1, 0.2, 0.5, 1.0)
-LOADS = (0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032)
-CONSTRAINT_SLEWS = (0.02, 0.2, 1.0)
+SLEWS = (0.01, 0.025, 0.05, 0.1, 0.3, 0.7, 1.5)
+FIXED_LOADS = (0.0005, 0.0015, 0.004)
+REACH_POINTS = 4
+CONSTRAINT_SLEWS = (0.02, 0.2, 1.5)
 CAP_SLEW = 0.1
 LEAST_TABLE = 5
+
+# output reach: the load at which the slowest output transition reaches the largest input
+# transition at ss, by bisection of the load's logarithm
+REACH_CORNER = "ss"
+REACH_RANGE = (0.008, 0.256)
+REACH_STEPS = 8
 
 # simulation settings
 STEP = 10e-12
 RELTOL = 1e-4
 FAST_RAMP = 20e-12
 BISECTION_STEPS = 13
+SETUP_RANGE = (-2.5e-9, 3.0e-9)
+HOLD_RANGE = (-2.5e-9, 3.0e-9)
+SETTLE_START = 3.5e-9
 PUSHOUT = 1.1
-SETTLE_OHMS = 1e5
+SETTLE_OHMS = 1.5e5
 LEAK_GMIN = 1e-15
 
 PRINTED = re.compile(r"(\S+)\s+=\s+([-+0-9.eE]+)$")
@@ -33,6 +43,16 @@ SLEW_SHARE = 0.6
 
 def ramp(slew_ns):
     return slew_ns * 1e-9 / SLEW_SHARE
+
+
+def load_axis(reach):
+    """The fixed light loads, then REACH_POINTS loads rising by one ratio up to the reach."""
+    top = FIXED_LOADS[-1]
+    if not reach > top:
+        raise CharError(f"reach {reach} pF is not above the fixed loads, which end at {top} pF")
+    ratio = (reach / top) ** (1 / REACH_POINTS)
+    grown = [float(f"{top * ratio ** step:.4g}") for step in range(1, REACH_POINTS + 1)]
+    return tuple(FIXED_LOADS) + tuple(grown)
 
 
 def check_table(slews, loads):
@@ -97,12 +117,14 @@ class Stimulus:
 class Job:
     """One ngspice process stepping every point of one cell at one corner."""
 
-    def __init__(self, cell_name, corner_name, netlist, folder):
-        if cell_name not in CELLS:
+    def __init__(self, cell_name, corner_name, netlist, folder, cell=None):
+        if cell is None and cell_name not in CELLS:
             raise CharError(f"{cell_name}: not a slice that the characteriser knows")
         if corner_name not in CORNERS:
             raise CharError(f"{corner_name}: not a characterisation corner")
-        self.cell = CELLS[cell_name]
+        self.cell = cell or CELLS[cell_name]
+        if not self.cell.characterised:
+            raise CharError(f"{cell_name}: has no function to characterise")
         self.corner = CORNERS[corner_name]
         self.vdd = self.corner.vdd
         self.label = f"{cell_name}/{corner_name}"
@@ -128,7 +150,7 @@ class Job:
             return f"out_{port.lower()}"
         if self.cell.supplies[port] != "vdd":
             return "0"
-        return "vpwr" if port == "VPWR" else "vwell"
+        return "vpwr" if port == self.cell.power else "vwell"
 
     def header(self, title):
         lines = [f"* {self.cell.name} at {self.corner.name}, {title}"]
@@ -173,7 +195,7 @@ class Job:
                 lines.append(f"v{index}_{pin.lower()} n{index}_{pin.lower()} 0 {state[pin] * self.vdd}")
             lines.append(f"xl{index} " + " ".join(nodes) + f" {self.cell.name}")
             if self.cell.store:
-                level = state["Q"] * self.vdd
+                level = state[self.cell.stored] * self.vdd
                 lines.append(f".nodeset v(xl{index}.{self.cell.store})={level}")
         lines.append(".end")
         path = self.folder / "leak.cir"
@@ -225,14 +247,12 @@ class Job:
         settle = self.settle(ramp_time, load * 1e-12)
         out_first_rising = True
         if arc.kind == "rising_edge":
-            out_first_rising = arc.output == "Q"
+            out_first_rising = self.level(arc.output, {self.cell.stored: 1}) == 1
             stimulus, edges = self.enable_stimulus(ramp_time, settle)
         else:
-            levels = dict(side)
-            in_first_rising = arc.sense == "positive_unate"
+            levels = {pin: side.get(pin, 0) for pin in self.cell.inputs}
+            in_first_rising = self.rising_input(arc, levels)
             levels[arc.pin] = 0 if in_first_rising else 1
-            for pin in self.cell.inputs:
-                levels.setdefault(pin, 0)
             stimulus = Stimulus(levels)
             first = 0.1e-9
             second = first + ramp_time + settle
@@ -265,23 +285,46 @@ class Job:
         result[second]["supply"] = result[second]["draw"] - returns[0]
         return result
 
+    def level(self, output, state):
+        """Logic value of an output in a state; a transparent latch stores its data input."""
+        state = dict(state)
+        latch = self.cell.latch
+        if latch and state.get(latch["enable"]) == 1:
+            state[self.cell.stored] = state[latch["data_in"]]
+        return evaluate(self.cell.outputs[output], state, self.cell.stored)
+
+    def rising_input(self, arc, levels):
+        """Whether the arc's input must rise for its output to rise, in one side state."""
+        low = self.level(arc.output, dict(levels, **{arc.pin: 0}))
+        high = self.level(arc.output, dict(levels, **{arc.pin: 1}))
+        if low == high:
+            raise CharError(f"{self.label}: {arc.pin} does not move {arc.output} with {levels}")
+        return high == 1
+
     def enable_stimulus(self, ramp_time, settle):
-        """WE writes a 1 over a stored 0, then a 0 over a stored 1."""
-        stimulus = Stimulus({"D": 0, "WE": 1})
-        stimulus.step("WE", 0.05e-9, 0, FAST_RAMP)
-        stimulus.step("D", 0.15e-9, 1, FAST_RAMP)
+        """The enable writes a 1 over a stored 0, then a 0 over a stored 1."""
+        data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
+        stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {enable: 1})
+        stimulus.step(enable, 0.05e-9, 0, FAST_RAMP)
+        stimulus.step(data, 0.15e-9, 1, FAST_RAMP)
         first = 0.3e-9
-        stimulus.step("WE", first, 1, ramp_time)
+        stimulus.step(enable, first, 1, ramp_time)
         first_end = first + ramp_time + settle
-        stimulus.step("WE", first_end, 0, FAST_RAMP)
-        stimulus.step("D", first_end + 0.1e-9, 0, FAST_RAMP)
+        stimulus.step(enable, first_end, 0, FAST_RAMP)
+        stimulus.step(data, first_end + 0.1e-9, 0, FAST_RAMP)
         second = first_end + 0.25e-9
-        stimulus.step("WE", second, 1, ramp_time)
+        stimulus.step(enable, second, 1, ramp_time)
         return stimulus, [(first, first_end, True), (second, second + ramp_time + settle, True)]
 
-    def arcs(self, session, slews, loads):
+    def sharing(self, arc):
+        """Outputs that the same input edge switches, which share its internal energy."""
+        return sum(1 for other in self.cell.arcs
+                   if (other.pin, other.kind, other.sides) == (arc.pin, arc.kind, arc.sides))
+
+    def arcs(self, session, slews, axes):
         out = []
         for number, arc in enumerate(self.cell.arcs):
+            loads = axes[arc.output]
             tables = {edge_name: {key: [[None] * len(loads) for _ in slews]
                                   for key in ("delay", "slew", "supply", "draw", "returned", "wells",
                                               "driver", "window")}
@@ -300,8 +343,40 @@ class Job:
                         for key in tables[edge_name]:
                             tables[edge_name][key][row][column] = picked[edge_name][key]
                         chosen[edge_name][row][column] = side_number
-            out.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense,
-                        "kind": arc.kind, "when": arc.when, "tables": tables, "side": chosen})
+            out.append({"pin": arc.pin, "output": arc.output, "sense": arc.sense, "kind": arc.kind,
+                        "shared": self.sharing(arc), "tables": tables, "side": chosen})
+        return out
+
+    # output reach
+
+    def transition(self, session, output, slew, load, tag):
+        """Slowest 20/80 transition of any arc and side state into an output."""
+        slowest = 0.0
+        for number, arc in enumerate(self.cell.arcs):
+            if arc.output != output:
+                continue
+            for side_number, side in enumerate(arc.sides):
+                point = self.arc_point(session, arc, side, slew, load, f"{tag}_arc{number}_s{side_number}")
+                slowest = max(slowest, point["rise"]["slew"], point["fall"]["slew"])
+        return slowest
+
+    def reach(self, session, slew, steps=REACH_STEPS, span=REACH_RANGE):
+        """Load per output at which its slowest transition reaches slew, by log bisection."""
+        out = {}
+        for output in self.cell.outputs:
+            low, high = span
+            tag = f"reach_{output.lower()}"
+            if self.transition(session, output, slew, low, f"{tag}_lo") > slew:
+                raise CharError(f"{self.label} {tag}: transition passes {slew} ns even at {low} pF")
+            if self.transition(session, output, slew, high, f"{tag}_hi") <= slew:
+                raise CharError(f"{self.label} {tag}: transition stays within {slew} ns even at {high} pF")
+            for step in range(steps):
+                middle = (low * high) ** 0.5
+                if self.transition(session, output, slew, middle, f"{tag}_{step}") <= slew:
+                    low = middle
+                else:
+                    high = middle
+            out[output] = float(f"{low:.4g}")
         return out
 
     # pin capacitance
@@ -361,14 +436,15 @@ class Job:
         """Levels for a case, writing the latch's store first where the case names it."""
         levels = {name: case.get(name, 0) for name in self.cell.inputs}
         levels[pin] = 0
-        if "Q" not in case:
+        if self.cell.stored not in case:
             return Stimulus(levels), 0.1e-9
-        start = dict(levels, D=case["Q"], WE=1)
+        data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
+        start = dict(levels, **{data: case[self.cell.stored], enable: 1})
         stimulus = Stimulus(start)
-        if levels["WE"] == 0:
-            stimulus.step("WE", 0.05e-9, 0, FAST_RAMP)
-        if start["D"] != levels["D"]:
-            stimulus.step("D", 0.15e-9, levels["D"], FAST_RAMP)
+        if levels[enable] == 0:
+            stimulus.step(enable, 0.05e-9, 0, FAST_RAMP)
+        if start[data] != levels[data]:
+            stimulus.step(data, 0.15e-9, levels[data], FAST_RAMP)
         return stimulus, 0.3e-9
 
     # latch constraints
@@ -377,18 +453,19 @@ class Job:
         """Delay from start to Q's 50 percent point, or None unless Q ends at expect."""
         wave = self.simulate(session, stimulus, {}, stop, tag)
         label = f"{self.label} {tag}"
-        value = value_at(wave["time"], wave["v(out_q)"], stop, label)
+        output = wave[f"v(out_{self.cell.stored.lower()})"]
+        value = value_at(wave["time"], output, stop, label)
         if abs(value - expect * self.vdd) >= 0.1 * self.vdd:
             return None
-        return crossing(wave["time"], wave["v(out_q)"], 0.5 * self.vdd, expect == 1, start, label) - start
+        return crossing(wave["time"], output, 0.5 * self.vdd, expect == 1, start, label) - start
 
-    def bisect(self, session, trial, low, high, tag):
+    def bisect(self, session, trial, low, high, tag, steps=BISECTION_STEPS):
         """Least passing offset by bisection; low must fail and high must pass."""
         if not trial(high, f"{tag}_hi"):
             raise CharError(f"{self.label} {tag}: fails even at {high * 1e9:.3g} ns")
         if trial(low, f"{tag}_lo"):
             raise CharError(f"{self.label} {tag}: passes even at {low * 1e9:.3g} ns")
-        for step in range(BISECTION_STEPS):
+        for step in range(steps):
             middle = 0.5 * (low + high)
             if trial(middle, f"{tag}_{step}"):
                 high = middle
@@ -410,23 +487,25 @@ class Job:
 
     def setup_trial(self, session, value, we_slew, d_slew, offset, tag):
         """D moves to value, offset before WE falls; the delay from D to Q if the latch keeps it."""
+        data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
-        we_mid = 3e-9 + d_ramp
-        stimulus = Stimulus({"D": 1 - value, "WE": 1})
-        stimulus.step("D", we_mid - offset - 0.5 * d_ramp, value, d_ramp)
-        stimulus.step("WE", we_mid - 0.5 * we_ramp, 0, we_ramp)
+        we_mid = SETTLE_START + d_ramp
+        stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {data: 1 - value, enable: 1})
+        stimulus.step(data, we_mid - offset - 0.5 * d_ramp, value, d_ramp)
+        stimulus.step(enable, we_mid - 0.5 * we_ramp, 0, we_ramp)
         return self.written(session, stimulus, we_mid + we_ramp + 2e-9, value, we_mid - offset, tag)
 
     def hold_trial(self, session, value, we_slew, d_slew, offset, tag):
         """D moves to value, offset after WE falls; pass if neither output moves half its swing."""
+        data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
-        we_mid = 3e-9 + d_ramp
-        stimulus = Stimulus({"D": 1 - value, "WE": 1})
-        stimulus.step("WE", we_mid - 0.5 * we_ramp, 0, we_ramp)
-        stimulus.step("D", we_mid + offset - 0.5 * d_ramp, value, d_ramp)
+        we_mid = SETTLE_START + d_ramp
+        stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {data: 1 - value, enable: 1})
+        stimulus.step(enable, we_mid - 0.5 * we_ramp, 0, we_ramp)
+        stimulus.step(data, we_mid + offset - 0.5 * d_ramp, value, d_ramp)
         stop = we_mid + offset + d_ramp + 2e-9
         wave = self.simulate(session, stimulus, {}, stop, tag)
-        held = {"Q": 1 - value, "Q_N": value}
+        held = {pin: self.level(pin, {self.cell.stored: 1 - value}) for pin in self.cell.outputs}
         for pin, level in held.items():
             move = max(abs(v - level * self.vdd) for v in wave[f"v(out_{pin.lower()})"])
             if move >= 0.5 * self.vdd:
@@ -435,12 +514,13 @@ class Job:
 
     def width_trial(self, session, value, we_slew, width, tag):
         """A WE pulse of a width writes value over its opposite; the delay from WE to Q."""
+        data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         we_ramp = ramp(we_slew)
-        stimulus = Stimulus({"D": 1 - value, "WE": 1})
-        stimulus.step("WE", 0.05e-9, 0, FAST_RAMP)
-        stimulus.step("D", 0.15e-9, value, FAST_RAMP)
+        stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {data: 1 - value, enable: 1})
+        stimulus.step(enable, 0.05e-9, 0, FAST_RAMP)
+        stimulus.step(data, 0.15e-9, value, FAST_RAMP)
         rise_mid = 0.4e-9 + 0.5 * we_ramp
-        stimulus.pulse("WE", rise_mid, width, we_ramp)
+        stimulus.pulse(enable, rise_mid, width, we_ramp)
         return self.written(session, stimulus, rise_mid + width + we_ramp + 2e-9, value, rise_mid, tag)
 
     def constraints(self, session, slews):
@@ -454,12 +534,12 @@ class Job:
                     out[f"setup_{edge_name}"][row][column] = 1e9 * self.bisect_write(
                         session, lambda offset, name: self.setup_trial(
                             session, value, we_slew, d_slew, offset, name),
-                        -1.5e-9, 2.0e-9, tag)
+                        *SETUP_RANGE, tag)
                     tag = f"hold_{edge_name}_{row}_{column}"
                     out[f"hold_{edge_name}"][row][column] = 1e9 * self.bisect(
                         session, lambda offset, name: self.hold_trial(
                             session, value, we_slew, d_slew, offset, name),
-                        -1.5e-9, 2.0e-9, tag)
+                        *HOLD_RANGE, tag)
         out["width"] = []
         for row, we_slew in enumerate(slews):
             widths = []
@@ -502,21 +582,36 @@ class Job:
         return out
 
     def check_state(self, state, levels):
-        for pin, function in self.cell.outputs.items():
-            expect = evaluate(function, state)
+        for pin in self.cell.outputs:
+            expect = self.level(pin, state)
             if abs(levels[pin] - expect * self.vdd) > 0.1 * self.vdd:
                 raise CharError(f"{self.label}: leakage state {state} gives {pin} = "
                                 f"{levels[pin]:.3f} V, not {expect}")
 
     # whole job
 
-    def run(self, slews=SLEWS, loads=LOADS, constraint_slews=CONSTRAINT_SLEWS):
-        check_table(slews, loads)
+    def find_reach(self, slew=SLEWS[-1]):
+        """The reach of every output, in a session of its own."""
+        started = time.monotonic()
+        session = Session(self.folder, self.tran_deck(), self.label)
+        try:
+            reach = self.reach(session, slew)
+        finally:
+            session.close()
+        return {"cell": self.cell.name, "corner": self.corner.name, "slew": slew, "reach": reach,
+                "points": self.points, "wall_s": time.monotonic() - started}
+
+    def run(self, slews=SLEWS, loads=None, constraint_slews=CONSTRAINT_SLEWS):
+        if loads is None or set(loads) != set(self.cell.outputs):
+            raise CharError(f"{self.label}: needs a load axis for each of {', '.join(self.cell.outputs)}")
+        for axis in loads.values():
+            check_table(slews, axis)
         started = time.monotonic()
         session = Session(self.folder, self.tran_deck(), self.label)
         try:
             result = {"cell": self.cell.name, "corner": self.corner.name, "vdd": self.vdd,
-                      "temp": self.corner.temp, "slews": list(slews), "loads": list(loads),
+                      "temp": self.corner.temp, "slews": list(slews),
+                      "loads": {output: list(axis) for output, axis in loads.items()},
                       "cap_slew": CAP_SLEW}
             result["arcs"] = self.arcs(session, slews, loads)
             result["capacitance"] = self.capacitance(session)
@@ -537,9 +632,11 @@ def pick_side(candidates, edge_name):
     return worst(candidates, lambda item: item[1][edge_name]["delay"])
 
 
-def evaluate(function, state):
-    """Value of an output function over a state; IQ is the stored Q."""
-    text = function.replace("IQ_N", "(!Q)").replace("IQ", "Q")
+def evaluate(function, state, stored=""):
+    """Value of an output function over a state; IQ is the store, named in the state by stored."""
+    if "IQ" in function and stored not in state:
+        raise CharError(f"{function}: the state {state} holds no stored value")
+    text = function.replace("IQ_N", "(!IQ)").replace("IQ", stored or "IQ")
     text = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     names = {name: bool(value) for name, value in state.items()}
     return int(eval(text, {"__builtins__": {}}, names))

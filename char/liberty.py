@@ -15,9 +15,14 @@ def row(values):
     return ", ".join(number(value) for value in values)
 
 
-def table(name, template, values, indent):
+def table(name, template, values, indent, loads=None, slews=None):
     pad = " " * indent
-    lines = [f"{pad}{name} ({template}) {{", f"{pad}  values ( \\"]
+    lines = [f"{pad}{name} ({template}) {{"]
+    if slews is not None:
+        lines.append(f'{pad}  index_1 ("{row(slews)}");')
+    if loads is not None:
+        lines.append(f'{pad}  index_2 ("{row(loads)}");')
+    lines.append(f"{pad}  values ( \\")
     rows = values if isinstance(values[0], list) else [values]
     for index, entries in enumerate(rows):
         end = ", \\" if index < len(rows) - 1 else " \\"
@@ -30,6 +35,8 @@ def internal(arc, edge_name, vdd, leak_nw):
     """Energy per output edge from VPWR, less leakage and, on a rising edge, the load's CV2.
 
     The supply figure is the edge's draw less what flowed back into VPWR at the other edge.
+    What is left is shared evenly by the outputs that the same input edge switches, so that
+    a power tool adding their arcs counts it once.
     """
     tables = arc["tables"][edge_name]
     out = []
@@ -40,7 +47,7 @@ def internal(arc, edge_name, vdd, leak_nw):
             value = supply - leak_nw * window * 1e-6
             if edge_name == "rise":
                 value -= load * vdd * vdd
-            values.append(value)
+            values.append(value / arc.get("shared", 1))
         out.append(values)
     return out
 
@@ -80,7 +87,7 @@ def standby_leakage(cell, leakage):
 
 def max_capacitance(result, pin, limit):
     """Largest load at which every arc into pin keeps its transition within limit."""
-    loads = result["loads"]
+    loads = result["loads"][pin]
     best = loads[-1]
     for arc in result["arcs"]:
         if arc["output"] != pin:
@@ -99,8 +106,8 @@ def max_capacitance(result, pin, limit):
     return best
 
 
-def cell_group(result, area):
-    cell = CELLS[result["cell"]]
+def cell_group(result, area, cell=None):
+    cell = cell or CELLS[result["cell"]]
     vdd = result["vdd"]
     leakage = result["leakage"]
     leak_mean = sum(item["power_nw"] for item in leakage) / len(leakage)
@@ -114,16 +121,16 @@ def cell_group(result, area):
                   f'      enable : "{cell.latch["enable"]}";', "    }"]
 
     # supply pins
-    grounds = [name for name, level in cell.supplies.items() if level == "0" and name != "VNB"]
-    lines += ["    pg_pin (VPWR) {", "      pg_type : primary_power;", "      voltage_name : VPWR;",
-              "      related_bias_pin : VPB;", "    }"]
+    grounds = [name for name, level in cell.supplies.items() if level == "0" and name != cell.pwell]
+    lines += [f"    pg_pin ({cell.power}) {{", "      pg_type : primary_power;",
+              f"      voltage_name : {cell.power};", f"      related_bias_pin : {cell.nwell};", "    }"]
     for ground in grounds:
         lines += [f"    pg_pin ({ground}) {{", "      pg_type : primary_ground;",
-                  f"      voltage_name : {ground};", "      related_bias_pin : VNB;", "    }"]
-    lines += ["    pg_pin (VPB) {", "      pg_type : nwell;", "      physical_connection : device_layer;",
-              "      voltage_name : VPB;", "    }",
-              "    pg_pin (VNB) {", "      pg_type : pwell;", "      physical_connection : device_layer;",
-              "      voltage_name : VNB;", "    }"]
+                  f"      voltage_name : {ground};", f"      related_bias_pin : {cell.pwell};", "    }"]
+    lines += [f"    pg_pin ({cell.nwell}) {{", "      pg_type : nwell;",
+              "      physical_connection : device_layer;", f"      voltage_name : {cell.nwell};", "    }",
+              f"    pg_pin ({cell.pwell}) {{", "      pg_type : pwell;",
+              "      physical_connection : device_layer;", f"      voltage_name : {cell.pwell};", "    }"]
 
     # input pins
     for pin in cell.inputs:
@@ -135,7 +142,7 @@ def cell_group(result, area):
                   f"      rise_capacitance : {number(cap['rise'])};",
                   f"      fall_capacitance : {number(cap['fall'])};",
                   f"      max_transition : {number(result['slews'][-1])};",
-                  "      related_power_pin : VPWR;", f"      related_ground_pin : {cell.ground};"]
+                  f"      related_power_pin : {cell.power};", f"      related_ground_pin : {cell.ground};"]
         for item in result.get("hidden", {}).get(pin, []):
             lines += ["      internal_power () {", f'        when : "{when_text(item["state"], cell)}";']
             for name in ("rise", "fall"):
@@ -164,30 +171,27 @@ def cell_group(result, area):
 
     # output pins
     for pin, function in cell.outputs.items():
+        loads = result["loads"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
                   f"      max_capacitance : {number(max_capacitance(result, pin, result['slews'][-1]))};",
-                  "      related_power_pin : VPWR;", f"      related_ground_pin : {cell.ground};"]
+                  f"      related_power_pin : {cell.power};", f"      related_ground_pin : {cell.ground};"]
         for arc in result["arcs"]:
             if arc["output"] != pin:
                 continue
-            arc = dict(arc, loads=result["loads"])
-            lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";']
-            if arc["when"]:
-                lines += [f'        when : "{arc["when"]}";', f'        sdf_cond : "{arc["when"]}";']
-            lines += [f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['kind']};"]
+            arc = dict(arc, loads=loads)
+            lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                      f"        timing_sense : {arc['sense']};", f"        timing_type : {arc['kind']};"]
             for name, edge_name, key in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                                          ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
-                lines += table(name, "delay_template", arc["tables"][edge_name][key], 8)
+                lines += table(name, "delay_template", arc["tables"][edge_name][key], 8, loads)
             lines += ["      }", "      internal_power () {", f'        related_pin : "{arc["pin"]}";']
-            if arc["when"]:
-                lines += [f'        when : "{arc["when"]}";']
             for name, edge_name in (("rise_power", "rise"), ("fall_power", "fall")):
                 energy = internal(arc, edge_name, vdd, leak_mean)
                 least = min(min(values) for values in energy)
                 if least <= 0:
                     raise CharError(f"{cell.name}/{result['corner']}: {arc['pin']}->{pin} {edge_name} "
                                     f"energy {least:.3g} pJ is not positive")
-                lines += table(name, "energy_template", energy, 8)
+                lines += table(name, "energy_template", energy, 8, loads)
             lines += ["      }"]
         lines.append("    }")
     lines.append("  }")
@@ -200,12 +204,19 @@ def library(corner_name, results, areas):
     if not results:
         raise CharError(f"{corner_name}: no cell results")
     first = results[0]
-    slews, loads = first["slews"], first["loads"]
+    slews = first["slews"]
     for result in results:
         if result["corner"] != corner_name:
             raise CharError(f"{result['cell']}: result is for {result['corner']}, not {corner_name}")
-        if result["slews"] != slews or result["loads"] != loads:
-            raise CharError(f"{result['cell']}/{corner_name}: table axes differ from {first['cell']}")
+        if result["slews"] != slews:
+            raise CharError(f"{result['cell']}/{corner_name}: slew axis differs from {first['cell']}")
+        if set(result["loads"]) != set(CELLS[result["cell"]].outputs):
+            raise CharError(f"{result['cell']}/{corner_name}: no load axis for each output")
+    loads = next(iter(first["loads"].values()))
+    supplies = {}
+    for result in results:
+        supplies.update(CELLS[result["cell"]].supplies)
+    levels = {"vdd": number(corner.vdd), "0": "0"}
     constraint = next((result["constraint_slews"] for result in results if "constraint_slews" in result),
                       None)
     condition = corner.library.removeprefix("imsub__")
@@ -227,11 +238,12 @@ def library(corner_name, results, areas):
              f"  operating_conditions ({condition}) {{", "    process : 1;",
              f"    temperature : {number(corner.temp)};", f"    voltage : {number(corner.vdd)};", "  }",
              f"  default_operating_conditions : {condition};",
-             f"  voltage_map (VPWR, {number(corner.vdd)});", f"  voltage_map (VPB, {number(corner.vdd)});",
-             "  voltage_map (VGND, 0);", "  voltage_map (VNB, 0);", "  voltage_map (gcfg, 0);",
+             *(f"  voltage_map ({name}, {levels[level]});" for name, level in supplies.items()),
              "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
              "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
              f"  default_max_transition : {number(slews[-1])};",
+             "  /* Every output table gives its own load axis, which runs up to the load at which",
+             "     the output's transition reaches the largest input transition at ss. */",
              "  lu_table_template (delay_template) {", "    variable_1 : input_net_transition;",
              "    variable_2 : total_output_net_capacitance;",
              f'    index_1 ("{row(slews)}");', f'    index_2 ("{row(loads)}");', "  }",

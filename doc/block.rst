@@ -298,6 +298,164 @@ marker is one rectangle over the column's prBoundary boxes. ``block/picture.py``
 ``column.png`` in KLayout in batch mode, with the kit's layer colours. Neither the
 GDS nor the picture is committed.
 
+Gate-level simulation
+---------------------
+
+``make gatesim`` simulates the routed block in Icarus Verilog, once at zero delay and
+once with an SDF, and ``make check`` runs it after ``make block``. It reads
+``build/block/column.odb``, so you run ``make block`` first. Each of its three stages
+prints its progress and ends with its wall time, and the whole target takes about 1.5
+s. The SDF run needs Icarus Verilog 13 or later, for ``-ginterconnect``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Stage
+     - Work
+   * - ``gatesim-views``
+     - ``block/gatesim.tcl`` in OpenROAD, on one thread: the netlist as routed
+       (``write_verilog -include_pwr_gnd``, taps and fillers included), OpenRCX
+       extraction with the kit's nominal rules (``rules.openrcx.sky130A.nom.calibre``)
+       to ``column.spef``, and ``write_sdf`` from OpenSTA with the tt Liberty and that
+       SPEF to ``column.sdf``
+   * - ``gatesim-zero``
+     - ``block/gatesim.py`` compiles the testbench, the function, the netlist and the
+       slice models (``verilog/``) with ``USE_POWER_PINS`` and without specify blocks,
+       and runs it in vvp
+   * - ``gatesim-sdf``
+     - the same with specify blocks and interconnect delays (``-gspecify
+       -ginterconnect``), the SDF annotated with ``$sdf_annotate`` and vvp run with
+       ``-sdf-warn``
+
+The testbench, ``block/testbench.v``, drives the block through its ports only, and
+ties ``VPWR`` high and ``VGND`` and ``gcfg`` low. It writes each of the 256
+configurations in turn, latch ``cfg0`` to ``cfg7``, so every bit is written both ways
+128 times, and then applies all 64 patterns of ``lut_a``, ``lut_b`` and
+``route_in0`` to ``route_in3``. After each pattern it compares ``out`` with the
+block's function, 16,384 checks in all. The function, ``block/column_function.v``, is
+written from the description under Function above and never from a netlist. An
+``out`` that is unknown or floating where the function gives a value counts as a
+mismatch. The testbench prints its progress every 64 configurations and ends with a
+``gatesim: PASS`` or ``gatesim: FAIL`` line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Step
+     - Event
+     - Time in the step
+   * - write
+     - ``cfg_d`` set to the bit
+     - 0 ns
+   * - write
+     - ``we<i>`` high
+     - 1 to 3 ns
+   * - pattern
+     - inputs changed
+     - 0 ns
+   * - pattern
+     - ``out`` compared
+     - 4 ns, just before the next step
+
+Every write and every pattern takes a step of 4 ns, well over the longest path that
+OpenSTA reports for the block at tt (``cfg1`` to ``out``, about 1.6 ns). In the SDF run the testbench also times
+``route_in3`` to ``out`` with ``cfg7`` set, and ``block/gatesim.py`` checks that
+both edges agree within 1.5 ps with the sum of the SDF's delays on that path (the
+two wires and ``sw3``'s ``A1`` to ``Y``). The models' own specify delays differ from
+the SDF's, so this check fails whenever the SDF was not applied.
+
+SDF contents
+~~~~~~~~~~~~
+
+The SDF carries, for every slice with a Liberty cell, the IOPATH delays of its arcs at
+the input slews and loads that OpenSTA computes from the parasitics, and an
+INTERCONNECT delay for every pin-to-pin connection. The wires are short, so the
+INTERCONNECT delays are 0 to 2 ps. Each delay is a (min::max) pair from the one tt
+Liberty, and the SDF run takes the max values (``iverilog -Tmax``). Taps and fillers
+have no Liberty cell and no SDF entry. The block has no constraints, so the inputs
+switch with zero slew.
+
+OpenSTA also writes the latches' setup, hold and width checks as TIMINGCHECK groups.
+vvp applies none of them and reports each as not supported, so ``block/gatesim.py``
+leaves them out of the copy that it annotates (``build/gatesim/sdf/column.sdf``) and
+prints how many it left out.
+
+vvp reads a COND with a plain expression without an error but applies none of the
+delays under it, and says so only with ``-sdf-warn``. A COND written as OpenSTA writes
+a Liberty ``sdf_cond`` (``A0&!A1``) is a syntax error to vvp, which then drops the
+whole SDF and keeps the models' own delays. The ``mux2_tg`` select arc is therefore
+characterised without conditions, and the SDF run fails on any ``not supported``
+report, any ``SDF ERROR`` and any ``SDF WARNING`` from vvp.
+
+Models
+~~~~~~
+
+The slice models are behavioural, so some input conditions that the silicon cannot
+take still give a clean value in simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Model's response
+   * - ``mux2_tg`` select unknown
+     - ``Y`` follows the data inputs where they agree and is unknown where they differ
+   * - ``cfg_latch_1`` word line unknown
+     - the store keeps its value if ``D`` equals it and becomes unknown otherwise
+   * - ``cfg_latch_1`` word-line pulse shorter than its width check
+     - the latch writes, however short the pulse
+   * - ``D`` changing within the setup or hold window
+     - the latch keeps the value that ``D`` had when ``WE`` fell
+
+Icarus Verilog does not run ``$setuphold`` and ``$width`` (it warns "Timing checks
+are not supported" when it compiles the latch model), so the notifier never fires and
+a timing violation never makes the store unknown. Nothing checks the block's timing
+either, because the block has no constraints. The testbench keeps its own writes well
+clear of the latch's windows instead.
+
+Errors
+~~~~~~
+
+Each case below stops ``make gatesim`` with a non-zero exit, and
+``tests/test_gatesim.py`` runs it on a copy of the inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Message
+   * - no ``column.odb`` (``make block`` not run)
+     - ``gatesim: database PATH does not exist``
+   * - a missing SDF, model, netlist or function file
+     - ``gatesim: FAIL, PATH does not exist``, never a run at zero delay
+   * - a cell of the netlist with no model
+     - ``gatesim: no model of CELL (instance NAME) among ...``
+   * - an output that differs from the function
+     - ``gatesim: mismatch at ...`` for the first ten, then ``gatesim: FAIL, N of
+       16384 checks differ from the function (U neither 0 nor 1)``
+   * - a configuration bit that the testbench never writes one way
+     - ``gatesim: bit N was never written V``, then the ``FAIL`` line
+   * - an SDF construct that vvp does not apply (a COND)
+     - ``gatesim: FAIL, vvp reports N SDF constructs as not supported``
+   * - an SDF path with no specify path in the model, or a garbled SDF
+     - ``gatesim: FAIL, vvp reports N errors``
+   * - the timed path off the SDF's sum
+     - ``gatesim: FAIL, route_in3 to out rise took T ns, but the SDF gives S ns``
+   * - Icarus Verilog older than version 13, which has no ``-ginterconnect``
+     - ``gatesim: FAIL, iverilog 12 cannot apply the SDF's INTERCONNECT delays``
+
+The simulation samples ``out`` once a step, so it does not see a glitch within a step,
+and it does not read ``Q_N``, which no net uses. It runs at tt only.
+
+``build/gatesim/`` holds the netlist with supplies (``column.v``), ``column.spef``,
+``column.sdf`` and OpenROAD's ``views.log``, and one folder for each run (``zero`` and
+``sdf``) with the compiled testbench, ``compile.log`` and ``simulation.log``. The
+``sdf`` folder also holds the SDF as annotated, without its TIMINGCHECK groups.
+
 Routing report
 --------------
 

@@ -2,7 +2,8 @@ Characterisation
 ================
 
 The characteriser, ``char/``, turns the extracted netlist of each slice into Liberty
-at two corners and a Verilog model with a specify block. It drives ngspice directly:
+at two corners and a Verilog model with a specify block, and writes a model with
+supply ports alone for each tap and filler. It drives ngspice directly:
 one ngspice process, with one thread, runs every point of one slice at one corner.
 The process is started in pipe mode, and the Python driver changes the input
 waveforms and the load with ``alter`` between transients, so the kit's models are
@@ -12,12 +13,26 @@ waveforms that ngspice writes with ``wrdata``.
 You run it with ``make lib``, which is part of ``make`` and ``make check``. It first
 runs ``signoff extract signoff/imsub.toml cfg_latch_1 mux2_tg``, so it characterises
 the same netlists (``build/extracted/CELL.spice``) that signoff re-simulates, with
-the kit's combined models. It then starts one process for each slice and corner, as
+the kit's combined models. It then starts one process for each slice at ss to find
+the reach of its outputs (see below), then one process for each slice and corner, as
 many at a time as the machine has cores, and prints the process count, the number of
 simulations and the core-seconds::
 
+   char: 2 ngspice processes for the output reach
+   char: cfg_latch_1 Q reaches a 1.5 ns transition at 0.03795 pF at ss
+   char: cfg_latch_1 Q_N reaches a 1.5 ns transition at 0.03795 pF at ss
+   char: mux2_tg Y reaches a 1.5 ns transition at 0.0562 pF at ss
    char: 4 ngspice processes, 4 at a time
-   char: 4 processes, 2382 simulations, 165.0 core-s, 61.2 s wall
+   char: 6 processes, 2482 simulations, 287.0 core-s, 111.3 s wall
+
+The cell entries in ``char/cells.py`` hold every pin name: inputs, outputs with their
+Liberty functions, supplies with their roles, arcs with their side states, and for a
+latch its data and enable pins and the output that shows the store. No other file of
+``char/`` names a pin, so a new slice needs only its entry. A cell with no outputs
+(the taps and fillers) gets a Verilog model and is not simulated.
+``tests/test_char_pins.py`` characterises one point of a buffer whose pins are named
+I, Z, VDD, VSS, NW and PW, on a netlist of its own, and writes its Liberty group and
+model.
 
 The outputs go to ``build/lib/`` and ``build/verilog/``. The committed copies in
 ``lib/`` and ``verilog/`` are generated files and say so in their first line.
@@ -77,18 +92,43 @@ This is signoff's default driver waveform, so the library header states it and
    * - Axis
      - Points
    * - input transition (ns)
-     - 0.01, 0.025, 0.05, 0.1, 0.2, 0.5, 1.0
+     - 0.01, 0.025, 0.05, 0.1, 0.3, 0.7, 1.5
    * - output load (pF)
-     - 0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032
+     - 0.0005, 0.0015, 0.004, then four loads rising by one ratio up to the output's reach
+   * - ``cfg_latch_1`` Q and Q_N load (pF)
+     - 0.0005, 0.0015, 0.004, 0.00702, 0.01232, 0.02162, 0.03795
+   * - ``mux2_tg`` Y load (pF)
+     - 0.0005, 0.0015, 0.004, 0.007744, 0.01499, 0.02903, 0.0562
    * - setup, hold and pulse width: WE and D transition (ns)
-     - 0.02, 0.2, 1.0
+     - 0.02, 0.2, 1.5
 
-The delay tables are 7 by 7, and the characteriser refuses any table smaller than 5
-by 5. The axes cover what a slice meets in the routed block. OpenSTA on the block
+The input transition axis ends at 1.5 ns, as the kit's does, and is the
+``max_transition`` of every input. The delay tables are 7 by 7, and the characteriser
+refuses any table smaller than 5 by 5.
+
+Each output has a load axis of its own, written as ``index_2`` in every table of its
+arcs. It ends at the output's reach: the load at which the slowest transition of any
+arc and side state into that output, driven by a 1.5 ns input, reaches 1.5 ns at ss.
+The reach is found by bisection of the load's logarithm between 8 and 256 fF with 8
+steps, which gives a resolution of 1.4 percent, and the passing end is taken. Before
+bisecting, the characteriser checks that 8 fF passes and 256 fF fails. Both corners
+use the axis found at ss. The reach is 37.95 fF for Q and Q_N of ``cfg_latch_1`` and
+56.2 fF for Y of ``mux2_tg``, well short of the kit's tables (about 0.17 pF for
+``mux2_1``), because the slices' output stages are small.
+
+``max_capacitance`` of each output is the load at which its slowest transition in the
+tables reaches the largest input transition (1.5 ns), so that an output within its
+limit never drives an input past that input's ``max_transition``. At both corners
+that is the reach itself, 37.95 fF for Q and Q_N and 56.2 fF for Y, because the axis
+ends where ss reaches 1.5 ns and tt is faster. A Q of ``cfg_latch_1`` can therefore
+drive about five D pins of other latches (6.7 fF each while they are written) and Y of
+``mux2_tg`` about eight.
+
+The axes cover what a slice meets in the routed block. OpenSTA on the block
 (``build/block/column.odb`` at commit cabc14a, placement parasitics with met2 wire
 RC, 0.1 ns at the block inputs) gave slice outputs loads of 4.5 to 6.6 fF and
 transitions of 23 to 171 ps. A slice in a tile drives its abutting neighbour, which
-is less. The largest load, 32 fF, is the ``max_capacitance`` of every output.
+is less.
 
 Arcs
 ----
@@ -109,13 +149,10 @@ Arcs
      - combinational, positive
      - S=1 with A0=0 and A0=1, the slower taken at each point
    * - ``mux2_tg``
-     - S to Y, ``when "!A0&A1"``
-     - combinational, positive
-     - A0=0, A1=1
-   * - ``mux2_tg``
-     - S to Y, ``when "A0&!A1"``
-     - combinational, negative
-     - A0=1, A1=0
+     - S to Y
+     - combinational, non-unate
+     - A0=0 with A1=1 (S rising raises Y) and A0=1 with A1=0 (S falling raises Y), the
+       slower taken at each point
    * - ``cfg_latch_1``
      - D to Q and Q_N
      - combinational, positive and negative
@@ -133,8 +170,19 @@ Arcs
      - ``min_pulse_width`` (high)
      - both values written
 
-``cfg_latch_1`` has a ``latch (IQ, IQ_N)`` group with ``data_in`` D and ``enable``
-WE. gcfg is a ``pg_pin`` of type ``primary_ground`` and the related ground of every
+``cfg_latch_1`` has a ``latch (IQ, IQ_N)`` group with ``data_in`` D and ``enable`` WE.
+No timing arc has a ``when`` or an ``sdf_cond``. For each delay point and output edge,
+the side state with the larger delay gives the delay, transition and energy of that
+entry. S to Y of ``mux2_tg`` is written as one non-unate arc without a condition,
+because Icarus Verilog reads an SDF ``COND`` without an error and applies none of the
+delays under it. The kit writes the select arcs of ``mux2_1`` without conditions too,
+as a positive and a negative arc, and the one non-unate arc gives the slower of the
+two at each point. The slower state of S to Y is A0=0 with A1=1 at every point except
+21 of the 49 rising points at tt, where A0=1 with A1=0 is slower. Signoff's ``arcs``
+check simulates both side states of an arc with no ``when`` and holds the table's
+delay to the slower.
+
+gcfg is a ``pg_pin`` of type ``primary_ground`` and the related ground of every
 signal pin, because every pull-down of the latch returns to gcfg. VGND only passes
 through the slice and is a ``primary_ground`` with no pin related to it. Each output
 transient loads only the measured output, and the other output is left open.
@@ -142,14 +190,14 @@ transient loads only the measured output, and the other output is left open.
 Setup, hold and pulse width
 ---------------------------
 
-Each constraint is found by bisection over a fixed range with 13 steps, which gives
-a resolution of 0.43 ps, and the passing end of the last interval is written. Before
+Each constraint is found by bisection from -2.5 to 3 ns with 13 steps, which gives
+a resolution of 0.67 ps, and the passing end of the last interval is written. Before
 bisecting, the characteriser checks that the range's ends fail and pass, and stops
 with the point named if they do not.
 
 - Setup: D moves to the new value that long before WE's falling 50 percent point.
   The point passes when Q ends within 10 percent of the new value and its delay
-  from D (50 to 50 percent) is at most 1.1 times the delay with 2 ns of setup. The
+  from D (50 to 50 percent) is at most 1.1 times the delay with 3 ns of setup. The
   10 percent push-out is the kit's own ``violation_delay_degrade_pct``. A rule that
   only read the final value passed writes whose D to Q delay was 2.3 to 2.8 times the
   table's, so a path timed with the table arrived up to 0.4 ns early.
@@ -190,7 +238,9 @@ the pin that the load depends on state:
      - 5.08 (S=1)
      - 1.05 (S=0)
 
-Every figure of this guide that is not otherwise named is from ``make lib`` on commit
+The figures of the table axes, the output reach, the select arc, the latch's energy
+split and the models are from the ``make lib`` run named under Sign-off. Every other
+figure of this guide that is not otherwise named is from ``make lib`` on commit
 34d58a4.
 
 Leakage
@@ -229,6 +279,18 @@ cell, and they are kept apart so that neither edge is understated:
   energy that flows back into VPWR during one edge is credited against the draw of
   the other edge, not against its own.
 
+An input edge that switches several outputs shares its internal energy evenly among
+them: D and WE of ``cfg_latch_1`` each switch Q and Q_N, so the arcs into Q and into
+Q_N each carry half of the energy that the edge draws beyond leakage and its own
+load's CV squared. A power tool that adds the two arcs, as OpenSTA's
+``report_power`` does, then counts the edge once. Signoff's ``arcs`` check divides an
+edge's energy among the outputs that switch, so it accepts the split, and it would
+fail zero tables on Q_N. At tt, 0.01 ns and 0.5 fF on each output, a D cycle with WE
+high costs 20.97 fJ over the two arcs, against 21.03 fJ from ngspice (VPWR and the
+nwell, less both loads' CV squared) and 20.97 fJ from ``report_power``;
+``tests/test_char_energy.py`` holds both within 10 percent. Before the split, each arc
+carried the whole edge (21.0 and 20.6 fJ), and a tool adding both counted it twice.
+
 With VPB and VPWR on one source and no crediting, the rising edge of ``mux2_tg`` A0
 to Y at the smallest point came to 0.43 fJ, less than the load's 1.62 fJ, so its
 internal energy was negative. With both measures, the rising and falling edges at
@@ -247,38 +309,113 @@ state, over the input transition alone. The characteriser checks that no output
 moves by half the swing in these runs. At tt and 0.01 ns an S cycle costs 10.4 fJ and
 a WE cycle 9.7 fJ.
 
-Each output's ``max_capacitance`` is the load at which its slowest transition reaches
-the largest input transition of the tables (1.0 ns), so that an output within its
-limit never drives an input past that input's ``max_transition``. At tt it is the
-table's largest load, 32 fF, and at ss about 25 fF for Q and Q_N of ``cfg_latch_1``.
-
 Verilog models
 --------------
 
-``verilog/CELL.v`` holds a behavioural model (``assign`` for the mux, a level-sensitive
-``always`` for the latch) and a specify block. The latch model is pessimistic: a WE
-that is neither 0 nor 1 turns a store that differs from D unknown, and a setup or
-hold violation turns it unknown through a notifier. Yosys and Icarus Verilog read
-both models, and the edge paths carry no polarity operator because Yosys takes
-``-:`` for a part select. The delays are those of the typical
-library at an input transition of 0.1 ns and a load of 0.004 pF, and the latch's
-``$setuphold`` and ``$width`` are read at 0.2 ns on both transitions. For the setup
-and hold, the larger of the rising and falling D values is written. S to Y of
-``mux2_tg`` has two conditional paths, matching the two ``when`` arcs.
-``tests/test_char_views.py`` holds every specify value to its table entry within
-0.1 ps.
+Every slice has a model in ``verilog/CELL.v``, taps and fillers included, and
+``make lib`` writes them all. The ports follow the order of the slice's LEF pins,
+signal pins first. As in the kit's models, the supply ports are declared only when
+``USE_POWER_PINS`` is defined, so a netlist written with or without power pins
+compiles against the same files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Signal ports
+     - Supply ports under ``USE_POWER_PINS``
+     - Function
+   * - ``cfg_latch_1``
+     - D, WE, Q, Q_N
+     - VGND, VNB, VPB, VPWR, gcfg
+     - latch, Q = store, Q_N = not store
+   * - ``mux2_tg``
+     - A0, A1, S, Y
+     - VGND, VNB, VPB, VPWR
+     - Y = S ? A1 : A0
+   * - ``tap_cfg_1``
+     - none
+     - VGND, VPWR, gcfg
+     - none
+   * - ``tap_1``, ``fill_2``, ``fill_3``, ``fill_4``
+     - none
+     - VGND, VPWR
+     - none
+
+The supplies are plain inputs and change no function. A tap or filler model is
+written from its cell entry, and the characteriser stops if the LEF's pins differ
+from the entry's.
+
+To simulate a netlist of slices, you compile it with the models, adding
+``-DUSE_POWER_PINS`` when the netlist connects supplies::
+
+   iverilog -g2012 -DUSE_POWER_PINS -o run.vvp netlist.v bench.v verilog/*.v
+
+The combinational outputs are written as the sum of every prime implicant of the
+Liberty function, so an unknown input that cannot change the output leaves it known.
+With S unknown, Y of ``mux2_tg`` follows A0 while A0 equals A1 and is unknown
+otherwise. The latch is a level-sensitive ``always`` block. It takes D while WE is 1,
+holds while WE is 0, and a WE that is neither turns a store that differs from D
+unknown.
+
+The latch's timing checks (``$setuphold`` and ``$width``), its notifier and the block
+that turns the store unknown on a violation are enclosed in ```ifndef SYNTHESIS``.
+Yosys's ``read_verilog`` defines ``SYNTHESIS``, so Yosys sees the latch alone: with the
+notifier in view, an equivalence proof failed with "Drivers conflicting with a
+constant 1'x driver", and ``read_verilog -specify`` stopped on the ``$setuphold``
+line. Simulators and signoff's ``liberty`` check, which reads the specify block
+through ``iverilog -E``, see the checks. The kit keeps its timing checks in a second
+model of each cell; one file with the guard keeps one model a slice for ``[[rebuilt]]``
+to hold. ``tests/test_char_models.py`` compiles every model in iverilog with and
+without ``USE_POWER_PINS``, reads each in Yosys with and without ``-specify``, and
+proves ``cfg_latch_1`` and ``mux2_tg`` equal to a plain latch and mux, each with a
+wrong reference that must fail.
+
+Icarus Verilog 13 does not run timing checks (``-gspecify`` prints "Timing checks
+are not supported"), so in a vvp run a WE pulse shorter than the ``$width`` still
+writes the latch, and D moving inside the setup and hold window is taken without an
+unknown. A 50 ps WE pulse writes the new value in the model, where the library's least
+pulse width is 170 ps at tt with 0.2 ns transitions. The pulse width, setup and hold are held by static timing, which
+reads them from the Liberty.
+
+The specify delays are those of the typical library at an input transition of 0.1 ns
+and a load of 0.004 pF, and the latch's ``$setuphold`` and ``$width`` are read at
+0.2 ns on both transitions. For the setup and hold, the larger of the rising and
+falling D values is written. S to Y of ``mux2_tg`` is one path with no condition,
+``(S => Y)``, like its Liberty arc. The edge paths carry no polarity operator because
+Yosys takes ``-:`` for a part select. ``tests/test_char_views.py`` holds every specify
+value to its table entry within 0.1 ps.
+
+SDF
+---
+
+OpenSTA's ``write_sdf`` gives each slice instance one ``IOPATH`` for each Liberty arc
+(A0, A1 and S to Y, D and WE to Q and Q_N) with no ``COND``, and a ``TIMINGCHECK`` of
+``cfg_latch_1`` with a ``SETUP`` and a ``HOLD`` for each D edge against the falling
+WE and a ``WIDTH`` of the WE high pulse. In a probe with ``$sdf_annotate`` and
+``vvp -sdf-warn``, every ``IOPATH`` replaced its specify delay (the ``WE Q`` entry
+that of the ``posedge WE`` path), and vvp printed "TIMINGCHECK not supported" for
+the latch's checks, which it does not apply. The same probe printed "Chosen value
+not defined" for the ``VOLTAGE`` and ``TEMPERATURE`` lines of the header, which
+OpenSTA writes with an empty typical value even with ``-include_typ``.
 
 Sign-off
 --------
 
 Signoff's ``logic``, ``liberty`` and ``arcs`` checks pass for both slices at both
-corners. In the CI run of commit 34d58a4 on a fresh clone, ``signoff run
-signoff/imsub.toml`` ended SIGNOFF PASS, and ``arcs`` passed 107 of 107 items: delay
-and slew at one grid point and at the table bends within 5 percent or 2 ps, setup,
-hold and pulse width with the cell working at each figure and disturbed 30 percent
-short of it, pin capacitance, three leakage states and each pin's rise plus fall
-energy within a factor of 1.35. In that run ``make lib`` took 55.7 s wall and
-146.0 core-seconds on 8 cores, and the whole CI 1 minute 45 seconds.
+corners, and ``logic`` and ``liberty`` read the models without ``USE_POWER_PINS``. In
+the run that made the committed library and models, ``signoff run signoff/imsub.toml
+-j 8`` ended SIGNOFF PASS, and ``arcs`` passed 105 of 105 items: delay and slew at one
+grid point and at the table bends within 5 percent or 2 ps (for S to Y, against the
+slower of the two side states), setup, hold and pulse width with the cell working at
+each figure and disturbed 30 percent short of it, pin capacitance, three leakage
+states and each pin's rise plus fall energy within a factor of 1.35.
+
+``make lib`` took 111.3 s wall and 287.0 core-seconds on 8 cores in that run, with 6
+processes and 2482 simulations. Before the tables reached 1.5 ns and the outputs'
+reach, the CI run of commit f078d1c gave 4 processes, 2382 simulations, 207.4
+core-seconds and 78.3 s wall. The 100 extra simulations are the reach bisection, and
+the rest of the rise is the longer transients of the slow inputs and heavy loads.
 
 Point checks
 ------------
@@ -288,7 +425,8 @@ point, at tt, with a hand calculation or a second simulation in
 ``tests/test_char_points.py``, which runs with the other tests in ``make check``. Its
 inputs are in ``tests/cases/char/``, and every value is read from the committed
 library when the test runs. The figures below are from that test on commit
-34d58a4.
+34d58a4, except the last row, which is from ``tests/test_char_energy.py`` on the
+library of the run named under Sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +460,10 @@ library when the test runs. The figures below are from that test on commit
      - same
      - 441 and 366 ps against 464 and 373 ps (rise, fall)
      - 10 percent
+   * - internal energy of a D cycle of ``cfg_latch_1`` with WE high (0.01 ns, 0.5 fF on Q and Q_N)
+     - ngspice on the extracted netlist, VPWR and the nwell less both loads' CV squared, and OpenSTA's ``report_power``
+     - 20.97 fJ over the D arcs of Q and Q_N against 21.03 fJ (ngspice) and 20.97 fJ (OpenSTA)
+     - 10 percent
 
 The leakage hand sum leaves out gate-induced drain leakage in the pass gate that is
 off with no voltage across it, about 1.2 pA on each side at tt, which is most of the
@@ -349,7 +491,7 @@ reasons.
   the holding states at tt, against 53.4 pW for ``mux2_tg``). The slowdown of S to Y
   when a latch drives a mux data input stays open as ``plan:review:weak_driver``.
 - ``mux2_tg`` uses standard-Vt pfets throughout, because it is on the data path. Its
-  mean leakage at tt is 53.4 pW against the 4.0 pW that the kit's own typical library
-  gives for ``mux2_1``. A variant with hvt pfets in the select inverter and the output
+  mean leakage at tt is 53.4 pW. The datasheet will set it beside ``mux2_1`` measured
+  by the same method. A variant with hvt pfets in the select inverter and the output
   buffer was drawn on a copy and failed li.3 in Magic's and KLayout's DRC, because
   the template shifts the diffusion of hvt devices, so it was not taken further.

@@ -288,8 +288,8 @@ flagged are recorded here too (rows A and B).
    * - 2
      - ``cfg_latch_1`` puts the whole cell's internal energy on the arcs of both Q and Q_N, so OpenSTA's ``report_power`` counts a D edge twice (20.4 fJ a transition against 10.2 fJ in ngspice with both outputs loaded).
      - degrades
-     - None in this issue. Signoff's ``arcs`` check compares each output pin's energy with everything the supplies give, so an arc that carried only its inverter's share would fail it. Recorded as a miss.
-     - Open (``plan:review:latch_energy``).
+     - Fixed with the views for gate-level use. Signoff's ``arcs`` check divides an edge's energy among the outputs that switch, so each input edge's internal energy is now shared evenly by the outputs that it switches (the D arcs and the WE arcs of the latch).
+     - ``tests/test_char_energy.py``: the two D arcs at one point sum to 20.97 fJ a cycle, ngspice gives 21.03 fJ and OpenSTA's ``report_power`` 20.97 fJ, each held within 10 percent, and the library of the earlier landing fails the test at 1.99 times the simulated figure.
    * - 3
      - An input edge that moves no output had no energy: an S cycle of ``mux2_tg`` with A0 equal to A1 costs 9.3 fJ and a WE pulse that rewrites the stored value 8.5 fJ, and OpenSTA reported none.
      - degrades
@@ -313,7 +313,7 @@ flagged are recorded here too (rows A and B).
    * - 7
      - Every output allowed 32 fF, but at ss Q rises in 1.27 ns there, past every input's 1.0 ns ``max_transition``. One latch on eight S pins (30 fF) broke the slew limit with no capacitance violation.
      - degrades
-     - Fixed. Each output's ``max_capacitance`` is the load at which its slowest transition reaches 1.0 ns (about 25 fF for Q and Q_N at ss).
+     - Fixed. Each output's ``max_capacitance`` is the load at which its slowest transition reaches the library's ``max_transition``. Since the views for gate-level use, that is 1.5 ns at ss, found by the characteriser for each output (37.95 fF for Q and Q_N, 56.2 fF for Y), and each output's load axis reaches it.
      - ``tests/test_char_views.py``, including two arcs in both orders.
    * - 8
      - Nothing tested which table entry each specify value is. Rise and fall swapped, or the specify load moved, passed every test and signoff's ``liberty`` and ``logic``.
@@ -430,6 +430,48 @@ the reviewer: ``.ci/run`` on a fresh clone, a 2-core run, whether the sampled ve
 of ``logic:tile12`` are enough, and the abutment sample's share of ``tap_cfg_1``
 pairs.
 
+Third review of the plan
+------------------------
+
+After the routed block, the characterisation and ``tile12`` landed, the revised plan
+was read by one further reviewer with the earlier reviews and the probe figures. Its
+five findings are numbered on from the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 11 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 20
+     - In ``tile12`` the latch's D pin lies between the li1 tracks and WE's met1 cannot hold a via, so a pins check run with the others would fail the clean tile and every control of the agreement study.
+     - blocks sign-off
+     - ``--checks``. The build, the faults and the study run wells, grounds, grid and abutment, and pins and views run on every slice as a report whose findings are pending rows.
+     - Pending (``plan:imsub:layout``). ``imsub check`` takes ``--checks`` today with wells and grounds, and exits 0 on ``tile12`` in every CI run.
+   * - 21
+     - A row with ``samples`` and no ``corners`` runs at tt only, so a latch needing 0.30 ns at tt, about 0.55 ns at ss and -40 C, passes a 0.5 ns mismatch row.
+     - blocks a requirement
+     - Two rows a figure: a plain row over tt and ss at three temperatures, and a mismatch row at tt.
+     - Pending (``plan:spec:latch_write``, ``plan:spec:latch_hold``).
+   * - 22
+     - Sixteen simulated latches over ten bisection steps take 62 core-seconds a run, so 90 mismatch runs cost 93 core-minutes.
+     - blocks a requirement (CI budget)
+     - The mismatch bench simulates one latch through ``cfg_we_drv``, with the other fifteen as extracted gate capacitance.
+     - Pending (``plan:spec:latch_write``, ``plan:cell:cfg_we_drv``).
+   * - 23
+     - vvp reads an SDF COND and applies none of the delays under it. S to Y of ``mux2_tg``, given 3.0 and 4.0 ns under COND in a probe, kept the specify block's 0.213 and 0.160 ns, and only ``-sdf-warn`` said so.
+     - degrades
+     - The select arc of ``mux2_tg`` is written without ``when`` or ``sdf_cond``, at the slower side state, and the SDF run uses ``-sdf-warn`` and fails on any construct that vvp reports as not supported.
+     - ``make gatesim`` in every CI run: the block's SDF run passes, and ``tests/test_gatesim.py`` fails a copy whose SDF holds a COND. The S to Y arc is one non-unate arc that keeps the slower side state at each point, and signoff's ``arcs`` simulates both side states of an arc without ``when`` and holds the table to the slower one. A COND in the form of OpenSTA's ``sdf_cond`` (``A0&!A1``) is a syntax error to vvp, which then drops the whole SDF, so the run also fails on any SDF error and checks one path's delay against the SDF's sum (``doc/block.rst``).
+   * - 24
+     - A site is 0.9248 um2, so a 10.5 um2 latch goal allows 11 sites, the floor with no wiring, while the study's wired latch took 12, and a locked goal out of reach would keep every release open.
+     - degrades
+     - Goals in whole sites from the wired drawings, kept out of the lock.
+     - Pending (``plan:area:cfg_latch_1``, ``plan:area:mux2_tg``).
+
 Review of the Imsub core
 ------------------------
 
@@ -544,9 +586,6 @@ refers to.
    * - ``plan:review:weak_driver``
      - S to Y of ``mux2_tg`` with a latch on its data input
      - slice review 4
-   * - ``plan:review:latch_energy``
-     - the latch's internal energy on both outputs, counted twice by OpenSTA
-     - characterisation review 2
    * - ``plan:review:qn_sense``
      - OpenSTA's sense of the latch's D to Q_N arc
      - characterisation review 5

@@ -9,8 +9,9 @@ import pytest
 
 from char import characterise, measure
 from char.__main__ import area
-from char.characterise import (LOADS, PRINTED, SLEWS, Job, Stimulus, check_table, evaluate,
-                               pick_side, ramp, subckt_ports)
+from char.cells import CELLS
+from char.characterise import (FIXED_LOADS, PRINTED, REACH_POINTS, SLEWS, Job, Stimulus,
+                               check_table, evaluate, load_axis, pick_side, ramp, subckt_ports)
 from char.corners import CORNERS, CharError, Corner, model_lines
 from char.liberty import library
 from char.spice import Session, read_data
@@ -20,6 +21,7 @@ CASES = ROOT / "tests" / "cases" / "char"
 NO_PULLUP = CASES / "mux2_tg_no_pullup.spice"
 VENV_PYTHON = ROOT / ".venv" / "bin" / "python"
 MUX_PORTS = "A0 A1 S Y VGND VNB VPB VPWR"
+LOADS = load_axis(0.064)
 VDD = 1.8
 
 FAKE_NGSPICE = """\
@@ -75,7 +77,7 @@ def test_broken_pullup_names_cell_corner_and_point(tmp_path):
     print(f"characterising {NO_PULLUP.name} at tt")
     job = Job("mux2_tg", "tt", NO_PULLUP, tmp_path)
     with pytest.raises(CharError) as caught:
-        job.run()
+        job.run(loads={"Y": LOADS})
     text = str(caught.value)
     print(text)
     assert text.startswith("mux2_tg/tt ")
@@ -349,7 +351,9 @@ def test_small_table_fails_before_ngspice(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "Session", no_session)
     job = mux_job(tmp_path)
     with pytest.raises(CharError, match="table of 7 by 4"):
-        job.run(SLEWS, LOADS[:4])
+        job.run(SLEWS, {"Y": LOADS[:4]})
+    with pytest.raises(CharError, match="needs a load axis for each of Y"):
+        job.run(SLEWS, {"X": LOADS})
     assert not (tmp_path / "run" / "ngspice.log").exists()
     assert job.points == 0
 
@@ -487,8 +491,11 @@ def test_evaluate_functions():
             for select in (0, 1):
                 expect = a1 if select else a0
                 assert evaluate(mux, {"A0": a0, "A1": a1, "S": select}) == expect
-    assert evaluate("IQ", {"D": 0, "WE": 0, "Q": 1}) == 1
-    assert evaluate("IQ_N", {"D": 0, "WE": 0, "Q": 1}) == 0
+    assert evaluate("IQ", {"D": 0, "WE": 0, "Q": 1}, "Q") == 1
+    assert evaluate("IQ_N", {"D": 0, "WE": 0, "Q": 1}, "Q") == 0
+    assert evaluate("IQ_N", {"E": 1, "Z": 0}, "Z") == 1
+    with pytest.raises(CharError, match="holds no stored value"):
+        evaluate("IQ", {"D": 0, "WE": 0}, "Q")
 
 
 # Liberty inputs
@@ -496,8 +503,110 @@ def test_evaluate_functions():
 def test_library_refuses_mixed_results():
     with pytest.raises(CharError, match="tt: no cell results"):
         library("tt", [], {})
-    first = {"cell": "mux2_tg", "corner": "tt", "slews": [0.1], "loads": [0.001]}
+    first = {"cell": "mux2_tg", "corner": "tt", "slews": [0.1], "loads": {"Y": [0.001]}}
+    latch = {"cell": "cfg_latch_1", "corner": "tt", "slews": [0.1], "loads": {"Q": [0.001], "Q_N": [0.001]}}
     with pytest.raises(CharError, match="result is for ss, not tt"):
-        library("tt", [first, dict(first, cell="cfg_latch_1", corner="ss")], {})
-    with pytest.raises(CharError, match="table axes differ from mux2_tg"):
-        library("tt", [first, dict(first, cell="cfg_latch_1", loads=[0.002])], {})
+        library("tt", [first, dict(latch, corner="ss")], {})
+    with pytest.raises(CharError, match="slew axis differs from mux2_tg"):
+        library("tt", [first, dict(latch, slews=[0.2])], {})
+    with pytest.raises(CharError, match="no load axis for each output"):
+        library("tt", [first, dict(latch, loads={"Q": [0.001]})], {})
+
+
+# load axis and output reach
+
+def test_load_axis_runs_from_the_fixed_loads_to_the_reach():
+    axis = load_axis(0.0562)
+    print(f"load axis to 0.0562 pF: {axis}")
+    assert axis[:len(FIXED_LOADS)] == FIXED_LOADS
+    assert len(axis) == len(FIXED_LOADS) + REACH_POINTS
+    assert axis[-1] == 0.0562
+    ratios = [b / a for a, b in zip(axis[len(FIXED_LOADS) - 1:], axis[len(FIXED_LOADS):])]
+    assert max(ratios) == pytest.approx(min(ratios), rel=1e-3)
+    check_table(SLEWS, axis)
+
+
+def test_load_axis_needs_a_reach_past_the_fixed_loads():
+    print("refusing a reach at the last fixed load")
+    with pytest.raises(CharError, match="is not above the fixed loads"):
+        load_axis(FIXED_LOADS[-1])
+    assert load_axis(FIXED_LOADS[-1] * 1.01)[-1] == pytest.approx(FIXED_LOADS[-1] * 1.01)
+
+
+def reach_job(tmp_path, slews_by_side):
+    """A mux job whose arc points give a transition of a share of the load, per arc and side."""
+    job = mux_job(tmp_path)
+
+    def arc_point(session, arc, side, slew, load, tag):
+        share = slews_by_side[(arc.pin, job.cell.arcs[[a.pin for a in job.cell.arcs].index(arc.pin)]
+                               .sides.index(side))]
+        return {"rise": {"slew": share * load}, "fall": {"slew": 0.5 * share * load}}
+
+    job.arc_point = arc_point
+    return job
+
+
+@pytest.mark.parametrize("order", ["slow_first", "slow_last"])
+def test_reach_takes_the_slowest_arc_and_side(tmp_path, order):
+    shares = {("A0", 0): 10.0, ("A0", 1): 10.0, ("A1", 0): 10.0, ("A1", 1): 10.0,
+              ("S", 0): 10.0, ("S", 1): 10.0}
+    shares[("A0", 0) if order == "slow_first" else ("S", 1)] = 30.0
+    job = reach_job(tmp_path, shares)
+    found = job.reach(None, 1.5)["Y"]
+    print(f"{order}: reach {found} pF, expected just under {1.5 / 30} pF")
+    assert 1.5 / 30 * 0.98 <= found <= 1.5 / 30
+
+
+@pytest.mark.parametrize("over, fails", [(1.001, True), (1.0, False)], ids=["just_past", "at_limit"])
+def test_reach_light_end_just_past_the_limit(tmp_path, over, fails):
+    share = 1.5 / 0.008 * over
+    job = reach_job(tmp_path, {(pin, side): share for pin in ("A0", "A1", "S") for side in (0, 1)})
+    print(f"transition {share * 0.008:.4f} ns at 0.008 pF")
+    if fails:
+        with pytest.raises(CharError, match="passes 1.5 ns even at 0.008 pF"):
+            job.reach(None, 1.5)
+    else:
+        assert job.reach(None, 1.5)["Y"] == 0.008
+
+
+def test_reach_needs_a_bracket(tmp_path):
+    print("refusing a transition past the limit at the light end and within it at the heavy end")
+    fast = reach_job(tmp_path, {key: 1.0 for key in [(pin, side) for pin in ("A0", "A1", "S")
+                                                      for side in (0, 1)]})
+    with pytest.raises(CharError, match="stays within 1.5 ns even at 0.256 pF"):
+        fast.reach(None, 1.5)
+    slow = reach_job(tmp_path, {key: 1000.0 for key in [(pin, side) for pin in ("A0", "A1", "S")
+                                                         for side in (0, 1)]})
+    with pytest.raises(CharError, match="passes 1.5 ns even at 0.008 pF"):
+        slow.reach(None, 1.5)
+
+
+# side states and shared energy
+
+def test_select_arc_rises_from_either_edge(tmp_path):
+    job = mux_job(tmp_path)
+    select = next(arc for arc in job.cell.arcs if arc.pin == "S")
+    directions = [job.rising_input(select, {"A0": side["A0"], "A1": side["A1"], "S": 0})
+                  for side in select.sides]
+    print(f"S rises to raise Y with A0=0, A1=1 and falls with A0=1, A1=0: {directions}")
+    assert directions == [True, False]
+    with pytest.raises(CharError, match="S does not move Y"):
+        job.rising_input(select, {"A0": 1, "A1": 1, "S": 0})
+
+
+def test_outputs_of_one_edge_share_its_energy(tmp_path):
+    mux = mux_job(tmp_path)
+    assert [mux.sharing(arc) for arc in mux.cell.arcs] == [1, 1, 1]
+    netlist = write_netlist(tmp_path, ".subckt cfg_latch_1 D WE Q Q_N VGND VNB VPB VPWR gcfg",
+                            "cfg_latch_1.spice")
+    latch = Job("cfg_latch_1", "tt", netlist, tmp_path / "latch")
+    print("D and WE each switch Q and Q_N")
+    assert [latch.sharing(arc) for arc in latch.cell.arcs] == [2, 2, 2, 2]
+
+
+def test_taps_and_fillers_are_not_characterised(tmp_path):
+    netlist = write_netlist(tmp_path, ".subckt tap_1 VGND VPWR", "tap_1.spice")
+    for name in ("tap_1", "tap_cfg_1", "fill_2", "fill_3", "fill_4"):
+        assert not CELLS[name].characterised
+    with pytest.raises(CharError, match="tap_1: has no function to characterise"):
+        Job("tap_1", "tt", netlist, tmp_path / "tap")

@@ -25,7 +25,7 @@ def arc_group(library, cell, pin, related, **attributes):
     return library.one("cell", cell).one("pin", pin).one("timing", related_pin=related, **attributes)
 
 
-SPECIFY_PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?:posedge )?(?P<related>\w+) => "
+SPECIFY_PATH = re.compile(r"^\s*\((?:posedge )?(?P<related>\w+) => "
                           r"\(?(?P<pin>\w+)(?: : \w+\))?\) = \((?P<rise>[-0-9.]+), (?P<fall>[-0-9.]+)\);")
 
 
@@ -33,11 +33,12 @@ SPECIFY_PATH = re.compile(r"^\s*(?:if \((?P<cond>[^)]*)\) )?\((?:posedge )?(?P<r
 def test_specify_delays_are_the_stated_table_point(cell):
     library = read_liberty(TYPICAL)
     model = read(ROOT / "verilog" / f"{cell}.v")
+    assert not re.search(r"\bif\s*\(", model.split("specify")[1]), f"{cell}.v has a conditional path"
     paths = [match for match in map(SPECIFY_PATH.match, model.splitlines()) if match]
-    assert len(paths) == 4, f"{cell}.v: {len(paths)} specify paths, expected 4"
+    expected = len(CELLS[cell].arcs)
+    assert len(paths) == expected, f"{cell}.v: {len(paths)} specify paths, expected {expected}"
     for path in paths:
-        conditions = {"when": path["cond"].replace(" ", "")} if path["cond"] else {}
-        group = arc_group(library, cell, path["pin"], path["related"], **conditions)
+        group = arc_group(library, cell, path["pin"], path["related"])
         for edge, table in (("rise", "cell_rise"), ("fall", "cell_fall")):
             expected = Table(library, group, table).at(SPECIFY_SLEW, SPECIFY_LOAD)
             print(f"{cell} {path['related']}->{path['pin']} {edge}: specify {path[edge]}, "
@@ -69,7 +70,7 @@ def result_with(slew_rows_by_arc, loads=(0.001, 0.002, 0.004, 0.008, 0.016)):
     for number, rows in enumerate(slew_rows_by_arc):
         tables = {edge: {"slew": rows} for edge in ("rise", "fall")}
         arcs.append({"pin": f"A{number}", "output": "Y", "tables": tables})
-    return {"cell": "demo", "corner": "tt", "loads": list(loads), "arcs": arcs}
+    return {"cell": "demo", "corner": "tt", "loads": {"Y": list(loads)}, "arcs": arcs}
 
 
 def test_max_capacitance_interpolates_where_transition_reaches_the_limit():
@@ -153,3 +154,43 @@ def test_write_bisection_fails_when_the_reference_write_fails():
     print("bisecting a latch that never writes")
     with pytest.raises(CharError, match="fails even at 2 ns"):
         bare_job().bisect_write(None, lambda offset, name: None, -1.5e-9, 2.0e-9, "setup_rise_0_0")
+
+
+def energy_arc(shared):
+    tables = {edge: {"supply": [[0.010, 0.012]], "window": [[1.0, 1.0]]} for edge in ("rise", "fall")}
+    return {"tables": tables, "loads": [0.001, 0.002], "shared": shared}
+
+
+def test_internal_energy_is_shared_by_the_outputs_of_one_edge():
+    from char.liberty import internal
+    print("halving the energy of an edge that switches two outputs")
+    whole = internal(energy_arc(1), "rise", 1.8, 0.0)
+    half = internal(energy_arc(2), "rise", 1.8, 0.0)
+    assert whole[0][0] == pytest.approx(0.010 - 0.001 * 1.8 * 1.8)
+    assert half[0][0] == pytest.approx(whole[0][0] / 2)
+    assert internal(energy_arc(2), "fall", 1.8, 0.0)[0][1] == pytest.approx(0.006)
+
+
+def test_model_of_a_characterised_cell_needs_its_result():
+    from char.verilog import model
+    print("refusing a latch model with no result to read the delays from")
+    with pytest.raises(CharError, match="no characterisation result"):
+        model(CELLS["cfg_latch_1"], ["D", "WE", "Q", "Q_N", "VGND", "VNB", "VPB", "VPWR", "gcfg"], None,
+              "imsub__tt_027C_1v80.lib")
+
+
+def test_output_tables_carry_their_own_load_axis():
+    library = read_liberty(TYPICAL)
+    for cell, pin in (("cfg_latch_1", "Q"), ("cfg_latch_1", "Q_N"), ("mux2_tg", "Y")):
+        group = library.one("cell", cell).one("pin", pin)
+        limit = float(group.attribute("max_capacitance"))
+        for timing in group.find("timing"):
+            if timing.attribute("timing_type") not in ("combinational", "rising_edge"):
+                continue
+            table = Table(library, timing, "rise_transition")
+            print(f"{cell} {pin} from {timing.attribute('related_pin')}: loads {table.index_2}, "
+                  f"max_capacitance {limit}")
+            assert table.index_1[-1] == 1.5
+            assert table.index_2[-1] == pytest.approx(limit)
+            assert SPECIFY_LOAD in table.index_2 and SPECIFY_SLEW in table.index_1
+            assert "when" not in timing.attributes and "sdf_cond" not in timing.attributes

@@ -87,6 +87,6 @@ def test_unclosed_group_fails():
 
 def test_missing_library_file_fails(tmp_path, capsys):
     print("running with a missing library")
-    status = slice_table.main(["--lib", str(tmp_path / "none.lib"), "--kit-lib", str(tmp_path / "none.lib")])
+    status = slice_table.main(["--lib", str(tmp_path / "none.lib")])
     assert status == 1
     assert "no Liberty" in capsys.readouterr().err

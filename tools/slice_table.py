@@ -1,19 +1,17 @@
 """Slice table for the README."""
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-# slice, its arc, kit cell, kit arc
+# slice, its arc, kit counterpart
 ROWS = (
-    ("cfg_latch_1", "D", "Q", "sky130_fd_sc_hd__dlxtp_1", "D", "Q"),
-    ("mux2_tg", "A0", "Y", "sky130_fd_sc_hd__mux2_1", "A0", "X"),
+    ("cfg_latch_1", "D", "Q", "sky130_fd_sc_hd__dlxtp_1"),
+    ("mux2_tg", "A0", "Y", "sky130_fd_sc_hd__mux2_1"),
 )
 SLEW = 0.1
 LOAD = 0.004
-KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 class TableError(Exception):
@@ -110,24 +108,17 @@ def figures(text, cell, related, pin):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lib", default="lib/imsub__tt_027C_1v80.lib")
-    parser.add_argument("--kit-lib", default=None)
     args = parser.parse_args(argv)
-    kit_lib = args.kit_lib or os.path.join(os.environ.get("PDK_ROOT", ""), KIT_LIB)
     try:
-        for path in (args.lib, kit_lib):
-            if not Path(path).is_file():
-                raise TableError(f"no Liberty at {path}")
-        ours, kit = Path(args.lib).read_text(), Path(kit_lib).read_text()
-        print(f"| slice | arc | rise / fall (ps) | leakage (pW) | kit cell | kit rise / fall (ps) "
-              f"| kit leakage (pW) |")
-        print("|---|---|---|---|---|---|---|")
-        for cell, related, pin, kit_cell, kit_related, kit_pin in ROWS:
+        if not Path(args.lib).is_file():
+            raise TableError(f"no Liberty at {args.lib}")
+        ours = Path(args.lib).read_text()
+        print("| slice | arc | rise / fall (ps) | leakage (pW) | kit counterpart |")
+        print("|---|---|---|---|---|")
+        for cell, related, pin, kit_cell in ROWS:
             mine = figures(ours, cell, related, pin)
-            theirs = figures(kit, kit_cell, kit_related, kit_pin)
             print(f"| `{cell}` | {related} to {pin} | {1000 * mine['cell_rise']:.0f} / "
-                  f"{1000 * mine['cell_fall']:.0f} | {1000 * mine['leakage']:.1f} | `{kit_cell}` | "
-                  f"{1000 * theirs['cell_rise']:.0f} / {1000 * theirs['cell_fall']:.0f} | "
-                  f"{1000 * theirs['leakage']:.1f} |")
+                  f"{1000 * mine['cell_fall']:.0f} | {1000 * mine['leakage']:.1f} | `{kit_cell}` |")
     except TableError as error:
         print(f"slice_table: {error}", file=sys.stderr)
         return 1

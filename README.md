@@ -9,9 +9,10 @@ with the `signoff` command.
 
 This landing holds the slice template, the generator, the first four slices
 (`tap_1`, `tap_cfg_1`, `cfg_latch_1`, `mux2_tg`), the fillers (`fill_2`, `fill_3`,
-`fill_4`), the characteriser with Liberty at two corners and Verilog models, the
-acceptance array `tile12` from the tile generator, a block that OpenROAD places
-and routes with every row cell, and the core of Imsub: its GDS, LEF and nets-file
+`fill_4`), the characteriser with Liberty at two corners and a Verilog model of
+every slice, the acceptance array `tile12` from the tile generator, a block that
+OpenROAD places and routes with every row cell and that is simulated at gate
+level, and the core of Imsub: its GDS, LEF and nets-file
 readers, the well check with substrate partitions and tap reach, the ground-bridge
 check and the `imsub` command. Imsub's placement, pins and views checks, the
 remaining slices and the studies are not built yet. Each of them is a row of
@@ -24,7 +25,7 @@ You need two commands.
 | command | does |
 |---|---|
 | `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, and runs `imsub check` on `tile12` (the main job) |
-| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, runs `imsub check` on `tile12`, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
+| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, simulates it at gate level (`make gatesim`), runs `imsub check` on `tile12`, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
 Both create a virtual environment in `.venv` on first use and install the
 project's package into it in editable form (`pip install -e .`), which brings
@@ -46,8 +47,10 @@ Imsub needs these tools on the machine, as installed on the project's machines:
 | `signoff` | the project's sign-off: Magic and KLayout DRC, abutment, netgen LVS, extraction, LEF, originality, Verilog and Liberty against the transistors, rebuilt views, benches and faults |
 | Magic, Netgen | run by `signoff` |
 | ngspice | run by `signoff`, and by the characteriser (`make lib`) and the point checks in the tests |
-| OpenSTA (`sta`) | times a path through two slices in the tests, against ngspice |
-| OpenROAD | places and routes the block (`make block`) |
+| OpenSTA (`sta`) | times a path through two slices and sums a D edge's energy in the tests, against ngspice, and writes the block's SDF |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | simulates the routed block at gate level, at zero delay and with its SDF (`make gatesim`), and compiles every model in the tests |
+| Yosys | reads every model and proves the latch and mux models in the tests |
+| OpenROAD | places and routes the block (`make block`), and writes its netlist and parasitics for the gate-level simulation |
 | KLayout | run by `signoff`, and draws the block's picture |
 | Python 3.11 | Imsub, the generator, the block's GDS merge and the tests |
 | the sky130A kit under `$PDK_ROOT` | rule values, device models, the hd library's technology LEF and KLayout layer map for the block, the kit's cells for comparison |
@@ -83,26 +86,28 @@ row with its reason. `doc/template.rst` describes the template and the slices, a
 why no filler is one site wide, and why `tap_cfg_1` is legal only under the marker.
 `doc/tile.rst` describes `tile12` (three rows of four slices, 12.24 x 8.16 um, 109.04
 um2 as `tile12.area_um2`), its marked configuration column, its ports and its LVS
-faults. `doc/block.rst` describes the routed block and its routing report.
+faults. `doc/block.rst` describes the routed block, its routing report and its
+gate-level simulation.
 
 ## Timing and leakage
 
-The table gives each slice's main arc at tt (1.80 V) from the committed
-`lib/imsub__tt_027C_1v80.lib` (27 C), beside the kit cell's figures from the kit's own
-`sky130_fd_sc_hd__tt_025C_1v80.lib` (25 C). Delays are interpolated at an input
-transition of 0.1 ns and a load of 0.004 pF, and leakage is each library's
-`cell_leakage_power`. `python3 tools/slice_table.py` prints the table, and these
-figures are its output on commit 34d58a4. The latch's leakage is the mean of its
-holding states, with WE low.
+The table gives each slice's main arc at tt (1.80 V, 27 C) from the committed
+`lib/imsub__tt_027C_1v80.lib`. Delays are interpolated at an input transition of
+0.1 ns and a load of 0.004 pF, and leakage is the library's `cell_leakage_power`.
+`python3 tools/slice_table.py` prints the table, and these figures are its output
+on commit 34d58a4 and again on the library of this landing. The latch's leakage is
+the mean of its holding states, with WE low.
 
-| slice | arc | rise / fall (ps) | leakage (pW) | kit cell | kit rise / fall (ps) | kit leakage (pW) |
-|---|---|---|---|---|---|---|
-| `cfg_latch_1` | D to Q | 244 / 222 | 20.5 | `sky130_fd_sc_hd__dlxtp_1` | 345 / 253 | 7.9 |
-| `mux2_tg` | A0 to Y | 181 / 164 | 53.4 | `sky130_fd_sc_hd__mux2_1` | 142 / 306 | 4.0 |
+| slice | arc | rise / fall (ps) | leakage (pW) | kit counterpart |
+|---|---|---|---|---|
+| `cfg_latch_1` | D to Q | 244 / 222 | 20.5 | `sky130_fd_sc_hd__dlxtp_1` |
+| `mux2_tg` | A0 to Y | 181 / 164 | 53.4 | `sky130_fd_sc_hd__mux2_1` |
 
-The kit's leakage comes from its own characterisation, not from the method in
-`char/`, so the leakage columns compare two methods. `doc/characterisation.rst` says
-why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-ups.
+The kit cells' figures are left out, because the kit's own Liberty comes from
+another method than `char/`. The datasheet will set each slice beside its kit
+counterpart with both measured by `char/` on netlists from `signoff extract`, and
+it is a row of `signoff/pending` (`plan:views:datasheet`). `doc/characterisation.rst`
+says why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-ups.
 
 ## Folders
 
@@ -110,7 +115,7 @@ why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-ups.
 |---|---|
 | `imsub/` | the QA kit: GDS reader (`layout.py`), LEF reader (`lef.py`), nets file (`nets.py`), graph, checks and command, and the technology table `tech/sky130.toml` |
 | `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/`, and the tile generator `tile.py` with its composition table `tiles.toml` |
-| `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py` |
+| `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py`, and its gate-level simulation: `gatesim.tcl`, `gatesim.py`, `testbench.v` and `column_function.v` (the block's function, written as source) |
 | `cells/CELL/` | the CDL schematic of each slice and of `tile12`, the tile's structural Verilog, written as source, and its nets file for Imsub |
 | `char/` | the characteriser: one ngspice process a slice and corner, the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models, generated, held equal to the rebuilt ones by signoff's `rebuilt` check |

@@ -40,6 +40,8 @@ all: gds lib block imsub
 # Imsub
 IMSUB = $(VENV)/bin/imsub
 TILE_NETS = cells/tile12/nets.toml
+TILE_SLICES = tap_1 tap_cfg_1 cfg_latch_1 mux2_tg fill_3
+BLOCK_NETS = block/nets.toml
 
 # Create the venv and install the package in editable form, so that the imsub
 # command follows the tree. A plain install would also write setuptools' own
@@ -90,10 +92,14 @@ gatesim: $(VENV)/done
 		--models $(GATESIM_MODELS) --function $(GATESIM_FUNCTION) --sdf $(GATESIM_SDF) \
 		--out $(GATESIM_OUT)/sdf
 
-# check the acceptance array with Imsub
-imsub: gds
+# check the acceptance array and the routed block with Imsub
+imsub: block
 	$(STAGE) imsub -- $(IMSUB) check build/gds/tile12.gds --nets $(TILE_NETS) \
+		$(TILE_SLICES:%=--lef build/lef/%.lef) --lef build/lef/slice_site.lef \
 		--json build/imsub/tile12.json
+	$(STAGE) imsub-block -- $(IMSUB) check $(BLOCK_OUT)/column.gds --nets $(BLOCK_NETS) \
+		$(SLICES:%=--lef build/lef/%.lef) --lef build/lef/slice_site.lef \
+		--json build/imsub/column.json
 
 # run the unit tests
 test: $(VENV)/done

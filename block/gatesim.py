@@ -75,6 +75,50 @@ def strip_timing_checks(source, target):
     return removed
 
 
+CHECK_ENTRY = re.compile(r"\(\s*(SETUP|HOLD|WIDTH)\s+(\([^()]*\)|\S+)(?:\s+(\([^()]*\)|\S+))?"
+                         r"\s+\(\s*([-0-9.eE]*)\s*:\s*([-0-9.eE]*)\s*:\s*([-0-9.eE]*)\s*\)\s*\)")
+
+
+def timing_checks(text):
+    """The SETUP, HOLD and WIDTH limits of an SDF's TIMINGCHECK groups, largest value of each."""
+    limits = {}
+    for group in re.finditer(r"\(\s*TIMINGCHECK\b(.*?)\n\s*\)", text, re.S):
+        for match in CHECK_ENTRY.finditer(group.group(1)):
+            kind = match.group(1)
+            values = [float(value) for value in match.group(4, 5, 6) if value]
+            if not values:
+                raise Failure(f"SDF {kind} check without a value: {match.group(0)}")
+            limits[kind] = max(limits.get(kind, float("-inf")), max(values))
+        if not CHECK_ENTRY.search(group.group(1)):
+            raise Failure(f"SDF TIMINGCHECK group with no SETUP, HOLD or WIDTH entry it can read")
+    return limits
+
+
+def write_timing(testbench):
+    """The setup, hold and width that the testbench's writes give each latch, in ns."""
+    text = testbench.read_text()
+    found = {}
+    for name in ("STEP", "WRITE_SETUP", "WRITE_PULSE"):
+        match = re.search(rf"localparam\s+real\s+{name}\s*=\s*([0-9.]+)\s*;", text)
+        if not match:
+            raise Failure(f"testbench {testbench} has no localparam {name}")
+        found[name] = float(match.group(1))
+    return {"SETUP": found["WRITE_SETUP"] + found["WRITE_PULSE"],
+            "HOLD": found["STEP"] - found["WRITE_SETUP"] - found["WRITE_PULSE"],
+            "WIDTH": found["WRITE_PULSE"]}
+
+
+def judge_checks(limits, given, wire):
+    """Refuse a write that gives less than an SDF check asks, after the longest wire delay."""
+    for kind, limit in sorted(limits.items()):
+        margin = given[kind] - wire
+        say(f"SDF {kind} asks {limit:.3f} ns; the testbench's writes give {given[kind]:.3f} ns, "
+            f"{margin:.3f} ns after the longest wire")
+        if margin < limit:
+            raise Failure(f"the testbench's writes give {margin:.3f} ns where the SDF's {kind} "
+                          f"check asks {limit:.3f} ns")
+
+
 def triples(text):
     """The maximum of each (min:typ:max) triple in a delay list."""
     values = []
@@ -170,6 +214,15 @@ def simulate(args):
         sdf = args.out / "column.sdf"
         removed = strip_timing_checks(args.sdf, sdf)
         say(f"SDF {args.sdf}: {removed} TIMINGCHECK groups left out in {sdf}")
+
+        # Judge the removed checks against the testbench's own write edges instead.
+        text = args.sdf.read_text()
+        limits = timing_checks(text)
+        if removed and not limits:
+            raise Failure(f"SDF {args.sdf} has {removed} TIMINGCHECK groups and no check read")
+        wires = [max(values) for values in (triples(found.group(1)) for found in
+                 re.finditer(r"\(INTERCONNECT\s+\S+\s+\S+\s+(.*?)\)\s*$", text, re.M)) if values]
+        judge_checks(limits, write_timing(args.testbench), max(wires, default=0.0))
         command += ["-gspecify", "-ginterconnect", f'-DSDF_FILE="{sdf}"']
     command += [args.testbench, args.function, args.netlist] + args.models
 

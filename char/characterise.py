@@ -22,6 +22,7 @@ LEAST_TABLE = 5
 REACH_CORNER = "ss"
 REACH_RANGE = (0.008, 0.256)
 REACH_STEPS = 8
+REACH_WIDENINGS = 4
 
 # simulation settings
 STEP = 10e-12
@@ -368,8 +369,14 @@ class Job:
             tag = f"reach_{output.lower()}"
             if self.transition(session, output, slew, low, f"{tag}_lo") > slew:
                 raise CharError(f"{self.label} {tag}: transition passes {slew} ns even at {low} pF")
-            if self.transition(session, output, slew, high, f"{tag}_hi") <= slew:
-                raise CharError(f"{self.label} {tag}: transition stays within {slew} ns even at {high} pF")
+            # Double the upper end for a strong driver, a fixed number of times.
+            for widening in range(REACH_WIDENINGS + 1):
+                if self.transition(session, output, slew, high, f"{tag}_hi{widening}") > slew:
+                    break
+                if widening == REACH_WIDENINGS:
+                    raise CharError(f"{self.label} {tag}: transition stays within {slew} ns even "
+                                    f"at {high} pF")
+                low, high = high, 2 * high
             for step in range(steps):
                 middle = (low * high) ** 0.5
                 if self.transition(session, output, slew, middle, f"{tag}_{step}") <= slew:

@@ -107,15 +107,21 @@ def header(cell, pins):
     return lines
 
 
+# Yosys defines SYNTHESIS for read_verilog and FORMAL for read -formal, and a proof takes the
+# notifier for a second driver of the store, so both keep the timing checks out.
+SIMULATION = ("`ifndef SYNTHESIS", "`ifndef FORMAL")
+END_SIMULATION = ("`endif", "`endif")
+
+
 def latch_body(cell, result):
     data, enable = cell.latch["data_in"], cell.latch["enable"]
-    lines = ["  reg store;", "`ifndef SYNTHESIS", "  reg notifier;", "`endif", "",
+    lines = ["  reg store;", *SIMULATION, "  reg notifier;", *END_SIMULATION, "",
              f"  // write while {enable} is high; an unknown {enable} makes a differing store unknown",
              f"  always @({data} or {enable})", f"    if ({enable} === 1'b1)", f"      store = {data};",
              f"    else if ({enable} !== 1'b0 && store !== {data})", "      store = 1'bx;", "",
              "  // lose the store on a setup, hold or width violation, in simulation only, because",
              "  // a proof takes the notifier for a second driver of the store",
-             "`ifndef SYNTHESIS", "  always @(notifier)", "    store = 1'bx;", "`endif", ""]
+             *SIMULATION, "  always @(notifier)", "    store = 1'bx;", *END_SIMULATION, ""]
     for pin, function in cell.outputs.items():
         if function == "IQ":
             lines.append(f"  assign {pin} = store;")
@@ -135,8 +141,8 @@ def latch_body(cell, result):
     setup = max(constraints["setup_rise"][index][index], constraints["setup_fall"][index][index])
     hold = max(constraints["hold_rise"][index][index], constraints["hold_fall"][index][index])
     width = constraints["width"][index]
-    lines += ["`ifndef SYNTHESIS", f"    $setuphold(negedge {enable}, {data}, {setup:.4f}, {hold:.4f}, notifier);",
-              f"    $width(posedge {enable}, {width:.4f});", "`endif", "  endspecify"]
+    lines += [*SIMULATION, f"    $setuphold(negedge {enable}, {data}, {setup:.4f}, {hold:.4f}, notifier);",
+              f"    $width(posedge {enable}, {width:.4f});", *END_SIMULATION, "  endspecify"]
     return lines
 
 

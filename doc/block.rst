@@ -304,8 +304,10 @@ Gate-level simulation
 ``make gatesim`` simulates the routed block in Icarus Verilog, once at zero delay and
 once with an SDF, and ``make check`` runs it after ``make block``. It reads
 ``build/block/column.odb``, so you run ``make block`` first. Each of its three stages
-prints its progress and ends with its wall time, and the whole target takes about 1.5
-s. The SDF run needs Icarus Verilog 13 or later, for ``-ginterconnect``.
+prints its progress and ends with its wall time, and in the CI run of commit
+``80082c9`` the three took 0.1, 0.2 and 0.2 s. The SDF run needs Icarus Verilog 13
+or later, for ``-ginterconnect``, and ``.ci/run`` stops with that reason where the
+machine has an older one.
 
 .. list-table::
    :header-rows: 1
@@ -379,8 +381,13 @@ switch with zero slew.
 
 OpenSTA also writes the latches' setup, hold and width checks as TIMINGCHECK groups.
 vvp applies none of them and reports each as not supported, so ``block/gatesim.py``
-leaves them out of the copy that it annotates (``build/gatesim/sdf/column.sdf``) and
-prints how many it left out.
+leaves them out of the copy that it annotates (``build/gatesim/sdf/column.sdf``),
+prints how many it left out, and judges them itself. It reads the largest SETUP,
+HOLD and WIDTH of the SDF and the testbench's write timing (``WRITE_SETUP``,
+``WRITE_PULSE`` and ``STEP``), and fails unless every write gives each latch more
+than its check asks, after the longest INTERCONNECT delay of the SDF. This is the
+one construct that the run leaves out rather than fails on, because vvp cannot apply
+it and the timing that it checks is the testbench's own.
 
 vvp reads a COND with a plain expression without an error but applies none of the
 delays under it, and says so only with ``-sdf-warn``. A COND written as OpenSTA writes
@@ -413,8 +420,12 @@ take still give a clean value in simulation.
 Icarus Verilog does not run ``$setuphold`` and ``$width`` (it warns "Timing checks
 are not supported" when it compiles the latch model), so the notifier never fires and
 a timing violation never makes the store unknown. Nothing checks the block's timing
-either, because the block has no constraints. The testbench keeps its own writes well
-clear of the latch's windows instead.
+either, because the block has no constraints. The testbench keeps its own writes clear
+of the latch's windows (2 ns pulses, 3 ns of setup to the falling word line and 1 ns
+of hold, against 0.068, 0.055 and -0.012 ns in the SDF), and ``block/gatesim.py``
+holds it to the SDF's checks as above. A copy of the testbench with 50 ps pulses
+fails there, which matters because the transistor latch first writes with a pulse of
+about 60 ps at tt.
 
 Errors
 ~~~~~~

@@ -23,7 +23,7 @@ simulations and the core-seconds::
    char: cfg_latch_1 Q_N reaches a 1.5 ns transition at 0.03795 pF at ss
    char: mux2_tg Y reaches a 1.5 ns transition at 0.0562 pF at ss
    char: 4 ngspice processes, 4 at a time
-   char: 6 processes, 2482 simulations, 287.0 core-s, 111.3 s wall
+   char: 6 processes, 2482 simulations, 254.6 core-s, 96.6 s wall
 
 The cell entries in ``char/cells.py`` hold every pin name: inputs, outputs with their
 Liberty functions, supplies with their roles, arcs with their side states, and for a
@@ -111,7 +111,10 @@ arcs. It ends at the output's reach: the load at which the slowest transition of
 arc and side state into that output, driven by a 1.5 ns input, reaches 1.5 ns at ss.
 The reach is found by bisection of the load's logarithm between 8 and 256 fF with 8
 steps, which gives a resolution of 1.4 percent, and the passing end is taken. Before
-bisecting, the characteriser checks that 8 fF passes and 256 fF fails. Both corners
+bisecting, the characteriser checks that 8 fF passes and 256 fF fails. For a stronger
+output that still passes at 256 fF, it doubles the heavy end up to four times (to
+4.096 pF), taking the last passing load as the light end, and stops with a message if
+the output passes even there. Both corners
 use the axis found at ss. The reach is 37.95 fF for Q and Q_N of ``cfg_latch_1`` and
 56.2 fF for Y of ``mux2_tg``, well short of the kit's tables (about 0.17 pF for
 ``mux2_1``), because the slices' output stages are small.
@@ -359,8 +362,9 @@ holds while WE is 0, and a WE that is neither turns a store that differs from D
 unknown.
 
 The latch's timing checks (``$setuphold`` and ``$width``), its notifier and the block
-that turns the store unknown on a violation are enclosed in ```ifndef SYNTHESIS``.
-Yosys's ``read_verilog`` defines ``SYNTHESIS``, so Yosys sees the latch alone: with the
+that turns the store unknown on a violation are enclosed in ```ifndef SYNTHESIS`` and
+```ifndef FORMAL``. Yosys's ``read_verilog`` defines ``SYNTHESIS`` and its ``read
+-formal`` defines ``FORMAL``, so Yosys sees the latch alone: with the
 notifier in view, an equivalence proof failed with "Drivers conflicting with a
 constant 1'x driver", and ``read_verilog -specify`` stopped on the ``$setuphold``
 line. Simulators and signoff's ``liberty`` check, which reads the specify block
@@ -369,7 +373,9 @@ model of each cell; one file with the guard keeps one model a slice for ``[[rebu
 to hold. ``tests/test_char_models.py`` compiles every model in iverilog with and
 without ``USE_POWER_PINS``, reads each in Yosys with and without ``-specify``, and
 proves ``cfg_latch_1`` and ``mux2_tg`` equal to a plain latch and mux, each with a
-wrong reference that must fail.
+wrong reference that must fail, the latch read both ways. ``read_verilog
+-nosynthesis`` defines neither name and still sees the notifier, so a proof read that
+way fails.
 
 Icarus Verilog 13 does not run timing checks (``-gspecify`` prints "Timing checks
 are not supported"), so in a vvp run a WE pulse shorter than the ``$width`` still
@@ -411,8 +417,9 @@ slower of the two side states), setup, hold and pulse width with the cell workin
 each figure and disturbed 30 percent short of it, pin capacitance, three leakage
 states and each pin's rise plus fall energy within a factor of 1.35.
 
-``make lib`` took 111.3 s wall and 287.0 core-seconds on 8 cores in that run, with 6
-processes and 2482 simulations. Before the tables reached 1.5 ns and the outputs'
+In the CI run of commit ``80082c9`` on 8 cores, ``make lib`` printed 6 processes,
+2482 simulations, 254.6 core-seconds and 96.6 s wall, and other runs of the same
+commit gave 245 to 287 core-seconds. Before the tables reached 1.5 ns and the outputs'
 reach, the CI run of commit f078d1c gave 4 processes, 2382 simulations, 207.4
 core-seconds and 78.3 s wall. The 100 extra simulations are the reach bisection, and
 the rest of the rise is the longer transients of the slow inputs and heavy loads.

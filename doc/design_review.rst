@@ -450,7 +450,7 @@ five findings are numbered on from the second review.
      - In ``tile12`` the latch's D pin lies between the li1 tracks and WE's met1 cannot hold a via, so a pins check run with the others would fail the clean tile and every control of the agreement study.
      - blocks sign-off
      - ``--checks``. The build, the faults and the study run wells, grounds, grid and abutment, and pins and views run on every slice as a report whose findings are pending rows.
-     - Pending (``plan:imsub:layout``). ``imsub check`` takes ``--checks`` today with wells and grounds, and exits 0 on ``tile12`` in every CI run.
+     - ``imsub check`` takes ``--checks``, and CI runs wells, grounds, grid and abutment on ``tile12`` and on the routed block, each of which must exit 0 (``make imsub``), and the ``off_grid`` and ``block_filler_removed`` faults with the same checks. The pins and views checks are pending (``plan:imsub:layout``).
    * - 21
      - A row with ``samples`` and no ``corners`` runs at tt only, so a latch needing 0.30 ns at tt, about 0.55 ns at ss and -40 C, passes a 0.5 ns mismatch row.
      - blocks a requirement
@@ -551,6 +551,172 @@ step (first flagged at 14.400 um, clean at 14.395 um, in both). Not checked by t
 reviewer: Magic's verdict on an n+ p-tap, LU.3 against Magic at the limit, the
 marker-edge and body findings against Magic, the JSON of the error paths, and run
 times beyond 8,000 instances.
+
+Review of the views for gate-level use
+--------------------------------------
+
+The models, the widened tables, the shared latch energy, the pin-neutral
+characteriser and the block's gate-level simulation were read by one further
+reviewer with no part in them, who ran ngspice, OpenSTA, Yosys, Icarus Verilog and
+OpenROAD on a clone of the project. Six findings were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 11 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - ``.ci/run`` installs Debian's iverilog when it is missing, which is 12.0, and the SDF run then fails with "iverilog 12 cannot apply the SDF's INTERCONNECT delays".
+     - blocks a requirement (on a machine without Icarus Verilog 13)
+     - ``.ci/run`` reads the version after the install and stops with the reason unless it is 13 or later. No newer package is served, so such a machine cannot run the SDF simulation.
+     - ``.ci/run``; this machine carries version 13.
+   * - 2
+     - The latch's notifier was hidden from ``read_verilog`` only. Yosys's ``read -formal`` and ``read_verilog -nosynthesis`` saw it, and the proof against a plain latch failed.
+     - degrades
+     - The timing checks and the notifier are also kept out under ``FORMAL``. ``-nosynthesis`` defines neither name and still fails, which ``doc/characterisation.rst`` says.
+     - ``test_latch_model_proves_equal_to_a_latch`` with ``read_verilog`` and ``read -formal``.
+   * - 3
+     - ``block/gatesim.py`` removed the SDF's timing checks, iverilog runs none in the models, and the block has no constraints, so a testbench with 30 ps word-line pulses passed, while the transistor latch first writes at about 60 ps.
+     - degrades
+     - The removed SETUP, HOLD and WIDTH checks are read and judged against the testbench's write timing, after the longest wire delay, and the run fails short of any of them.
+     - ``test_write_shorter_than_the_sdf_width_fails`` (50 ps pulses), the parser and limit tests in ``tests/test_gatesim.py``.
+   * - 4
+     - The reach search stopped at 0.256 pF, so a buffer with 6.5 and 10 um output devices stopped ``make lib`` with "transition stays within 1.5 ns even at 0.256 pF".
+     - degrades
+     - The heavy end doubles up to four times before the bisection.
+     - ``test_reach_of_a_strong_driver_past_the_first_bracket``, ``test_reach_needs_a_bracket``.
+   * - 5
+     - ``doc/characterisation.rst`` quoted ``make lib`` figures from a run that it did not name.
+     - cosmetic
+     - The figures are the CI run's of a named commit.
+     - ``doc/characterisation.rst``.
+   * - 6
+     - ``doc/block.rst`` said that ``make gatesim`` takes about 1.5 s, where the CI log gives 0.5 s over its three stages.
+     - cosmetic
+     - The CI log's figures.
+     - ``doc/block.rst``.
+
+The reviewer also found sound, each by a run: ``make lib`` rebuilds the committed
+libraries and models byte for byte; copies of the routed netlist with two select
+wires swapped fail the testbench; SDF copies with a wrong cell type, instance or edge
+fail, and the latch's SDF delays reach the simulation; the netlist without power pins
+passes without ``USE_POWER_PINS``; ``block/column_function.v`` follows the block's
+documented function and takes nothing from a netlist; in an ngspice run of its own,
+``mux2_tg``'s Y at 56.2 fF and the latch's Q at 37.95 fF rise in 1.49 to 1.50 ns at ss;
+the two D arcs' energies agree with ngspice within 4.3 percent at the table corners
+and the middle; and a one-output latch with other pin names went through every step
+of the characteriser. Not checked by the reviewer: a fresh-clone CI run, the WE arcs'
+energy split against ngspice, simulators other than Icarus Verilog, and an ss SDF.
+
+Review of the placement checks
+------------------------------
+
+Imsub's grid and abutment checks were read by one further reviewer with no part in
+them, who drew probe layouts, damaged copies of ``tile12`` and of the routed block,
+and ran the kit's KLayout deck beside Imsub on them. Sixteen findings were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 11 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - A gap between stacked rows, with a whole row missing, gave no finding, because the stacked pass compared only boundaries that touch.
+     - blocks a requirement
+     - Gaps are the parts of the instances' outline that no boundary covers.
+     - ``test_missing_row``, ``test_row_end_missing``, ``test_one_site_gap``.
+   * - 2
+     - A two-row cell under a slice of the next row overlapped it unreported, because rows were keyed by their bottom and top.
+     - blocks a requirement
+     - Every two boundaries that share area are an overlap.
+     - ``test_two_row_cell_under_a_slice``.
+   * - 3
+     - A two-row cell between two slices gave two false gaps.
+     - degrades
+     - As in 1, a cell closes every row that it spans.
+     - ``test_two_row_cell_between_slices``.
+   * - 4
+     - An nwell space across a cell without nwell, and one across a corner, were missed, where the kit's KLayout deck flags them.
+     - degrades
+     - Every two instances within the rule's distance are compared, and a candidate is kept only where the merged shapes of all instances around it still break the rule.
+     - ``test_nwell_space_across_a_cell_without_nwell``; ``imsub check`` on the routed block, where pairs alone gave false psdm and nsdm spaces, exits 0.
+   * - 5
+     - A via cell of the block moved by 1 nm passed, because cells of metal and cuts alone were left out of the offset check.
+     - blocks a requirement
+     - Every instance's offset is checked.
+     - ``test_wiring_cell_off_the_manufacturing_grid``.
+   * - 6
+     - With ``--lef``, a placed cell with no macro in the files had its orientation left unchecked, and the run exited 0.
+     - blocks a requirement
+     - Exit 2 naming the cell.
+     - ``test_placed_cell_without_its_macro``.
+   * - 7
+     - Slices inside a placed sub-array are not checked.
+     - degrades
+     - None. The guide says that a sub-array is judged by its own boundary and is checked on its own.
+     - ``doc/imsub.rst``, Limits.
+   * - 8
+     - The names FE and FW were swapped.
+     - cosmetic
+     - Swapped back, as DEF names them.
+     - ``test_turned_and_mirrored_names``.
+   * - 9
+     - The guide said that the turned orientations need R90, where the code asks R90 with X, Y or both for E, FE and FW.
+     - degrades
+     - The guide gives the whole table.
+     - ``doc/imsub.rst``, Grid.
+   * - 10
+     - A cell overlapping two others was reported once.
+     - degrades
+     - As in 2.
+     - ``test_cell_over_two_others`` in both orders.
+   * - 11
+     - The grid is counted from the top cell's origin, so a block with a core margin that is not a whole number of sites is all off grid.
+     - degrades
+     - None. The guide states it, and the block's margin is eight sites.
+     - ``doc/imsub.rst``, Grid.
+   * - 12
+     - A slice missing at a row's end was silent.
+     - degrades
+     - As in 1.
+     - ``test_row_end_missing``.
+   * - 13
+     - The message for a slice with no boundary did not name the file.
+     - blocks a requirement
+     - The message names it.
+     - ``test_slice_without_boundary``.
+   * - 14
+     - A LEF SITE of size 0 crashed the grid check.
+     - cosmetic
+     - The LEF reader refuses a size that is not positive.
+     - ``test_lef_site_of_no_size_refused``.
+   * - 15
+     - The guide had no grid and abutment times and still called the site a value for later checks.
+     - blocks a requirement
+     - Both mended.
+     - ``doc/imsub.rst``, Scaling and Nets file.
+   * - 16
+     - ``--checks grid,grid`` ran the check twice.
+     - cosmetic
+     - A check named twice gives exit 2.
+     - ``test_check_named_twice``.
+
+The reviewer also found sound: both CI runs of ``imsub check`` exit 0 on ``tile12``
+and on the routed block; the ``off_grid`` and ``block_filler_removed`` faults print
+their findings; a narrowed or deleted gcfg jumper in ``tile12`` is reported; FS over
+N rows are clean, and N over N rows are caught, with the nwell spaces that the deck
+reports at the same places; AREFs are judged per place; the spacing values match the
+deck; and the 10,000-slice array takes 2.5 s for the two checks. Not checked by the
+reviewer: hvtp, nsdm and psdm cases of their own, turned AREFs, and the rails of
+cells with other met1 at their edges.
 
 Pending keys
 ------------

@@ -4,15 +4,22 @@ Imsub
 Imsub reads a layout and reports what extraction hides when two grounds share
 one p-substrate: wells and substrate partitions with no tap, taps out of reach,
 partitions tapped to the wrong net, and metal that joins two grounds which
-should meet only through the substrate. It is a Python package with one
+should meet only through the substrate. It also reports slices placed off their
+site grid or in an orientation that their LEF forbids, and broken abutment:
+gaps, overlaps, rails and gcfg straps that do not line up, and well and implant
+edges that leave too little space across a slice edge. It is a Python package
+with one
 command, ``imsub``, and it reads GDS through gdstk (hierarchy, references and
 labels) and klayout.db (merged regions and booleans), and LEF through its own
 parser.
 
-``make`` installs the package into ``.venv`` and runs it on the acceptance
-array::
+``make`` installs the package into ``.venv`` and runs it, with every check, on
+the acceptance array and on the routed block::
 
-    .venv/bin/imsub check build/gds/tile12.gds --nets cells/tile12/nets.toml
+    .venv/bin/imsub check build/gds/tile12.gds --nets cells/tile12/nets.toml \
+        --lef build/lef/tap_1.lef ... --lef build/lef/slice_site.lef
+    .venv/bin/imsub check build/block/column.gds --nets block/nets.toml \
+        --lef build/lef/tap_1.lef ... --lef build/lef/slice_site.lef
 
 The Makefile installs the package in editable form (``pip install -e .``), so
 the command always runs the code in the tree. ``pip install .`` installs it
@@ -24,7 +31,8 @@ Commands
 .. code-block:: text
 
    imsub check LAYOUT.gds [--top CELL] [--lef FILE ...] [--nets NETS.toml]
-                          [--between TAP] [--checks wells,grounds] [--tech sky130]
+                          [--between TAP] [--checks wells,grounds,grid,abutment]
+                          [--tech sky130]
                           [--json OUT]
    imsub kit [--cells PATTERN] [--json OUT]
 
@@ -37,18 +45,23 @@ Commands
    * - ``--top CELL``
      - The cell to check. Without it the file must hold exactly one top cell.
    * - ``--lef FILE``
-     - LEF to read, repeated for more files. In this release the LEF gives the
-       width of a cell that has no prBoundary (235/4), for ``--between``.
+     - LEF to read, repeated for more files. Its SITE gives the grid, its
+       macros' SYMMETRY the orientations that the grid check allows, and its
+       SIZE the width of a cell that has no prBoundary (235/4), for
+       ``--between``. Every macro of the files must be a cell that the layout
+       places.
    * - ``--nets NETS.toml``
-     - The design's nets. The wells and grounds checks cannot run without it.
+     - The design's nets, and the site under ``[placement]``. No check runs
+       without it.
    * - ``--between TAP``
      - Places the cell between two tap cells first, as signoff's DRC places a
        row cell. ``TAP`` is a GDS file holding one top cell, or a cell of the
        layout's own file. The cell's labels are lifted into the new top cell.
    * - ``--checks``
-     - The checks to run, comma-separated. This release has ``wells`` and
-       ``grounds``, and runs both by default. ``grid``, ``abutment``, ``pins``
-       and ``views`` are refused with exit status 2 until they are built.
+     - The checks to run, comma-separated, in the order given. This release
+       has ``wells``, ``grounds``, ``grid`` and ``abutment``, and runs all four
+       by default. ``pins`` and ``views`` are refused with exit status 2 until
+       they are built. ``imsub kit`` runs wells and grounds only.
    * - ``--tech``
      - The technology table, ``imsub/tech/NAME.toml``. Only ``sky130`` exists.
    * - ``--json OUT``
@@ -105,6 +118,9 @@ line where there is one. These inputs give it:
   whose nets file declares no ``cut`` net;
 * an unknown technology (``--tech nokit``), or ``PDK_ROOT`` unset;
 * an unknown check, or one not built yet;
+* for the grid and abutment checks, a placed cell with devices and no single
+  prBoundary box, no site in the nets file or the LEF, a LEF SITE unlike the
+  nets file's, and a LEF macro that the layout does not place;
 * any crash of Imsub itself, which prints its traceback.
 
 Nets file
@@ -132,8 +148,7 @@ the one for ``tile12`` and the arrays of ``gen/tile.py``.
 of the substrate, and of the substrate under the marker, both of which must be
 grounds. ``cut`` may be left out when the design has no marker, and must
 differ from ``substrate``. ``[placement] site`` is in um, on the 5 nm grid, and
-is read for the placement checks that come later. Any other section or key is
-an error.
+gives the grid check its site. Any other section or key is an error.
 
 Every net of the file must label a shape. A label in the top cell names the
 shape under it, whatever its text. A label inside a placed cell names its shape
@@ -235,6 +250,78 @@ nets file is reported with the chain of shapes from one label to the other,
 each with its layer, its box in um and the instance it lies in. Two grounds
 joined are a ``bridge``, and a power net joined to a ground is a ``short``.
 
+Grid
+~~~~
+
+The grid check takes the site from the nets file's ``[placement]`` and from the
+SITE that the LEF macros name, which must agree. Every placed cell that holds
+devices or a boundary must have one prBoundary box, and the box's lower left
+corner must lie on the site grid, counted from the top cell's origin, so a
+row's boundaries lie on multiples of the site height and every slice on a
+multiple of the site width. A cell that holds only metal and cuts, such as the
+via arrays of the routed block, takes no site and is passed by. The finding
+gives the nearest legal place. The grid is counted from the top cell's origin,
+so an array or block must put its core on a whole number of sites from there
+(the routed block's margin is 2.72 um, eight sites). With ``--lef``, every
+placed cell that takes a site must have its macro in the files given, and each
+instance's orientation must be one that its macro's SYMMETRY allows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Orientation
+     - SYMMETRY needed
+   * - N
+     - none
+   * - FS (mirrored about x)
+     - X
+   * - FN (mirrored about y)
+     - Y
+   * - S (turned 180 degrees)
+     - X and Y
+   * - W (turned 90 degrees)
+     - R90
+   * - E (turned 270 degrees)
+     - R90, X and Y
+   * - FW (mirrored about x, then turned 90 degrees)
+     - R90 and X
+   * - FE (mirrored about x, then turned 270 degrees)
+     - R90 and Y
+
+Every instance's offset, wiring cells included, and every vertex of every cell
+once, must lie on the kit's 5 nm manufacturing grid. A layout whose
+database unit is finer than 1 nm (a vertex at 2.5 nm) cannot be read and
+gives exit 2.
+
+Abutment
+~~~~~~~~
+
+The abutment check takes the outline of all the instances' boundaries and
+reports every part of it that no boundary covers (a gap within a row, a missing
+row, a slice missing at a row's end), so a cell several rows high closes the
+rows that it spans. Any two boundaries that share area are an overlap. Where
+two neighbours meet side by side, their met1 must cross the shared edge at the
+same heights over the span that they share (the rails), and between stacked
+instances the met1 within the band that their rails share across the row
+boundary must be the same on both sides, so a rail 10 nm lower on one side is
+found either way.
+
+Where configuration slices are stacked, the ends of their gcfg straps (the met2
+under a label of the nets file's ``cut`` net) must face each other at the same
+x, and a top-cell met2 shape must cover the gap between the two ends at the
+straps' full width, as the tile generator's jumpers do.
+
+For nwell, nsdm, psdm and hvtp, the shapes of every two instances within the
+rule's distance of each other (touching, diagonal or across a third) are merged
+and checked for space and notches against the kit's rules (nwell.2a 1.27 um,
+nsdm.1 0.38 um, psdm.1 0.38 um, hvtp.2 0.38 um, euclidian, as the kit's
+KLayout deck measures them). What the two have together and neither has alone
+is a candidate, and it is reported only if the merged shapes of every instance
+around it still break the rule at that place, because a third instance can
+fill the space. Each arrangement of two cells is judged once, so a regular
+array costs about one lookup an instance.
+
 Findings
 --------
 
@@ -252,6 +339,14 @@ These are from ``tile12``, its damaged copies, the unit cases and the kit's cell
    wells: body: 5 gates of cfg_latch_1 at (1.020, 5.440) have a source or drain on gcfg, and their body lies in the substrate outside the markers, declared VGND
    wells: marker edge: the gate (2.425, 1.000)-(2.575, 1.420) in top cell lies across a substrate-cut edge
    grounds: bridge: VGND and gcfg are joined by 10 shapes: met1 (1.020, -0.240)-(6.460, 0.295) in cfg_latch_1 at (1.020, 0.000); ...; met1 (0.545, 0.000)-(0.775, 0.430) in top cell; ...
+   grid: off grid: mux2_tg at (7.145, 0.000) has its boundary at (7.145, 0.000), off the 0.34 by 2.72 um site grid in x; the nearest legal place is (7.140, 0.000)
+   grid: orientation: narrow MX R180 at (0.680, 2.720) is placed FN, which its SYMMETRY (X) does not allow
+   grid: manufacturing grid: cell narrow has 2 vertices off the 5 nm grid, among them (0.4030, 0.8000) on 67/20, (0.4030, 0.5000) on 67/20
+   abutment: gap: (3.400, 2.720)-(4.760, 5.440) (4 sites wide) lies inside the array and no instance covers it, beside tap_1 at (2.720, 2.720) and fill_4 at (4.760, 2.720)
+   abutment: overlap: narrow at (0.000, 0.000) and wide at (0.675, 0.000) overlap by 0.005 by 2.720 um
+   abutment: rails: the met1 of narrow at (0.000, 0.000) (y 0.000 to 0.240, 2.480 to 2.720) and wide at (0.680, 0.000) (y 0.000 to 0.230, 2.480 to 2.720) do not line up across x 0.680 um
+   abutment: gcfg strap: the gcfg straps of lower at (0.000, 0.000) (x 0.370 to 0.650) and upper MX at (0.000, 5.440) (x 0.710 to 0.990) do not line up
+   abutment: notch: nwell of narrow at (0.000, 0.000) and wide at (0.680, 0.000) leaves 1.265 um at (0.680, 1.360)-(1.945, 2.910), under nwell.2a's 1.27 um
    imsub: build/gds/tile12.gds (tile12): wells, grounds: 3 findings
 
 Places are in the top cell's um. An instance is named by its cell, its
@@ -269,10 +364,12 @@ the exit status. When the status is 2 it holds ``error`` instead of findings.
 In CI
 -----
 
-``make`` runs ``imsub check`` on the clean ``tile12``, and the build stops
-unless it exits 0. Two faults of ``signoff/imsub.toml`` run the same command on
-damaged copies that ``tests/faults/tile_damage.py`` makes, and signoff fails
-unless each exits non-zero and prints its finding:
+``make`` runs ``imsub check`` with all four checks on the clean ``tile12`` and
+on the routed block (``block/nets.toml``, written as source), with their
+slices' LEFs, and the build stops unless both exit 0. Four faults of
+``signoff/imsub.toml`` run Imsub on damaged copies that
+``tests/faults/tile_damage.py`` makes, and signoff fails unless each exits
+non-zero and prints its finding:
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +385,12 @@ unless each exits non-zero and prints its finding:
    * - ``tap_removed_imsub``
      - row 3's ``tap_1`` deleted, so the row's nwell floats
      - ``wells: floating: nwell``
+   * - ``off_grid``
+     - ``lut1`` (``mux2_tg``, row 1) moved 5 nm along x
+     - ``grid: off grid: mux2_tg at (7.145, 0.000)``
+   * - ``block_filler_removed``
+     - the first filler of the routed block deleted
+     - ``abutment: gap:``
 
 The unit cases of ``tests/cases/imsub/layouts.py`` are small layouts that the
 tests draw, each with the finding it must cause: a marked column across an
@@ -301,7 +404,13 @@ gate across a marker edge, an n-tap with nsdm, with psdm and with no implant,
 two nwells that meet at a corner, and a gate whose poly and diffusion lie in
 different cells. The command's tests also run Imsub on ``tile12`` with
 ``tapc2`` removed and with the marker cut back to rows 1 and 2, both of which
-it flags.
+it flags. ``tests/test_imsub_placement.py`` draws rows of two small slices for the
+placement checks: an instance 5 nm off in x and one 5 nm off in y, one moved by
+a whole site (no finding), two off by unequal amounts in either order (each
+with its own nearest place), two vertices at 3 nm, a forbidden orientation, a
+one-site gap, a 5 nm overlap, a rail 10 nm lower on one side in a row and in a
+stack, an nwell space 5 nm under nwell.2a and one exactly at it, and stacked
+gcfg straps joined, one track off and with no jumper.
 
 Scaling
 -------
@@ -383,7 +492,10 @@ Limits
 ------
 
 * A cell placed by the top cell is flattened, so an array of arrays is joined
-  at the first level only. AREFs are read as one instance for each place. Two instances that overlap are joined wherever
+  at the first level only. AREFs are read as one instance for each place. The
+  grid and abutment checks judge such a cell as one slice by its own boundary,
+  and the slices inside it are not placed by the top cell and are not checked,
+  so you check a sub-array on its own. Two instances that overlap are joined wherever
   their shapes meet, and the overlap itself is the abutment check's.
 * Deep nwell is refused, and antennas are not checked.
 * The LEF is read and checked for form, and its pins and obstructions are not

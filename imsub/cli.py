@@ -5,18 +5,20 @@ import fnmatch
 import json
 import sys
 import tempfile
+import time
 import traceback
 from pathlib import Path
 
 import gdstk
 
-from imsub import __version__, checks, graph, layout, tech
+from imsub import __version__, checks, graph, layout, placement, tech
 from imsub.errors import InputError
 from imsub.lef import read_lef
 from imsub.nets import read_nets
 
-CHECKS = ("wells", "grounds")
-LATER = ("grid", "abutment", "pins", "views")
+CHECKS = ("wells", "grounds", "grid", "abutment")
+LATER = ("pins", "views")
+KIT_CHECKS = ("wells", "grounds")
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 KIT_NETS = Path(__file__).with_name("tech") / "sky130_fd_sc_hd.nets.toml"
@@ -33,6 +35,9 @@ def parse_checks(text):
             raise InputError(f"unknown check {name!r} (Imsub has {', '.join(CHECKS)})")
     if not names:
         raise InputError("--checks names no check")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise InputError(f"--checks names {', '.join(twice)} more than once")
     return names
 
 
@@ -89,17 +94,31 @@ def find_cell(path, name):
     return cells[name], cells
 
 
-def run_checks(design, nets, names):
+def run_checks(design, nets, names, lef=None, joined=None, seconds=None):
+    """Run the named checks in order; returns the findings, and each check's time in seconds."""
     findings = []
-    if "wells" in names:
-        findings += checks.wells(design, nets)
-    if "grounds" in names:
-        findings += checks.grounds(design, nets)
+    seconds = {} if seconds is None else seconds
+    for name in names:
+        start = time.monotonic()
+        if name == "wells":
+            findings += checks.wells(joined, nets)
+        elif name == "grounds":
+            findings += checks.grounds(joined, nets)
+        elif name == "grid":
+            findings += placement.grid(design, nets, lef, design_tech(design, joined))
+        elif name == "abutment":
+            findings += placement.abutment(design, nets, lef, design_tech(design, joined))
+        seconds[name] = round(time.monotonic() - start, 3)
     return findings
 
 
-def check_layout(path, top, nets, macros, technology, names, tap=None):
-    """Read one layout, build its graph and run the checks; returns the findings."""
+def design_tech(design, joined):
+    return joined.tech if joined is not None else design.tech
+
+
+def check_layout(path, top, nets, lef, technology, names, tap=None, seconds=None):
+    """Read one layout, build its graph where a check needs it and run the checks."""
+    macros = lef.macros if lef is not None else {}
     if tap is not None:
         with tempfile.TemporaryDirectory(prefix="imsub-") as folder:
             middle, cells = find_cell(path, top)
@@ -116,12 +135,18 @@ def check_layout(path, top, nets, macros, technology, names, tap=None):
             design.top = f"{middle.name} between two {tap.name}"
     else:
         design = layout.read(path, technology, top)
-    joined = graph.build(design, technology, set(nets.power) | set(nets.grounds))
-    graph.check_labels(joined, nets)
-    for text, layer, x, y in joined.stray:
-        print(f"imsub: note: label {text} on {layer} at ({x / 1000:.3f}, {y / 1000:.3f}) lies on "
-              f"no shape and names nothing", file=sys.stderr)
-    return design, run_checks(joined, nets, names)
+    design.tech = technology
+    joined = None
+    if {"wells", "grounds"} & set(names):
+        start = time.monotonic()
+        joined = graph.build(design, technology, set(nets.power) | set(nets.grounds))
+        graph.check_labels(joined, nets)
+        for text, layer, x, y in joined.stray:
+            print(f"imsub: note: label {text} on {layer} at ({x / 1000:.3f}, {y / 1000:.3f}) lies "
+                  f"on no shape and names nothing", file=sys.stderr)
+        if seconds is not None:
+            seconds["graph"] = round(time.monotonic() - start, 3)
+    return design, run_checks(design, nets, names, lef, joined, seconds)
 
 
 def write_json(path, record):
@@ -141,9 +166,11 @@ def command_check(args):
             raise InputError(f"the {' and '.join(names)} check{'s' if len(names) > 1 else ''} "
                              f"need a nets file (--nets)")
         nets = read_nets(args.nets)
-        macros = read_lef(*args.lef).macros if args.lef else {}
-        design, findings = check_layout(args.layout, args.top, nets, macros, technology, names,
-                                        args.between)
+        lef = read_lef(*args.lef) if args.lef else None
+        seconds = {}
+        design, findings = check_layout(args.layout, args.top, nets, lef, technology, names,
+                                        args.between, seconds)
+        record["seconds"] = seconds
     except InputError as error:
         record["error"] = str(error)
         write_json(args.json, record)
@@ -195,7 +222,7 @@ def command_kit(args):
                 placed = between(cells[name], cells[KIT_TAP], macros, technology, temporary)
                 design = layout.read(placed, technology, BETWEEN_TOP)
                 joined = graph.build(design, technology, set(nets.power) | set(nets.grounds))
-                findings = run_checks(joined, nets, CHECKS)
+                findings = run_checks(design, nets, KIT_CHECKS, joined=joined)
                 entry["findings"] = [finding.record() for finding in findings]
                 print(f"imsub kit [{count}/{len(chosen)}] {name}: {len(findings)} "
                       f"finding{'' if len(findings) == 1 else 's'}")

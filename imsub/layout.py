@@ -36,7 +36,7 @@ class Instance:
     def where(self):
         origin = self.trans.disp
         parts = (["MX"] if self.trans.is_mirror() else []) + \
-            ([f"R{self.trans.angle}"] if self.trans.angle else [])
+            ([f"R{self.trans.angle * 90}"] if self.trans.angle else [])
         turn = "".join(f" {part}" for part in parts)
         return f"{self.unit}{turn} at ({origin.x / 1000:.3f}, {origin.y / 1000:.3f})"
 
@@ -51,6 +51,7 @@ class Design:
     layers: set = field(default_factory=set)
     kl_layout: object = None
     kl_top: object = None
+    tech: object = None
 
     def flat(self, pair):
         """Every shape of one layer under the top cell, flattened."""

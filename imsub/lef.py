@@ -341,7 +341,10 @@ class FileReader:
         words = self.statement(opener)
         if len(words) != 3 or words[1].text.upper() != "BY":
             raise self.error(opener.line, "SIZE must read SIZE width BY height")
-        return self.nm(words[0]), self.nm(words[2])
+        width, height = self.nm(words[0]), self.nm(words[2])
+        if width <= 0 or height <= 0:
+            raise self.error(opener.line, f"SIZE {words[0].text} BY {words[2].text} is not positive")
+        return width, height
 
     # ---- macro
 

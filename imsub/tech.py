@@ -37,6 +37,7 @@ class Tech:
     reach: dict
     source: str
     label_layers: dict = field(default_factory=dict)
+    spacing: dict = field(default_factory=dict)
 
     def gds(self, name):
         return self.layers[name]
@@ -90,6 +91,8 @@ def load(name="sky130", folder=TECH_DIR):
                       for c in table["conductor"]]
         cuts = [Cut(c["name"], c["drawing"], tuple(c["joins"])) for c in table["cut"]]
         reach = table["reach"]
+        spacing = {layer: (entry["rule"], um_to_nm(entry["value"], f"{path}: spacing.{layer}"))
+                   for layer, entry in table["spacing"].items()}
         grid = um_to_nm(table["manufacturing_grid"], f"{path}: manufacturing_grid")
         properties = expand(table["layer_properties"], path)
     except (KeyError, TypeError) as error:
@@ -111,11 +114,14 @@ def load(name="sky130", folder=TECH_DIR):
     for cut in cuts:
         if cut.drawing not in layers or not set(cut.joins) <= names:
             raise InputError(f"{path}: cut {cut.name} names an unknown layer or conductor")
+    for layer in spacing:
+        if layer not in layers:
+            raise InputError(f"{path}: spacing names unknown layer {layer}")
 
     reach_nm = {key: um_to_nm(reach[key], f"{path}: reach.{key}")
                 for key in ("distance", "contact", "ptap_step", "ntap_step")}
     tech = Tech(table.get("name", name), layers, conductors, cuts, numbers, grid,
-                reach_nm, str(path))
+                reach_nm, str(path), spacing=spacing)
     for conductor in conductors:
         for layer in conductor.labels:
             tech.label_layers.setdefault(layers[layer], conductor.name)

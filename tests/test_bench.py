@@ -184,3 +184,14 @@ def test_bridge_refused_without_tap_or_top(array, tmp_path, monkeypatch):
     library.write_gds(str(tmp_path / "untapped.gds"))
     with pytest.raises(bench.BenchError, match="row 1 holds no tap_cfg_1 in N"):
         bench.plant_bridge(tmp_path / "untapped.gds", tmp_path / "bridged.gds", "tile_2x2")
+
+
+def test_placement_seconds_from_the_report(tmp_path):
+    report = tmp_path / "imsub.json"
+    report.write_text('{"seconds": {"graph": 1.0, "grid": 0.25, "abutment": 0.5}}')
+    assert bench.placement_seconds(bench.check_seconds(report)) == "0.8"
+    report.write_text('{"seconds": {"grid": 0.25}}')
+    assert bench.placement_seconds(bench.check_seconds(report)) == "-"
+    report.write_text("garbled")
+    assert bench.placement_seconds(bench.check_seconds(report)) == "-"
+    assert bench.placement_seconds(bench.check_seconds(tmp_path / "none.json")) == "-"

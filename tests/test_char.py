@@ -569,11 +569,20 @@ def test_reach_light_end_just_past_the_limit(tmp_path, over, fails):
         assert job.reach(None, 1.5)["Y"] == 0.008
 
 
+@pytest.mark.parametrize("share, reach", [(1.0, 1.5), (0.75, 2.0)])
+def test_reach_of_a_strong_driver_past_the_first_bracket(tmp_path, share, reach):
+    # The heavy end doubles from 0.256 pF until the transition passes the limit.
+    job = reach_job(tmp_path, {(pin, side): share for pin in ("A0", "A1", "S") for side in (0, 1)})
+    found = job.reach(None, 1.5)["Y"]
+    print(f"reach {found} pF, expected just under {reach} pF")
+    assert reach * 0.98 <= found <= reach
+
+
 def test_reach_needs_a_bracket(tmp_path):
     print("refusing a transition past the limit at the light end and within it at the heavy end")
-    fast = reach_job(tmp_path, {key: 1.0 for key in [(pin, side) for pin in ("A0", "A1", "S")
+    fast = reach_job(tmp_path, {key: 0.1 for key in [(pin, side) for pin in ("A0", "A1", "S")
                                                       for side in (0, 1)]})
-    with pytest.raises(CharError, match="stays within 1.5 ns even at 0.256 pF"):
+    with pytest.raises(CharError, match="stays within 1.5 ns even at 4.096 pF"):
         fast.reach(None, 1.5)
     slow = reach_job(tmp_path, {key: 1000.0 for key in [(pin, side) for pin in ("A0", "A1", "S")
                                                          for side in (0, 1)]})

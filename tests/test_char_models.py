@@ -153,11 +153,11 @@ def test_yosys_reads_every_model(name, options, tmp_path):
     assert code == 0, output
 
 
-def prove(folder, models, design, reference):
+def prove(folder, models, design, reference, reader="read_verilog"):
     """Equivalence of a design on the models against a reference, by Yosys's equiv passes."""
     (folder / "design.v").write_text(design)
     (folder / "reference.v").write_text(reference)
-    script = (f"read_verilog {' '.join(str(path) for path in models)} design.v; prep -flatten -top top; "
+    script = (f"{reader} {' '.join(str(path) for path in models)} design.v; prep -flatten -top top; "
               "async2sync; rename top gold; design -stash gold; "
               "read_verilog reference.v; prep -flatten -top top; async2sync; rename top gate; "
               "design -stash gate; design -copy-from gold -as gold gold; "
@@ -166,11 +166,12 @@ def prove(folder, models, design, reference):
     return run([tool("yosys"), "-q", "-p", script], folder)
 
 
+@pytest.mark.parametrize("reader", ["read_verilog", "read -formal"])
 @pytest.mark.parametrize("data, proved", [("d", True), ("~d", False)], ids=["reference", "inverted"])
-def test_latch_model_proves_equal_to_a_latch(data, proved, tmp_path):
+def test_latch_model_proves_equal_to_a_latch(data, proved, reader, tmp_path):
     code, output = prove(tmp_path, [model_path("cfg_latch_1")], LATCH_TOP,
-                         LATCH_REFERENCE.format(data=data))
-    print(f"cfg_latch_1 against a latch taking {data}: exit {code}")
+                         LATCH_REFERENCE.format(data=data), reader)
+    print(f"cfg_latch_1 against a latch taking {data}, read by {reader}: exit {code}")
     assert (code == 0) == proved, output
 
 

@@ -179,3 +179,64 @@ def test_bit_never_written_both_ways_fails(block, tmp_path):
     assert result.returncode != 0
     assert "gatesim: bit 7 was never written 1" in result.output
     assert "0 of 8192 checks differ from the function (0 neither 0 nor 1), 1 bit values never written" in result.output
+
+
+def test_write_shorter_than_the_sdf_width_fails(block, tmp_path):
+    """A testbench copy whose word-line pulse is shorter than the latch's WIDTH check."""
+    text = (ROOT / "block" / "testbench.v").read_text()
+    planted = text.replace("localparam real WRITE_PULSE = 2.0;", "localparam real WRITE_PULSE = 0.05;")
+    assert planted != text
+    testbench = tmp_path / "testbench.v"
+    testbench.write_text(planted)
+    result = simulate(tmp_path / "sdf", block.views / "column.v", sdf=block.views / "column.sdf",
+                      testbench=testbench)
+    assert result.returncode != 0
+    assert "where the SDF's WIDTH check asks 0.068 ns" in result.output
+
+
+# timing checks judged against the testbench's edges
+
+sys.path.insert(0, str(ROOT / "block"))
+import gatesim  # noqa: E402
+
+CHECKS = """(DELAYFILE
+  (CELL (CELLTYPE "cfg_latch_1") (INSTANCE cfg0)
+  (TIMINGCHECK
+    (HOLD (posedge D) (negedge WE) (-0.012::-0.012))
+    (SETUP (posedge D) (negedge WE) (0.021::0.021))
+    (SETUP (negedge D) (negedge WE) (0.055::0.055))
+    (WIDTH (posedge WE) (0.068::0.068))
+  )
+  )
+)
+"""
+
+
+def test_sdf_checks_read_with_the_largest_of_each():
+    assert gatesim.timing_checks(CHECKS) == {"HOLD": -0.012, "SETUP": 0.055, "WIDTH": 0.068}
+    swapped = CHECKS.replace("(0.021::0.021)", "(0.090::0.090)")
+    assert gatesim.timing_checks(swapped)["SETUP"] == 0.09
+
+
+def test_unreadable_sdf_check_fails():
+    with pytest.raises(gatesim.Failure, match="no SETUP, HOLD or WIDTH entry"):
+        gatesim.timing_checks(CHECKS.replace("(WIDTH", "(PERIOD").replace("(SETUP", "(RECOVERY")
+                              .replace("(HOLD", "(REMOVAL"))
+
+
+@pytest.mark.parametrize("pulse, fails", [(0.068, False), (0.067, True)])
+def test_width_just_past_the_check(pulse, fails):
+    given = {"SETUP": 3.0, "HOLD": 1.0, "WIDTH": pulse + 0.001}
+    limits = {"SETUP": 0.055, "HOLD": -0.012, "WIDTH": 0.068}
+    if fails:
+        with pytest.raises(gatesim.Failure, match="WIDTH check asks 0.068 ns"):
+            gatesim.judge_checks(limits, given, 0.001)
+    else:
+        gatesim.judge_checks(limits, given, 0.001)
+
+
+def test_testbench_without_its_timing_fails(tmp_path):
+    testbench = tmp_path / "testbench.v"
+    testbench.write_text("module column_testbench; localparam real STEP = 4.0; endmodule\n")
+    with pytest.raises(gatesim.Failure, match="has no localparam WRITE_SETUP"):
+        gatesim.write_timing(testbench)

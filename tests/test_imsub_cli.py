@@ -70,6 +70,14 @@ def test_tap_removed_fault(built, tmp_path, capsys):
     assert "wells: floating: nwell" in capsys.readouterr().out
 
 
+def test_off_grid_fault(built, tmp_path, capsys):
+    copy = damaged(built, tmp_path, "shift", "--cell", "mux2_tg", "--dx", "0.005")
+    assert run("check", copy, "--nets", NETS) == 1
+    out = capsys.readouterr().out
+    assert "grid: off grid: mux2_tg at (7.145, 0.000)" in out
+    assert "the nearest legal place is (7.140, 0.000)" in out
+
+
 def test_configuration_tap_removed(built, tmp_path, capsys):
     # Signoff's LVS and DRC pass this copy, because the marked substrate is one node and
     # LU.2 counts the VGND taps; the gcfg reach of row 1's tap stops at the nwell band.
@@ -253,13 +261,18 @@ def test_wrong_kit(built, capsys):
 
 
 def test_check_not_built(built, capsys):
-    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--checks", "grid",
-            says="the grid check is not built")
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--checks", "pins",
+            says="the pins check is not built")
 
 
 def test_unknown_check(built, capsys):
     refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--checks", "wels",
             says="unknown check 'wels'")
+
+
+def test_check_named_twice(built, capsys):
+    refused(capsys, "check", built / "gds" / "tile12.gds", "--nets", NETS, "--checks", "grid,grid",
+            says="--checks names grid more than once")
 
 
 def test_error_json(built, tmp_path, capsys):

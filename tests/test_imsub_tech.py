@@ -74,3 +74,13 @@ def test_no_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(InputError, match="PDK_ROOT is not set"):
         tech.load()
+
+
+def test_spacing_is_the_kit_deck():
+    deck = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
+    print(f"reading {deck}")
+    text = deck.read_text()
+    for layer, (rule, value) in tech.load().spacing.items():
+        match = re.search(rf'\.space\(([0-9.]+), euclidian\)\.output\("{re.escape(rule)}"', text)
+        assert match, f"no space rule {rule} in {deck}"
+        assert round(float(match.group(1)) * 1000) == value, layer

@@ -265,6 +265,22 @@ def imsub_verdict(figures, path, bridged):
     return ("fail" if findings else "clean"), listed
 
 
+def check_seconds(path):
+    """Seconds of each check from Imsub's report, or an empty table where it has none."""
+    try:
+        seconds = json.loads(Path(path).read_text()).get("seconds", {})
+    except (OSError, ValueError, AttributeError):
+        return {}
+    return seconds if isinstance(seconds, dict) else {}
+
+
+def placement_seconds(checks):
+    """The grid and abutment checks' seconds together, or '-' where either is missing."""
+    if not {"grid", "abutment"} <= set(checks):
+        return "-"
+    return f"{checks['grid'] + checks['abutment']:.1f}"
+
+
 # The bench
 
 def bench_array(rows, columns, table, jobs, nets):
@@ -291,6 +307,7 @@ def bench_array(rows, columns, table, jobs, nets):
                          "--nets", str(nets), "--json", str(result)])
         row[f"imsub_{kind}"] = figures | dict(zip(("verdict", "detail"),
                                                   imsub_verdict(figures, result, kind == "bridged")))
+        row[f"imsub_{kind}"]["checks"] = check_seconds(result)
     for kind, config in configs.items():
         figures = timed(f"{array}_{kind}.lvs",
                         ["signoff", "run", str(config), "--only", "lvs", "-j", str(jobs)])
@@ -302,7 +319,8 @@ def bench_array(rows, columns, table, jobs, nets):
 
 
 def table_lines(rows):
-    head = ("array", "slices", "imsub s", "imsub MB", "LVS s", "LVS MB", "LVS/imsub",
+    head = ("array", "slices", "imsub s", "grid+abutment s", "imsub MB", "LVS s", "LVS MB",
+            "LVS/imsub",
             "imsub clean", "imsub bridged", "LVS clean", "LVS bridged")
     lines = [head]
     for row in rows:
@@ -310,7 +328,7 @@ def table_lines(rows):
         failed = "error" in (imsub["verdict"], lvs["verdict"])
         ratio = "-" if failed else f"{lvs['seconds'] / imsub['seconds']:.1f}"
         lines.append((row["array"], str(row["slices"]), f"{imsub['seconds']:.1f}",
-                      f"{imsub['peak_kb'] / 1024:.0f}", f"{lvs['seconds']:.1f}",
+                      placement_seconds(imsub.get("checks", {})), f"{imsub['peak_kb'] / 1024:.0f}", f"{lvs['seconds']:.1f}",
                       f"{lvs['peak_kb'] / 1024:.0f}", ratio, imsub["verdict"],
                       row["imsub_bridged"]["verdict"], lvs["verdict"], row["lvs_bridged"]["verdict"]))
     widths = [max(len(line[index]) for line in lines) for index in range(len(head))]

@@ -23,7 +23,9 @@ module cfg_latch_1 (
 
   reg store;
 `ifndef SYNTHESIS
+`ifndef FORMAL
   reg notifier;
+`endif
 `endif
 
   // write while WE is high; an unknown WE makes a differing store unknown
@@ -36,8 +38,10 @@ module cfg_latch_1 (
   // lose the store on a setup, hold or width violation, in simulation only, because
   // a proof takes the notifier for a second driver of the store
 `ifndef SYNTHESIS
+`ifndef FORMAL
   always @(notifier)
     store = 1'bx;
+`endif
 `endif
 
   assign Q = store;
@@ -49,8 +53,10 @@ module cfg_latch_1 (
     (posedge WE => (Q : D)) = (0.2795, 0.2290);
     (posedge WE => (Q_N : D)) = (0.1756, 0.1639);
 `ifndef SYNTHESIS
+`ifndef FORMAL
     $setuphold(negedge WE, D, 0.2191, -0.0360, notifier);
     $width(posedge WE, 0.1705);
+`endif
 `endif
   endspecify
 endmodule

@@ -97,17 +97,40 @@ def add_bridge(top, row):
     return box
 
 
+def shift(top, name, dx):
+    """Move the first reference of a cell, by position, dx um along x; returns its old origin."""
+    found = sorted((reference for reference in top.references if reference.cell.name == name),
+                   key=lambda reference: (reference.origin[1], reference.origin[0]))
+    if not found:
+        raise SystemExit(f"tile_damage: the top cell holds no {name}")
+    old = tuple(found[0].origin)
+    found[0].origin = (old[0] + dx, old[1])
+    return old
+
+
+def remove_filler(top):
+    """Delete the first filler reference, by position; returns it."""
+    found = sorted((reference for reference in top.references
+                    if reference.cell.name.startswith("fill_")),
+                   key=lambda reference: (reference.origin[1], reference.origin[0]))
+    if not found:
+        raise SystemExit("tile_damage: the top cell holds no filler")
+    top.remove(found[0])
+    return found[0]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Damage a copy of a built tile.")
     parser.add_argument("damage", choices=("remove-tap", "fill-tap", "delete-marker", "trim-marker",
-                                                 "bridge"))
+                                                 "bridge", "shift", "remove-filler"))
     parser.add_argument("gds", help="built tile GDS, changed in place")
     parser.add_argument("--top", default="tile12", help="top cell of the tile")
     parser.add_argument("--row", type=int, default=3,
                         help="row of the tap to remove or bridge, or the last row that trim-marker "
                              "keeps marked")
     parser.add_argument("--filler", default="build/gds/fill_2.gds", help="filler GDS for fill-tap")
-    parser.add_argument("--cell", default="tap_1", help="tap cell that remove-tap deletes")
+    parser.add_argument("--cell", default="tap_1", help="cell that remove-tap deletes or shift moves")
+    parser.add_argument("--dx", type=float, default=0.005, help="shift along x, um")
     args = parser.parse_args(argv)
 
     # read the tile
@@ -123,6 +146,12 @@ def main(argv=None):
     elif args.damage == "fill-tap":
         removed, name = fill_tap(library, tops[0], args.row, args.filler)
         done = f"put {name} in place of tap_1 at {tuple(removed.origin)} um"
+    elif args.damage == "shift":
+        old = shift(tops[0], args.cell, args.dx)
+        done = f"moved {args.cell} at ({old[0]:.3f}, {old[1]:.3f}) um by {args.dx} um in x"
+    elif args.damage == "remove-filler":
+        removed = remove_filler(tops[0])
+        done = f"removed {removed.cell.name} at {tuple(removed.origin)} um"
     elif args.damage == "bridge":
         box = add_bridge(tops[0], args.row)
         done = "drew a met1 bridge at ({:.3f}, {:.3f})-({:.3f}, {:.3f}) um".format(*box)

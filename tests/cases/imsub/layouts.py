@@ -211,3 +211,42 @@ def split_gate():
     rect(top, POLY, 425, -130, 575, 550)
     tap(top, 3000, 100, "VGND")
     return library(top, cell)
+
+
+# placement cases: slices of one site height with rails, nwell and boundary
+
+BOUNDARY = (235, 4)
+HEIGHT = 2720
+
+
+def slice_cell(name, width, rail_drop=0, nwell_from=0, strap=None):
+    """A slice with rails on its edges, an nwell over its upper half and its boundary.
+
+    rail_drop lowers the bottom rail, nwell_from starts the nwell that far from the left
+    edge, and strap draws a gcfg met2 strap at that x, 0.07 um inside the top and bottom.
+    """
+    cell = gdstk.Cell(name)
+    rect(cell, BOUNDARY, 0, 0, width, HEIGHT)
+    rect(cell, MET1, 0, -240 - rail_drop, width, 240 - rail_drop)
+    rect(cell, MET1, 0, HEIGHT - 240, width, HEIGHT + 240)
+    rect(cell, NWELL, nwell_from, 1360, width, HEIGHT + 190)
+    if strap is not None:
+        rect(cell, MET2, strap, 70, strap + 280, HEIGHT - 70)
+        label(cell, MET2_LABEL, "gcfg", strap + 140, HEIGHT // 2)
+    return cell
+
+
+def place(top, cell, x, y, mirror=False):
+    """Place a cell in N, or in FS when mirrored, with its boundary's lower left at (x, y) nm."""
+    origin_y = y + HEIGHT if mirror else y
+    top.add(gdstk.Reference(cell, (x / 1000, origin_y / 1000), x_reflection=mirror))
+
+
+def row(*placements, name="row"):
+    """A top cell holding the given (cell, x, y[, mirror]) placements."""
+    top = gdstk.Cell(name)
+    cells = {}
+    for cell, x, y, *mirror in placements:
+        place(top, cell, x, y, *mirror)
+        cells[cell.name] = cell
+    return library(top, *cells.values())

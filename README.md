@@ -14,8 +14,8 @@ every slice, the acceptance array `tile12` from the tile generator, a block that
 OpenROAD places and routes with every row cell and that is simulated at gate
 level, and the core of Imsub: its GDS, LEF and nets-file
 readers, the well check with substrate partitions and tap reach, the ground-bridge
-check and the `imsub` command. Imsub's placement, pins and views checks, the
-remaining slices and the studies are not built yet. Each of them is a row of
+check, the grid and abutment checks and the `imsub` command. Imsub's pins and views
+checks, the remaining slices and the studies are not built yet. Each of them is a row of
 `signoff/pending`, which CI prints.
 
 ## Commands
@@ -24,8 +24,8 @@ You need two commands.
 
 | command | does |
 |---|---|
-| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, and runs `imsub check` on `tile12` (the main job) |
-| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, simulates it at gate level (`make gatesim`), runs `imsub check` on `tile12`, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
+| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, and runs `imsub check` on `tile12` and on the block (the main job) |
+| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, simulates it at gate level (`make gatesim`), runs `imsub check` on `tile12` and on the block, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
 Both create a virtual environment in `.venv` on first use and install the
 project's package into it in editable form (`pip install -e .`), which brings
@@ -115,7 +115,7 @@ says why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-up
 |---|---|
 | `imsub/` | the QA kit: GDS reader (`layout.py`), LEF reader (`lef.py`), nets file (`nets.py`), graph, checks and command, and the technology table `tech/sky130.toml` |
 | `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/`, and the tile generator `tile.py` with its composition table `tiles.toml` |
-| `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py`, and its gate-level simulation: `gatesim.tcl`, `gatesim.py`, `testbench.v` and `column_function.v` (the block's function, written as source) |
+| `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py`, its gate-level simulation: `gatesim.tcl`, `gatesim.py`, `testbench.v` and `column_function.v` (the block's function, written as source), and its nets file for Imsub, `nets.toml` |
 | `cells/CELL/` | the CDL schematic of each slice and of `tile12`, the tile's structural Verilog, written as source, and its nets file for Imsub |
 | `char/` | the characteriser: one ngspice process a slice and corner, the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models, generated, held equal to the rebuilt ones by signoff's `rebuilt` check |

@@ -433,16 +433,19 @@ time and the peak resident set of its largest process, and every process is
 capped at two thirds of the machine's memory, so a tool that outgrows the
 machine fails alone.
 
-These figures are from one ``make bench`` on commit ``24db65d``, on 8 cores and
-24 GB, with ``signoff -j 8``:
+These figures are from one ``make bench`` on commit ``8f59f23``, on 8 cores and
+24 GB, with ``signoff -j 8``. Imsub ran all four checks, and the grid and
+abutment column is their share of its time, from the seconds that ``--json``
+records for each check:
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 9 10 10 10 10 10 14 13
+   :widths: 13 8 9 10 9 9 10 9 12 11
 
    * - Array
      - Slices
      - Imsub (s)
+     - Grid and abutment (s)
      - Imsub (MB)
      - LVS (s)
      - LVS (MB)
@@ -451,27 +454,30 @@ These figures are from one ``make bench`` on commit ``24db65d``, on 8 cores and
      - Bridge (Imsub, LVS)
    * - ``tile_5x5``
      - 100
-     - 0.9
-     - 115
-     - 3.3
+     - 0.7
+     - 0.0
+     - 116
+     - 2.1
      - 411
-     - 3.5
+     - 3.1
      - clean, clean
      - caught, caught
    * - ``tile_25x10``
      - 1,000
-     - 1.6
+     - 1.3
+     - 0.3
      - 133
-     - 30.2
+     - 17.5
      - 3,922
-     - 18.6
+     - 13.3
      - clean, clean
      - caught, caught
    * - ``tile_100x25``
      - 10,000
-     - 9.5
+     - 9.8
+     - 3.2
      - 306
-     - 167.9 (error)
+     - 123.0 (error)
      - 16,065
      - none
      - clean, error
@@ -479,9 +485,11 @@ These figures are from one ``make bench`` on commit ``24db65d``, on 8 cores and
 
 Imsub's time grows about linearly with the instance count, at about 1 ms an
 instance after a start of about 0.6 s, which dominates below 1,000 instances.
-Single runs of ``imsub check`` on commit ``67788a8``, on arrays of 2,000, 5,000
-and 20,000 slices from the same builder, took 2.8, 6.2 and 22.7 s at 157, 218
-and 508 MB.
+Single runs of ``imsub check`` with the wells and grounds checks alone, on commit
+``67788a8``, on arrays of 2,000, 5,000 and 20,000 slices from the same builder,
+took 2.8, 6.2 and 22.7 s at 157, 218 and 508 MB. The grid and abutment checks
+grow about linearly too (0.3 s for 1,000 slices, 3.2 s for 10,000), because each
+arrangement of two slices is judged once.
 netgen needs about 2 MB for every port of the top cell, and every slice pin is
 a port of an array, so on the 10,000-slice array (20,003 ports) it ran out of
 its 15.7 GB cap while it read the netlist, and that LVS has no verdict. Signoff

@@ -46,11 +46,9 @@ def modules_of(paths):
     return names
 
 
-def strip_timing_checks(source, target):
-    """Copy an SDF without its TIMINGCHECK groups; return how many were left out."""
-    text = source.read_text()
-    kept = []
-    removed = 0
+def split_timing_checks(text, source):
+    """An SDF's text without its TIMINGCHECK groups, and the groups that were taken out."""
+    kept, groups = [], []
     position = 0
     for match in re.finditer(r"\(\s*TIMINGCHECK\b", text):
         if match.start() < position:
@@ -68,29 +66,36 @@ def strip_timing_checks(source, target):
                     break
             end += 1
         kept.append(text[position:match.start()])
+        groups.append(text[match.start():end + 1])
         position = end + 1
-        removed += 1
     kept.append(text[position:])
-    target.write_text("".join(kept))
-    return removed
+    return "".join(kept), groups
+
+
+def strip_timing_checks(source, target):
+    """Copy an SDF without its TIMINGCHECK groups; return the groups left out."""
+    kept, groups = split_timing_checks(source.read_text(), source)
+    target.write_text(kept)
+    return groups
 
 
 CHECK_ENTRY = re.compile(r"\(\s*(SETUP|HOLD|WIDTH)\s+(\([^()]*\)|\S+)(?:\s+(\([^()]*\)|\S+))?"
                          r"\s+\(\s*([-0-9.eE]*)\s*:\s*([-0-9.eE]*)\s*:\s*([-0-9.eE]*)\s*\)\s*\)")
 
 
-def timing_checks(text):
-    """The SETUP, HOLD and WIDTH limits of an SDF's TIMINGCHECK groups, largest value of each."""
+def timing_checks(groups):
+    """The SETUP, HOLD and WIDTH limits of TIMINGCHECK groups, largest value of each."""
     limits = {}
-    for group in re.finditer(r"\(\s*TIMINGCHECK\b(.*?)\n\s*\)", text, re.S):
-        for match in CHECK_ENTRY.finditer(group.group(1)):
+    for group in groups:
+        entries = list(CHECK_ENTRY.finditer(group))
+        if not entries:
+            raise Failure("SDF TIMINGCHECK group with no SETUP, HOLD or WIDTH entry it can read")
+        for match in entries:
             kind = match.group(1)
             values = [float(value) for value in match.group(4, 5, 6) if value]
             if not values:
                 raise Failure(f"SDF {kind} check without a value: {match.group(0)}")
             limits[kind] = max(limits.get(kind, float("-inf")), max(values))
-        if not CHECK_ENTRY.search(group.group(1)):
-            raise Failure(f"SDF TIMINGCHECK group with no SETUP, HOLD or WIDTH entry it can read")
     return limits
 
 
@@ -213,13 +218,11 @@ def simulate(args):
     if args.sdf is not None:
         sdf = args.out / "column.sdf"
         removed = strip_timing_checks(args.sdf, sdf)
-        say(f"SDF {args.sdf}: {removed} TIMINGCHECK groups left out in {sdf}")
+        say(f"SDF {args.sdf}: {len(removed)} TIMINGCHECK groups left out in {sdf}")
 
         # Judge the removed checks against the testbench's own write edges instead.
         text = args.sdf.read_text()
-        limits = timing_checks(text)
-        if removed and not limits:
-            raise Failure(f"SDF {args.sdf} has {removed} TIMINGCHECK groups and no check read")
+        limits = timing_checks(removed)
         wires = [max(values) for values in (triples(found.group(1)) for found in
                  re.finditer(r"\(INTERCONNECT\s+\S+\s+\S+\s+(.*?)\)\s*$", text, re.M)) if values]
         judge_checks(limits, write_timing(args.testbench), max(wires, default=0.0))

@@ -141,6 +141,7 @@ def main(argv=None):
         for cell in args.models:
             found = [result for result in results if (result["cell"], result["corner"]) == (cell, "tt")]
             if CELLS[cell].characterised and not found:
+                print(f"char: no tt result for {cell}, so its model is not written", flush=True)
                 continue
             path = Path(args.verilog) / f"{cell}.v"
             path.write_text(model(CELLS[cell], ports[cell], found[0] if found else None, typical))

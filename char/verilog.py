@@ -4,6 +4,10 @@ import itertools
 import re
 from pathlib import Path
 
+from imsub.errors import InputError
+from imsub.lef import read_lef
+
+from .characterise import evaluate
 from .corners import CharError
 
 # typical Liberty point that the specify delays are read at
@@ -19,12 +23,13 @@ def lef_pins(folder, cell):
     path = Path(folder) / f"{cell.name}.lef"
     if not path.is_file():
         raise CharError(f"{cell.name}: no LEF at {path}")
-    text = path.read_text()
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell.name)}\s*$(.*?)^\s*END\s+{re.escape(cell.name)}\s*$",
-                      text, re.MULTILINE | re.DOTALL)
-    if not macro:
+    try:
+        macros = read_lef(path).macros
+    except InputError as error:
+        raise CharError(str(error)) from None
+    if cell.name not in macros:
         raise CharError(f"{path}: no MACRO {cell.name}")
-    pins = re.findall(r"^\s*PIN\s+(\S+)\s*$", macro.group(1), re.MULTILINE)
+    pins = list(macros[cell.name].pins)
     entry = [*cell.inputs, *cell.outputs, *cell.supplies]
     if sorted(pins) != sorted(entry):
         raise CharError(f"{cell.name}: LEF pins {' '.join(pins)} are not the cell entry's "
@@ -42,12 +47,8 @@ def minterms(function, inputs):
         raise CharError(f"{function}: names {' '.join(sorted(names - set(inputs)))} are not inputs")
     if "".join(match.group(0) for match in FUNCTION_TOKEN.finditer(function)) != function.rstrip():
         raise CharError(f"{function}: not a function of names, !, &, | and parentheses")
-    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    found = []
-    for vector in itertools.product((0, 1), repeat=len(inputs)):
-        if eval(text, {"__builtins__": {}}, dict(zip(inputs, map(bool, vector)))):
-            found.append(vector)
-    return found
+    return [vector for vector in itertools.product((0, 1), repeat=len(inputs))
+            if evaluate(function, dict(zip(inputs, vector)))]
 
 
 def prime_implicants(ones, width):

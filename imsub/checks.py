@@ -69,6 +69,18 @@ def containing(index, items, point):
     return None
 
 
+@dataclass
+class Substrate:
+    """The partitions of a design and the flat regions that the well check measures."""
+    found: dict
+    nwell: db.Region
+    marker: db.Region
+    gates: db.Region
+    diffusion: db.Region
+    under: object
+    misplaced: list
+
+
 def partitions(design, nets):
     """Nwells, marked partitions and the common substrate, with their taps joined in the graph."""
     layout, tech = design.layout, design.tech
@@ -103,7 +115,6 @@ def partitions(design, nets):
         k = containing(mark_index, marks, centre)
         return ("well", "substrate") if k is None else ("well", "cut", k)
 
-    design.under = under
     misplaced = []
     for item in design.placed:
         for contact in item.graph.taps:
@@ -129,8 +140,7 @@ def partitions(design, nets):
             partition.devices = not ngates.overlapping(partition.region).is_empty()
         else:
             partition.devices = not (ngates - marker).is_empty()
-    design.misplaced = misplaced
-    return found, nwell, marker, gates, diffusion - poly
+    return Substrate(found, nwell, marker, gates, diffusion - poly, under, misplaced)
 
 
 def grow(seeds, tech, inside, keep=None, drop=None):
@@ -182,7 +192,8 @@ def owner(design, box):
 
 def wells(design, nets):
     """Floating wells, taps out of reach, and partitions tapped to the wrong net or two grounds."""
-    found, nwell, marker, gates, diffusion = partitions(design, nets)
+    substrate = partitions(design, nets)
+    found, nwell, marker = substrate.found, substrate.nwell, substrate.marker
     member, names, _ = graph.components(design)
     findings = []
     tech = design.tech
@@ -217,21 +228,21 @@ def wells(design, nets):
         partition.tied = tied
 
     # taps whose implant does not make them taps where they lie
-    for box, where, implant, wanted in design.misplaced:
+    for box, where, implant, wanted in substrate.misplaced:
         drawn = {"n": "nsdm", "p": "psdm", None: "no single implant"}[implant]
         findings.append(Finding("wells", "tap implant", f"the tap contact {graph.um_box(box)} in "
                                 f"{where} carries {drawn}, so it is no {wanted}-tap "
                                 f"{'in its nwell' if wanted == 'n' else 'of the substrate'}", box))
 
     # reach, for partitions with a tap of their declared net
-    findings += reach(design, found, nwell, marker, diffusion, tech)
+    findings += reach(design, found, nwell, marker, substrate.diffusion, tech)
 
     # devices whose source or drain is on another partition's supply
     supplies = set(nets.power) | set(nets.grounds)
     for item in design.placed:
         wrong = {}
         for box, sides in item.graph.gates:
-            partition = found[design.under(item.global_box(box))]
+            partition = found[substrate.under(item.global_box(box))]
             nets_on = set()
             for side in sides:
                 key = graph.key(item, side)
@@ -251,7 +262,8 @@ def wells(design, nets):
                                     item.global_box(box)))
 
     # devices across a marker edge
-    straddling = (gates - nwell).overlapping(marker) - (gates - nwell).inside(marker)
+    ngates = substrate.gates - nwell
+    straddling = ngates.overlapping(marker) - ngates.inside(marker)
     for polygon in straddling.merged().each():
         box = graph.box_of(polygon)
         findings.append(Finding("wells", "marker edge", f"the gate {graph.um_box(box)} in "

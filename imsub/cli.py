@@ -105,15 +105,11 @@ def run_checks(design, nets, names, lef=None, joined=None, seconds=None):
         elif name == "grounds":
             findings += checks.grounds(joined, nets)
         elif name == "grid":
-            findings += placement.grid(design, nets, lef, design_tech(design, joined))
+            findings += placement.grid(design, nets, lef, design.tech)
         elif name == "abutment":
-            findings += placement.abutment(design, nets, lef, design_tech(design, joined))
+            findings += placement.abutment(design, nets, lef, design.tech)
         seconds[name] = round(time.monotonic() - start, 3)
     return findings
-
-
-def design_tech(design, joined):
-    return joined.tech if joined is not None else design.tech
 
 
 def check_layout(path, top, nets, lef, technology, names, tap=None, seconds=None):

@@ -195,7 +195,6 @@ class Design:
     names: dict = field(default_factory=dict)
     anchors: dict = field(default_factory=dict)
     stray: list = field(default_factory=list)
-    misplaced: list = field(default_factory=list)
 
 
 def progress(message, count):

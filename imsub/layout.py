@@ -1,7 +1,7 @@
 """GDS reader."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -48,7 +48,6 @@ class Design:
     units: dict
     instances: list
     own: Unit
-    layers: set = field(default_factory=set)
     kl_layout: object = None
     kl_top: object = None
     tech: object = None
@@ -195,7 +194,4 @@ def read(path, tech, top=None):
         box = units[name].bbox
         for trans in placements:
             instances.append(Instance(name, trans, box.transformed(trans) if not box.empty() else box))
-    layers = set(own_regions)
-    for unit in units.values():
-        layers |= set(unit.regions)
-    return Design(str(path), top_cell.name, units, instances, own, layers, layout, kl_top)
+    return Design(str(path), top_cell.name, units, instances, own, layout, kl_top)

@@ -257,11 +257,6 @@ class Abutment:
         for polygon in design.own.regions.get(tech.gds("met2.drawing"), db.Region()).merged().each():
             self.jumpers.insert(box_of(polygon), polygon)
 
-    def layers(self, item):
-        """An instance's implant layers in top-cell coordinates."""
-        side = self.sides[item.unit]
-        return {layer: region.transformed(item.trans) for layer, region in side.layers.items()}
-
     def notches(self, first, second):
         relative = first.trans.inverted() * second.trans
         key = (first.unit, second.unit, str(relative))

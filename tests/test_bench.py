@@ -154,11 +154,20 @@ def test_schematic_puts_configuration_bodies_on_gcfg(array, table, monkeypatch):
     assert ports[2:] == bench.lef_pins(array.with_suffix(".lef"))
 
 
+def test_schematic_of_garbled_lef_refused(array, table, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    gds = tmp_path / "tile_2x2.gds"
+    gds.with_suffix(".lef").write_text(array.with_suffix(".lef").read_text().replace("  END mux_2_2_Y\n", ""))
+    with pytest.raises(bench.BenchError, match="tile_2x2.lef"):
+        bench.write_cdl(tile.array(2, 2, table), gds)
+
+
 def test_schematic_of_lef_with_a_pin_missing_refused(array, table, tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     gds = tmp_path / "tile_2x2.gds"
     text = array.with_suffix(".lef").read_text()
-    gds.with_suffix(".lef").write_text(text.replace("  PIN mux_2_2_Y\n", "  PIN odd\n"))
+    gds.with_suffix(".lef").write_text(text.replace("  PIN mux_2_2_Y\n", "  PIN odd\n")
+                                       .replace("  END mux_2_2_Y\n", "  END odd\n"))
     with pytest.raises(bench.BenchError, match="differ in 2 ports, such as mux_2_2_Y, odd"):
         bench.write_cdl(tile.array(2, 2, table), gds)
 

@@ -100,6 +100,7 @@ def test_lef_pins_must_be_the_cell_entry(tmp_path):
         lef_pins(tmp_path, BUFFER)
     with pytest.raises(CharError, match="no LEF"):
         lef_pins(tmp_path / "none", BUFFER)
-    (tmp_path / "buf_t.lef").write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    (tmp_path / "buf_t.lef").write_text("VERSION 5.7 ;\nSITE core\n  SIZE 0.46 BY 2.72 ;\nEND core\n"
+                                        "END LIBRARY\n")
     with pytest.raises(CharError, match="no MACRO buf_t"):
         lef_pins(tmp_path, BUFFER)

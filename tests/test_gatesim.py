@@ -212,16 +212,27 @@ CHECKS = """(DELAYFILE
 """
 
 
+def groups(text):
+    return gatesim.split_timing_checks(text, "case.sdf")[1]
+
+
 def test_sdf_checks_read_with_the_largest_of_each():
-    assert gatesim.timing_checks(CHECKS) == {"HOLD": -0.012, "SETUP": 0.055, "WIDTH": 0.068}
+    kept, found = gatesim.split_timing_checks(CHECKS, "case.sdf")
+    assert "TIMINGCHECK" not in kept and len(found) == 1
+    assert gatesim.timing_checks(found) == {"HOLD": -0.012, "SETUP": 0.055, "WIDTH": 0.068}
     swapped = CHECKS.replace("(0.021::0.021)", "(0.090::0.090)")
-    assert gatesim.timing_checks(swapped)["SETUP"] == 0.09
+    assert gatesim.timing_checks(groups(swapped))["SETUP"] == 0.09
 
 
 def test_unreadable_sdf_check_fails():
     with pytest.raises(gatesim.Failure, match="no SETUP, HOLD or WIDTH entry"):
-        gatesim.timing_checks(CHECKS.replace("(WIDTH", "(PERIOD").replace("(SETUP", "(RECOVERY")
-                              .replace("(HOLD", "(REMOVAL"))
+        gatesim.timing_checks(groups(CHECKS.replace("(WIDTH", "(PERIOD").replace("(SETUP", "(RECOVERY")
+                                     .replace("(HOLD", "(REMOVAL")))
+
+
+def test_sdf_cut_inside_a_timing_check_fails():
+    with pytest.raises(gatesim.Failure, match="case.sdf ends inside a TIMINGCHECK group"):
+        groups(CHECKS[:CHECKS.index("(WIDTH")])
 
 
 @pytest.mark.parametrize("pulse, fails", [(0.068, False), (0.067, True)])

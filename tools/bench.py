@@ -10,9 +10,9 @@ import sys
 import time
 from pathlib import Path
 
-import gdstk
-
 from gen import rules, tile
+from imsub.errors import InputError
+from imsub.lef import read_lef
 
 BENCH = Path("build/bench")
 PYTHON = ".venv/bin/python"
@@ -119,10 +119,14 @@ def subckt_ports(path, name):
 
 
 def lef_pins(path):
+    """The pins of the one macro of an array's LEF, in their order."""
     try:
-        return re.findall(r"^  PIN (\S+)$", Path(path).read_text(), re.M)
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
+        macros = read_lef(path).macros
+    except InputError as error:
+        raise BenchError(str(error)) from None
+    if len(macros) != 1:
+        raise BenchError(f"{path} holds {len(macros)} macros, not the array's one")
+    return list(next(iter(macros.values())).pins)
 
 
 def write_cdl(composition, path):

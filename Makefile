@@ -33,15 +33,17 @@ GATESIM_SDF = $(GATESIM_OUT)/column.sdf
 CHAR_CELLS = cfg_latch_1 mux2_tg
 CHAR_JOBS = $(shell nproc)
 
-.PHONY: all gds lib block gatesim imsub test signoff bench pending check clean
+.PHONY: all gds lib block gatesim imsub views test signoff bench pending check clean
 
-all: gds lib block imsub
+all: gds lib block imsub views
 
 # Imsub
 IMSUB = $(VENV)/bin/imsub
 TILE_NETS = cells/tile12/nets.toml
 TILE_SLICES = tap_1 tap_cfg_1 cfg_latch_1 mux2_tg fill_3
 BLOCK_NETS = block/nets.toml
+IMSUB_CHECKS = wells,grounds,grid,abutment
+KIT_CELLS = dlxtp_1 mux2_1 mux4_1
 
 # Create the venv and install the package in editable form, so that the imsub
 # command follows the tree. A plain install would also write setuptools' own
@@ -96,10 +98,15 @@ gatesim: $(VENV)/done
 imsub: block
 	$(STAGE) imsub -- $(IMSUB) check build/gds/tile12.gds --nets $(TILE_NETS) \
 		$(TILE_SLICES:%=--lef build/lef/%.lef) --lef build/lef/slice_site.lef \
-		--json build/imsub/tile12.json
+		--checks $(IMSUB_CHECKS) --json build/imsub/tile12.json
 	$(STAGE) imsub-block -- $(IMSUB) check $(BLOCK_OUT)/column.gds --nets $(BLOCK_NETS) \
 		$(SLICES:%=--lef build/lef/%.lef) --lef build/lef/slice_site.lef \
-		--json build/imsub/column.json
+		--checks $(IMSUB_CHECKS) --json build/imsub/column.json
+
+# run the pins and views checks on every slice and on the kit's cells beside them
+views: gds
+	$(STAGE) views -- $(VENV_PYTHON) -m tools.views --slices $(SLICES) --kit $(KIT_CELLS) \
+		--pending $(PENDING) --out build/views
 
 # run the unit tests
 test: $(VENV)/done
@@ -130,6 +137,7 @@ check:
 	$(MAKE) --no-print-directory block
 	$(MAKE) --no-print-directory gatesim
 	$(MAKE) --no-print-directory imsub
+	$(MAKE) --no-print-directory views
 	status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		$(MAKE) --no-print-directory pending; exit $$status
 

@@ -450,7 +450,7 @@ five findings are numbered on from the second review.
      - In ``tile12`` the latch's D pin lies between the li1 tracks and WE's met1 cannot hold a via, so a pins check run with the others would fail the clean tile and every control of the agreement study.
      - blocks sign-off
      - ``--checks``. The build, the faults and the study run wells, grounds, grid and abutment, and pins and views run on every slice as a report whose findings are pending rows.
-     - ``imsub check`` takes ``--checks``, and CI runs wells, grounds, grid and abutment on ``tile12`` and on the routed block, each of which must exit 0 (``make imsub``), and the ``off_grid`` and ``block_filler_removed`` faults with the same checks. The pins and views checks are pending (``plan:imsub:layout``).
+     - ``imsub check`` takes ``--checks``, and CI runs wells, grounds, grid and abutment on ``tile12`` and on the routed block, each of which must exit 0 (``make imsub``), and the ``off_grid`` and ``block_filler_removed`` faults with the same checks. ``make views`` runs pins and views on every slice, and each slice's findings (four pins without access in ``cfg_latch_1`` and in ``mux2_tg``) are a ``plan:layout:`` row of ``signoff/pending`` that ``make views`` holds to its counts (``doc/imsub.rst``, Pins and views in CI).
    * - 21
      - A row with ``samples`` and no ``corners`` runs at tt only, so a latch needing 0.30 ns at tt, about 0.55 ns at ss and -40 C, passes a 0.5 ns mismatch row.
      - blocks a requirement

@@ -11,13 +11,12 @@ from pathlib import Path
 
 import gdstk
 
-from imsub import __version__, checks, graph, layout, placement, tech
+from imsub import __version__, cdl, checks, graph, layout, pins, placement, tech, views
 from imsub.errors import InputError
 from imsub.lef import read_lef
 from imsub.nets import read_nets
 
-CHECKS = ("wells", "grounds", "grid", "abutment")
-LATER = ("pins", "views")
+CHECKS = ("wells", "grounds", "grid", "abutment", "pins", "views")
 KIT_CHECKS = ("wells", "grounds")
 KIT_LIBRARY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd"
 KIT_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
@@ -28,9 +27,6 @@ BETWEEN_TOP = "imsub_between"
 def parse_checks(text):
     names = [name.strip() for name in text.split(",") if name.strip()]
     for name in names:
-        if name in LATER:
-            raise InputError(f"the {name} check is not built in this release of Imsub "
-                             f"(it has {', '.join(CHECKS)})")
         if name not in CHECKS:
             raise InputError(f"unknown check {name!r} (Imsub has {', '.join(CHECKS)})")
     if not names:
@@ -94,10 +90,31 @@ def find_cell(path, name):
     return cells[name], cells
 
 
-def run_checks(design, nets, names, lef=None, joined=None, seconds=None):
+def cell_views(design, names, lef, cdl_paths, technology):
+    """The top cell's LEF macro and .subckt, which the pins and views checks read."""
+    path = design.path
+    if lef is None:
+        raise InputError(f"{path}: the {' and '.join(names)} check{'s read' if len(names) > 1 else ' reads'} "
+                         f"the LEF of {design.top} (--lef)")
+    cells = {unit for unit in design.units} | {design.top}
+    for name, macro in lef.macros.items():
+        foreign = macro.foreign[0] if macro.foreign else name
+        if foreign not in cells and name not in cells and not design.kl_layout.has_cell(foreign):
+            raise InputError(f"{macro.where}: MACRO {name} has no cell in {path}")
+    macro = lef.macros.get(design.top)
+    if macro is None and "views" in names:
+        files = ", ".join(str(file) for file in lef.files)
+        raise InputError(f"{path}: no LEF MACRO {design.top} in {files}, and the views check "
+                         f"reads the cell's LEF")
+    subckt = cdl.read_subckt(cdl_paths, design.top) if "views" in names else None
+    return macro, subckt
+
+
+def run_checks(design, nets, names, lef=None, joined=None, seconds=None, extra=None):
     """Run the named checks in order; returns the findings, and each check's time in seconds."""
     findings = []
     seconds = {} if seconds is None else seconds
+    extra = {} if extra is None else extra
     for name in names:
         start = time.monotonic()
         if name == "wells":
@@ -108,13 +125,32 @@ def run_checks(design, nets, names, lef=None, joined=None, seconds=None):
             findings += placement.grid(design, nets, lef, design.tech)
         elif name == "abutment":
             findings += placement.abutment(design, nets, lef, design.tech)
+        elif name == "pins":
+            macro = extra.get("macro")
+            if macro is not None and macro.site is not None:
+                found, extra["pins"], extra["tracks"] = pins.alone(macro, nets, design.tech)
+            else:
+                found, extra["pins"] = pins.in_array(design, lef, design.tech)
+            findings += found
+        elif name == "views":
+            findings += views.views(design, nets, extra["macro"], extra["subckt"], design.tech)
         seconds[name] = round(time.monotonic() - start, 3)
     return findings
 
 
-def check_layout(path, top, nets, lef, technology, names, tap=None, seconds=None):
+def check_layout(path, top, nets, lef, technology, names, tap=None, seconds=None, cdl_paths=(),
+                 extra=None):
     """Read one layout, build its graph where a check needs it and run the checks."""
     macros = lef.macros if lef is not None else {}
+    extra = {} if extra is None else extra
+    cell_checks = [name for name in names if name in ("pins", "views")]
+    if cdl_paths and "views" not in names:
+        raise InputError(f"{', '.join(str(path) for path in cdl_paths)}: --cdl is read by the views "
+                         f"check only, and --checks leaves it out")
+    if tap is not None and cell_checks:
+        raise InputError(f"{path}: the {' and '.join(cell_checks)} "
+                         f"check{'s read' if len(cell_checks) > 1 else ' reads'} the cell alone, "
+                         f"so --between {tap} is refused")
     if tap is not None:
         with tempfile.TemporaryDirectory(prefix="imsub-") as folder:
             middle, cells = find_cell(path, top)
@@ -132,6 +168,8 @@ def check_layout(path, top, nets, lef, technology, names, tap=None, seconds=None
     else:
         design = layout.read(path, technology, top)
     design.tech = technology
+    if cell_checks:
+        extra["macro"], extra["subckt"] = cell_views(design, cell_checks, lef, cdl_paths, technology)
     joined = None
     if {"wells", "grounds"} & set(names):
         start = time.monotonic()
@@ -142,7 +180,7 @@ def check_layout(path, top, nets, lef, technology, names, tap=None, seconds=None
                   f"on no shape and names nothing", file=sys.stderr)
         if seconds is not None:
             seconds["graph"] = round(time.monotonic() - start, 3)
-    return design, run_checks(design, nets, names, lef, joined, seconds)
+    return design, run_checks(design, nets, names, lef, joined, seconds, extra)
 
 
 def write_json(path, record):
@@ -163,9 +201,9 @@ def command_check(args):
                              f"need a nets file (--nets)")
         nets = read_nets(args.nets)
         lef = read_lef(*args.lef) if args.lef else None
-        seconds = {}
+        seconds, extra = {}, {}
         design, findings = check_layout(args.layout, args.top, nets, lef, technology, names,
-                                        args.between, seconds)
+                                        args.between, seconds, args.cdl, extra)
         record["seconds"] = seconds
     except InputError as error:
         record["error"] = str(error)
@@ -178,6 +216,11 @@ def command_check(args):
     record["findings"] = [finding.record() for finding in findings]
     for finding in findings:
         print(finding.line())
+    if "pins" in extra:
+        record["pins"] = extra["pins"]
+    if "tracks" in extra:
+        record["tracks"] = extra["tracks"].record()
+        print(f"imsub: tracks: {extra['tracks'].line()}")
     verdict = f"{len(findings)} finding{'' if len(findings) == 1 else 's'}"
     print(f"imsub: {args.layout} ({design.top}): {', '.join(names)}: {verdict}")
     record["status"] = 1 if findings else 0
@@ -244,7 +287,8 @@ def parser():
     check.add_argument("layout", help="GDS file")
     check.add_argument("--top", help="top cell (default: the file's only top cell)")
     check.add_argument("--lef", action="append", default=[], help="LEF file (repeat for more)")
-    check.add_argument("--cdl", action="append", default=[], help=argparse.SUPPRESS)
+    check.add_argument("--cdl", action="append", default=[],
+                       help="CDL file with the cell's .subckt, for the views check (repeat for more)")
     check.add_argument("--nets", help="nets file (TOML)")
     check.add_argument("--between", metavar="TAP",
                        help="place the cell between two of this tap cell (a cell name or a GDS file)")
@@ -264,10 +308,6 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    if getattr(args, "cdl", None):
-        print("imsub: --cdl is read by the views check, which is not built in this release",
-              file=sys.stderr)
-        return 2
     try:
         return args.run(args)
     except Exception:

@@ -71,6 +71,7 @@ class Macro:
     site: str | None = None
     pins: dict = field(default_factory=dict)
     obstructions: list = field(default_factory=list)
+    where: str = ""
 
 
 @dataclass
@@ -398,6 +399,7 @@ class FileReader:
             first = self.defined[("MACRO", name)]
             raise self.error(opener.line, f"MACRO {name} defined twice (first at {first})")
         self.defined[("MACRO", name)] = f"{self.path}:{opener.line}"
+        macro.where = f"{self.path}:{opener.line}"
         self.lef.macros[name] = macro
 
     def foreign(self, opener):

@@ -11,7 +11,11 @@ SECTIONS = {
     "supplies": ("power", "grounds"),
     "wells": ("nwell", "substrate", "cut"),
     "placement": ("site",),
+    "views": ("site", "ports", "body"),
 }
+
+# Words of [views] ports that stand for a group of signal pins, in LEF order
+PORT_GROUPS = ("inputs", "outputs", "inouts")
 
 SITE_GRID_NM = 5
 
@@ -25,6 +29,7 @@ class Nets:
     cut: str | None
     site: tuple | None
     path: Path
+    template: "Template | None" = None
 
     def names(self):
         """Every net the file names."""
@@ -32,6 +37,14 @@ class Nets:
         if self.cut is not None:
             named.add(self.cut)
         return named
+
+
+@dataclass(frozen=True)
+class Template:
+    """What the views check holds a cell's LEF and CDL to."""
+    site: str
+    ports: tuple
+    body: tuple
 
 
 def is_net(value):
@@ -129,4 +142,27 @@ def read_nets(path):
     if site is not None:
         site = site_nm(path, site)
 
-    return Nets(power, grounds, nwell, substrate, cut, site, path)
+    template = read_template(path, data["views"]) if "views" in data else None
+    return Nets(power, grounds, nwell, substrate, cut, site, path, template)
+
+
+def read_template(path, views):
+    """The [views] section: site name, port order and body pins."""
+    site = views.get("site")
+    if not is_net(site):
+        raise InputError(f"{path}: [views] site must be a site name")
+    ports = views.get("ports")
+    if not isinstance(ports, list) or not ports or not all(is_net(port) for port in ports):
+        raise InputError(f"{path}: [views] ports must be a non-empty list of pin names and groups "
+                         f"({', '.join(PORT_GROUPS)})")
+    body = views.get("body", [])
+    if not isinstance(body, list) or not all(is_net(name) for name in body):
+        raise InputError(f"{path}: [views] body must be a list of pin names")
+    for names, key in ((ports, "ports"), (body, "body")):
+        twice = sorted({name for name in names if names.count(name) > 1})
+        if twice:
+            raise InputError(f"{path}: [views] {key} names {', '.join(twice)} more than once")
+    missing = [name for name in body if name not in ports]
+    if missing:
+        raise InputError(f"{path}: [views] body pin {missing[0]} is not in ports")
+    return Template(site, tuple(ports), tuple(body))

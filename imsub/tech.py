@@ -27,6 +27,28 @@ class Cut:
 
 
 @dataclass
+class Track:
+    """Routing tracks of one layer, in nm."""
+    layer: str
+    vertical: bool
+    pitch: int
+    offset: int
+    width: int
+    spacing: int
+
+
+@dataclass
+class Via:
+    """A via up from one layer: cut width and enclosures in nm."""
+    name: str
+    below: str
+    above: str
+    width: int
+    enclosure_below: tuple
+    enclosure_above: tuple
+
+
+@dataclass
 class Tech:
     name: str
     layers: dict
@@ -38,6 +60,8 @@ class Tech:
     source: str
     label_layers: dict = field(default_factory=dict)
     spacing: dict = field(default_factory=dict)
+    tracks: dict = field(default_factory=dict)
+    vias: dict = field(default_factory=dict)
 
     def gds(self, name):
         return self.layers[name]
@@ -74,6 +98,52 @@ def um_to_nm(value, where):
     return int(round(value * 1000))
 
 
+def length_nm(value, where, zero=False):
+    """A length in um as nm, zero allowed where an enclosure may be zero."""
+    if zero and isinstance(value, (int, float)) and not isinstance(value, bool) and value == 0:
+        return 0
+    return um_to_nm(value, where)
+
+
+def read_tracks(table, path, conductors):
+    """Routing tracks by layer name."""
+    tracks = {}
+    for entry in table["track"]:
+        layer = entry["layer"]
+        where = f"{path}: track {layer}"
+        if layer not in conductors:
+            raise InputError(f"{where}: not a conductor")
+        if layer in tracks:
+            raise InputError(f"{where}: given twice")
+        if entry["direction"] not in ("vertical", "horizontal"):
+            raise InputError(f"{where}: direction must be vertical or horizontal")
+        tracks[layer] = Track(layer, entry["direction"] == "vertical",
+                              *(um_to_nm(entry[key], f"{where}.{key}")
+                                for key in ("pitch", "offset", "width", "spacing")))
+    return tracks
+
+
+def read_vias(table, path, tracks):
+    """Vias by the layer below them."""
+    vias = {}
+    for entry in table["via"]:
+        where = f"{path}: via {entry['name']}"
+        below, above = entry["below"], entry["above"]
+        if below not in tracks or above not in tracks:
+            raise InputError(f"{where}: joins {below} and {above}, which need tracks")
+        if tracks[below].vertical == tracks[above].vertical:
+            raise InputError(f"{where}: {below} and {above} run the same way")
+        enclosures = []
+        for key in ("enclosure_below", "enclosure_above"):
+            pair = entry[key]
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise InputError(f"{where}: {key} must be two lengths in um")
+            enclosures.append(tuple(length_nm(value, f"{where}.{key}", zero=True) for value in pair))
+        vias[below] = Via(entry["name"], below, above, um_to_nm(entry["width"], f"{where}.width"),
+                          *enclosures)
+    return vias
+
+
 def load(name="sky130", folder=TECH_DIR):
     """Load a technology by name from imsub/tech/NAME.toml."""
     path = Path(folder) / f"{name}.toml"
@@ -94,6 +164,8 @@ def load(name="sky130", folder=TECH_DIR):
         spacing = {layer: (entry["rule"], um_to_nm(entry["value"], f"{path}: spacing.{layer}"))
                    for layer, entry in table["spacing"].items()}
         grid = um_to_nm(table["manufacturing_grid"], f"{path}: manufacturing_grid")
+        tracks = read_tracks(table, path, {c["name"] for c in table["conductor"]})
+        vias = read_vias(table, path, tracks)
         properties = expand(table["layer_properties"], path)
     except (KeyError, TypeError) as error:
         raise InputError(f"{path}: missing or malformed entry {error}") from None
@@ -121,7 +193,7 @@ def load(name="sky130", folder=TECH_DIR):
     reach_nm = {key: um_to_nm(reach[key], f"{path}: reach.{key}")
                 for key in ("distance", "contact", "ptap_step", "ntap_step")}
     tech = Tech(table.get("name", name), layers, conductors, cuts, numbers, grid,
-                reach_nm, str(path), spacing=spacing)
+                reach_nm, str(path), spacing=spacing, tracks=tracks, vias=vias)
     for conductor in conductors:
         for layer in conductor.labels:
             tech.label_layers.setdefault(layers[layer], conductor.name)

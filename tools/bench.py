@@ -308,7 +308,8 @@ def bench_array(rows, columns, table, jobs, nets):
         result.unlink(missing_ok=True)
         figures = timed(f"{array}_{kind}.imsub",
                         [PYTHON, "-m", "imsub", "check", str(layout), "--top", array,
-                         "--nets", str(nets), "--json", str(result)])
+                         "--nets", str(nets), "--checks", "wells,grounds,grid,abutment",
+                         "--json", str(result)])
         row[f"imsub_{kind}"] = figures | dict(zip(("verdict", "detail"),
                                                   imsub_verdict(figures, result, kind == "bridged")))
         row[f"imsub_{kind}"]["checks"] = check_seconds(result)

@@ -14,8 +14,9 @@ every slice, the acceptance array `tile12` from the tile generator, a block that
 OpenROAD places and routes with every row cell and that is simulated at gate
 level, and the core of Imsub: its GDS, LEF and nets-file
 readers, the well check with substrate partitions and tap reach, the ground-bridge
-check, the grid and abutment checks and the `imsub` command. Imsub's pins and views
-checks, the remaining slices and the studies are not built yet. Each of them is a row of
+check, the grid and abutment checks, the pins check (access points on the kit's
+routing grid at every placement offset), the views check (LEF and CDL against the
+GDS) and the `imsub` command. The remaining slices and the studies are not built yet. Each of them is a row of
 `signoff/pending`, which CI prints.
 
 ## Commands
@@ -24,8 +25,8 @@ You need two commands.
 
 | command | does |
 |---|---|
-| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, and runs `imsub check` on `tile12` and on the block (the main job) |
-| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, simulates it at gate level (`make gatesim`), runs `imsub check` on `tile12` and on the block, runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
+| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, runs `imsub check` on `tile12` and on the block, and runs the pins and views checks on every slice and three kit cells (the main job) |
+| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, simulates it at gate level (`make gatesim`), runs `imsub check` on `tile12` and on the block, runs the pins and views checks on every slice and three kit cells (`make views`), runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
 Both create a virtual environment in `.venv` on first use and install the
 project's package into it in editable form (`pip install -e .`), which brings
@@ -113,14 +114,14 @@ says why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-up
 
 | folder | holds |
 |---|---|
-| `imsub/` | the QA kit: GDS reader (`layout.py`), LEF reader (`lef.py`), nets file (`nets.py`), graph, checks and command, and the technology table `tech/sky130.toml` |
+| `imsub/` | the QA kit: GDS reader (`layout.py`), LEF reader (`lef.py`), CDL reader (`cdl.py`), nets file (`nets.py`), graph, checks (`checks.py`, `placement.py`, `pins.py`, `views.py`) and command, and the technology table `tech/sky130.toml` |
 | `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/`, and the tile generator `tile.py` with its composition table `tiles.toml` |
 | `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py`, its gate-level simulation: `gatesim.tcl`, `gatesim.py`, `testbench.v` and `column_function.v` (the block's function, written as source), and its nets file for Imsub, `nets.toml` |
-| `cells/CELL/` | the CDL schematic of each slice and of `tile12`, the tile's structural Verilog, written as source, and its nets file for Imsub |
+| `cells/CELL/` | the CDL schematic of each slice and of `tile12`, the tile's structural Verilog, written as source, and its nets file for Imsub; `cells/nets.toml` holds the slices' nets and template for the pins and views checks |
 | `char/` | the characteriser: one ngspice process a slice and corner, the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models, generated, held equal to the rebuilt ones by signoff's `rebuilt` check |
 | `benches/` | ngspice decks that signoff runs over corners |
 | `signoff/` | `imsub.toml` (the library's sign-off configuration) and `pending` |
 | `tests/` | pytest, `cases/` (the project's own inputs, among them Imsub's unit case layouts), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs, and the build step that damages copies of the built tile) |
 | `doc/` | Imsub's user guide, the template, the tile, the routed block, characterisation and the design review table |
-| `tools/` | the stage timer used by the Makefile, and the README's slice table |
+| `tools/` | the stage timer used by the Makefile, the README's slice table, and `views.py`, which runs `make views` and holds the slices' findings to their pending rows |

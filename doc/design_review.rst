@@ -450,7 +450,7 @@ five findings are numbered on from the second review.
      - In ``tile12`` the latch's D pin lies between the li1 tracks and WE's met1 cannot hold a via, so a pins check run with the others would fail the clean tile and every control of the agreement study.
      - blocks sign-off
      - ``--checks``. The build, the faults and the study run wells, grounds, grid and abutment, and pins and views run on every slice as a report whose findings are pending rows.
-     - ``imsub check`` takes ``--checks``, and CI runs wells, grounds, grid and abutment on ``tile12`` and on the routed block, each of which must exit 0 (``make imsub``), and the ``off_grid`` and ``block_filler_removed`` faults with the same checks. ``make views`` runs pins and views on every slice, and each slice's findings (four pins without access in ``cfg_latch_1`` and in ``mux2_tg``) are a ``plan:layout:`` row of ``signoff/pending`` that ``make views`` holds to its counts (``doc/imsub.rst``, Pins and views in CI).
+     - ``imsub check`` takes ``--checks``, and CI runs wells, grounds, grid and abutment on ``tile12`` and on the routed block, each of which must exit 0 (``make imsub``), and the ``off_grid`` and ``block_filler_removed`` faults with the same checks. ``make views`` runs pins and views on every slice, and each slice's findings (four pins without access in ``cfg_latch_1`` and in ``mux2_tg``) are a ``plan:layout:`` row of ``signoff/pending`` that ``make views`` holds to its counts (Imsub guide, section Pins and views in CI).
    * - 21
      - A row with ``samples`` and no ``corners`` runs at tt only, so a latch needing 0.30 ns at tt, about 0.55 ns at ss and -40 C, passes a 0.5 ns mismatch row.
      - blocks a requirement
@@ -718,6 +718,89 @@ deck; and the 10,000-slice array takes 2.5 s for the two checks. Not checked by 
 reviewer: hvtp, nsdm and psdm cases of their own, turned AREFs, and the rails of
 cells with other met1 at their edges.
 
+Review of the pins and views checks
+-----------------------------------
+
+The pins and views checks, ``make views`` and their faults were read by one
+reviewer with no part in them, who ran probes on copies of the slices' LEF, on
+``tile12`` and on five kit cells, and ran ``make views`` into a folder of its
+own. Ten findings were made. The helper that wrote the unit cases reported
+wording faults in the messages, which are row 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 35 11 27 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - 1
+     - The pins check of ``tile12`` given only the latch's LEF exited 1 with the latch's findings and never tried ``mux2_tg``, the taps or the filler, and said nothing.
+     - blocks a requirement
+     - Every placed cell other than a wiring cell must have a macro with a SITE, or the check exits 2 naming the cells.
+     - ``test_array_cell_without_lef_refused``, ``test_array_without_site_refused``.
+   * - 2
+     - The pins check took its offsets from the nets file's site alone, so the latch checked with the kit's nets file was tried at one offset with no complaint.
+     - degrades
+     - The offsets come from the macro's SITE as a LEF file given defines it, and a nets file site that differs gives exit 2. ``make views`` reads the kit's technology LEF, which defines ``unithd``.
+     - ``test_site_that_no_lef_defines_refused``, ``test_placement_site_unlike_the_lef_site_refused``, ``test_command_placement_site_unlike_the_lef``.
+   * - 3
+     - The views check on ``tile12`` gave 14 false findings, among them ten labels of the placed cells read as the tile's own nets.
+     - degrades
+     - The views check refuses a macro with no SITE (an array) with exit 2.
+     - ``test_command_views_of_an_array_refused``.
+   * - 4
+     - The latch's LEF with VPB's PORT removed passed the views check, and so did a VNB shape wholly outside the cell.
+     - blocks a requirement
+     - A PIN with no shape is a ``pin without shape`` finding, and a pwell shape must share area with the cell's outline.
+     - ``test_body_pin_without_shape`` (VPB and VNB), ``test_pwell_pin_outside_the_outline`` (wholly outside, and 5 nm inside).
+   * - 5
+     - The ``make views`` gate counted findings by kind, so a redraw that reached D and lost Q, or left D missing at one offset where it had missed 23, passed.
+     - degrades
+     - A pending row names each pin without access and how many of its placements miss (``D WE Q Q_N 46/46``), and ``make views`` compares the pins and counts exactly.
+     - ``test_other_pin_with_the_same_count_fails``, ``test_pin_missing_fewer_placements_fails``. The track counts are a report and stay out of the row.
+   * - 6
+     - CLASS was inferred from the cell alone, so the kit's decap (``CORE SPACER`` with devices) and diode (``CORE ANTENNACELL``) would get false findings, and the template had no class.
+     - degrades
+     - ``[views] class`` gives the class. A cell with no devices must be ``WELLTAP`` (with taps) or ``SPACER``, and a cell with devices may carry any subclass but ``WELLTAP``.
+     - ``test_class_that_fits``, ``test_class_unlike_the_template``, ``test_welltap_with_devices``, ``test_template_class_not_one_class``.
+   * - 7
+     - The kit's cells have no prBoundary, so their LEF SIZE was never compared, though their GDS draws the outline on 236/0.
+     - degrades
+     - The technology table lists the outline layers, 235/4 and then 236/0, checked against the kit's layer properties.
+     - ``test_kit_outline_layer_read_without_a_prboundary`` (equal, and 5 nm short), ``test_kit_latch`` (no finding), ``test_bad_outline_refused``.
+   * - 8
+     - The 23 offsets assume that a row starts a whole number of 0.02 um steps from the tracks' origin. A row 5 nm off meets 23 other offsets.
+     - degrades
+     - No change. The assumption is written in the guide, and the routed block's margin (2.72 um) keeps it.
+     - Imsub guide, section Pins.
+   * - 9
+     - The guide named no run for its table and gave a coarser count without one. This table cited a guide by its file name. A missing ``--cdl`` named no file, and a track offset of 0, which LEF allows, was refused.
+     - cosmetic
+     - The table names its run. The coarser count is given as the earlier probe's figure and explained. The message names the layout, and an offset of 0 is taken.
+     - ``test_command_views_without_cdl``, ``test_track_offset_of_zero_taken``. Not changed: a misspelt group in ``[views] ports`` (``input``) reads as a pin name and gives a ``port order`` finding, not exit 2.
+   * - 10
+     - Twenty unit tests failed after the messages were reworded, and two strict listed misses would have turned into failures.
+     - blocks sign-off
+     - The tests follow the new wording, and the listed misses were mended in the product (row 11), so their marks were removed.
+     - ``make test`` in every CI run.
+   * - 11
+     - The ``--between`` and ``--cdl`` refusals named no file, one message said "read" for one check, and another doubled "label".
+     - cosmetic
+     - Each refusal names the layout or the CDL files, and the messages were mended.
+     - ``test_command_pins_between_names_the_file``, ``test_command_views_between_names_the_file``, ``test_command_cdl_without_views_names_the_file``.
+
+The reviewer also found sound: the tracks, cut widths and enclosures against the
+kit's technology LEF, the 23 offsets, mirrored placements worked by hand, the
+array offsets of ``tile12`` (0.100 um for the latch at 1.020 um, 0.240 um for
+``mux2_tg`` at 7.140 um), the guide's hand counts, a pin moved onto another
+net's metal, a POLYGON pin, a consistent ORIGIN and FOREIGN shift, and the
+bad inputs of the issue, each with one line. Not checked by the reviewer: the
+signoff faults, OpenROAD's own access points, wide-metal spacing and minimum
+area of the landing pad, and kit cells beyond five.
+
 Pending keys
 ------------
 
@@ -755,3 +838,6 @@ refers to.
    * - ``plan:review:qn_sense``
      - OpenSTA's sense of the latch's D to Q_N arc
      - characterisation review 5
+   * - ``plan:layout:cfg_latch_1``, ``plan:layout:mux2_tg``
+     - the dense redraw, with an access point for every pin at every offset
+     - 20, pins and views review 5

@@ -106,6 +106,11 @@ def cell_views(design, names, lef, cdl_paths, technology):
         files = ", ".join(str(file) for file in lef.files)
         raise InputError(f"{path}: no LEF MACRO {design.top} in {files}, and the views check "
                          f"reads the cell's LEF")
+    if "views" in names and macro.site is None:
+        raise InputError(f"{macro.where}: MACRO {design.top} has no SITE, and the views check reads a "
+                         f"row cell alone (leave views out of --checks for an array)")
+    if "views" in names and not cdl_paths:
+        raise InputError(f"{path}: the views check reads the .subckt of {design.top} (--cdl)")
     subckt = cdl.read_subckt(cdl_paths, design.top) if "views" in names else None
     return macro, subckt
 
@@ -128,7 +133,7 @@ def run_checks(design, nets, names, lef=None, joined=None, seconds=None, extra=N
         elif name == "pins":
             macro = extra.get("macro")
             if macro is not None and macro.site is not None:
-                found, extra["pins"], extra["tracks"] = pins.alone(macro, nets, design.tech)
+                found, extra["pins"], extra["tracks"] = pins.alone(macro, nets, design.tech, lef.sites)
             else:
                 found, extra["pins"] = pins.in_array(design, lef, design.tech)
             findings += found

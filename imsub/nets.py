@@ -11,7 +11,7 @@ SECTIONS = {
     "supplies": ("power", "grounds"),
     "wells": ("nwell", "substrate", "cut"),
     "placement": ("site",),
-    "views": ("site", "ports", "body"),
+    "views": ("site", "class", "ports", "body"),
 }
 
 # Words of [views] ports that stand for a group of signal pins, in LEF order
@@ -43,6 +43,7 @@ class Nets:
 class Template:
     """What the views check holds a cell's LEF and CDL to."""
     site: str
+    macro_class: str
     ports: tuple
     body: tuple
 
@@ -151,6 +152,9 @@ def read_template(path, views):
     site = views.get("site")
     if not is_net(site):
         raise InputError(f"{path}: [views] site must be a site name")
+    macro_class = views.get("class")
+    if not is_net(macro_class):
+        raise InputError(f"{path}: [views] class must be one LEF macro class, such as CORE")
     ports = views.get("ports")
     if not isinstance(ports, list) or not ports or not all(is_net(port) for port in ports):
         raise InputError(f"{path}: [views] ports must be a non-empty list of pin names and groups "
@@ -165,4 +169,4 @@ def read_template(path, views):
     missing = [name for name in body if name not in ports]
     if missing:
         raise InputError(f"{path}: [views] body pin {missing[0]} is not in ports")
-    return Template(site, tuple(ports), tuple(body))
+    return Template(site, macro_class, tuple(ports), tuple(body))

@@ -7,7 +7,7 @@ import klayout.db as db
 
 from imsub.checks import Finding
 from imsub.errors import InputError
-from imsub.placement import orientation
+from imsub.placement import is_wiring, orientation
 
 SUPPLY_USES = ("POWER", "GROUND")
 # placements the pins check reads: (mirror x, mirror y) of the cell in its row
@@ -239,13 +239,23 @@ def describe(missing, offsets):
     return "; ".join(parts)
 
 
-def alone(macro, nets, tech):
+def site_width(macro, nets, sites):
+    """The width of a macro's SITE, as a LEF file given defines it and the nets file agrees."""
+    site = (sites or {}).get(macro.site)
+    if site is None:
+        raise InputError(f"{macro.where}: MACRO {macro.name} names SITE {macro.site}, which no LEF file "
+                         f"given defines, and the pins check takes its offsets from it (--lef)")
+    if nets.site is not None and nets.site != (site.width, site.height):
+        raise InputError(f"{nets.path}: [placement] site {um(nets.site[0])} by {um(nets.site[1])} um, "
+                         f"and SITE {site.name} of the LEF is {um(site.width)} by {um(site.height)} um")
+    return site.width
+
+
+def alone(macro, nets, tech, sites):
     """Pins of one cell tried at every offset of its site and in every flip it allows."""
-    if nets.site is None:
-        raise InputError(f"{nets.path}: no [placement] site, which the pins check needs for the offsets")
     grid = Grid(tech)
     abstract = Abstract.of(macro)
-    offsets = grid.offsets(nets.site[0])
+    offsets = grid.offsets(site_width(macro, nets, sites))
     access = Access(abstract, grid)
     findings, results = [], []
     for name in abstract.pins:
@@ -267,9 +277,17 @@ def in_array(design, lef, tech):
     """Pins of every placed cell that has a LEF macro with a SITE, at its own offset."""
     grid = Grid(tech)
     findings, results, seen = [], [], {}
+    macros = lef.macros if lef is not None else {}
+    untried = sorted({instance.unit for instance in design.instances
+                      if (instance.unit not in macros or macros[instance.unit].site is None)
+                      and not is_wiring(design.units[instance.unit], tech)})
+    if untried:
+        raise InputError(f"{design.path}: {', '.join(untried)} placed in {design.top} "
+                         f"ha{'ve' if len(untried) > 1 else 's'} no LEF macro with a SITE, so the pins "
+                         f"check cannot try {'their' if len(untried) > 1 else 'its'} pins (--lef)")
     for instance in design.instances:
-        macro = lef.macros.get(instance.unit) if lef is not None else None
-        if macro is None or macro.site is None:
+        macro = macros.get(instance.unit)
+        if macro is None:
             continue
         if instance.unit not in seen:
             seen[instance.unit] = Access(Abstract.of(macro), grid)

@@ -62,6 +62,7 @@ class Tech:
     spacing: dict = field(default_factory=dict)
     tracks: dict = field(default_factory=dict)
     vias: dict = field(default_factory=dict)
+    outline: tuple = ()
 
     def gds(self, name):
         return self.layers[name]
@@ -118,7 +119,7 @@ def read_tracks(table, path, conductors):
         if entry["direction"] not in ("vertical", "horizontal"):
             raise InputError(f"{where}: direction must be vertical or horizontal")
         tracks[layer] = Track(layer, entry["direction"] == "vertical",
-                              *(um_to_nm(entry[key], f"{where}.{key}")
+                              *(length_nm(entry[key], f"{where}.{key}", zero=key == "offset")
                                 for key in ("pitch", "offset", "width", "spacing")))
     return tracks
 
@@ -166,6 +167,7 @@ def load(name="sky130", folder=TECH_DIR):
         grid = um_to_nm(table["manufacturing_grid"], f"{path}: manufacturing_grid")
         tracks = read_tracks(table, path, {c["name"] for c in table["conductor"]})
         vias = read_vias(table, path, tracks)
+        outline = tuple(tuple(pair) for pair in table["outline"])
         properties = expand(table["layer_properties"], path)
     except (KeyError, TypeError) as error:
         raise InputError(f"{path}: missing or malformed entry {error}") from None
@@ -176,6 +178,10 @@ def load(name="sky130", folder=TECH_DIR):
         if kit.get(layer) != number:
             raise InputError(f"{path}: layer {layer} is {number[0]}/{number[1]}, and the kit's "
                              f"{properties.name} says {kit.get(layer, 'nothing')}")
+
+    for pair in outline:
+        if len(pair) != 2 or pair not in numbers:
+            raise InputError(f"{path}: outline layer {pair} is not a layer of the kit's {properties.name}")
 
     # check the stack names
     names = {c.name for c in conductors}
@@ -193,7 +199,7 @@ def load(name="sky130", folder=TECH_DIR):
     reach_nm = {key: um_to_nm(reach[key], f"{path}: reach.{key}")
                 for key in ("distance", "contact", "ptap_step", "ntap_step")}
     tech = Tech(table.get("name", name), layers, conductors, cuts, numbers, grid,
-                reach_nm, str(path), spacing=spacing, tracks=tracks, vias=vias)
+                reach_nm, str(path), spacing=spacing, tracks=tracks, vias=vias, outline=outline)
     for conductor in conductors:
         for layer in conductor.labels:
             tech.label_layers.setdefault(layers[layer], conductor.name)

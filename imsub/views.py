@@ -45,7 +45,7 @@ def flat_labels(design):
 def flat_unit(design, tech):
     """The top cell flattened into one unit."""
     regions = {}
-    for pair in set(tech.layers.values()):
+    for pair in set(tech.layers.values()) | set(tech.outline):
         region = design.flat(pair)
         if not region.is_empty():
             regions[pair] = region
@@ -97,6 +97,7 @@ class Views:
         self.shift = lef_to_gds(macro)
         self.findings = []
         self.pwell_labels = {}
+        self.outline = None
         conductors = {conductor.name for conductor in tech.conductors} - {"active"}
         cuts = {cut.name for cut in tech.cuts}
         for _, shapes in self.lef_shapes():
@@ -132,33 +133,47 @@ class Views:
 
     # LEF SIZE and ORIGIN against the prBoundary
     def size(self):
-        region = self.drawn("prBoundary.boundary")
+        pair, region = self.tech.outline[0], db.Region()
+        for pair in self.tech.outline:
+            region = self.unit.regions.get(pair, db.Region()).merged()
+            if not region.is_empty():
+                break
+        name = "prBoundary" if pair == self.tech.gds("prBoundary.boundary") else f"outline {pair[0]}/{pair[1]}"
         width, height = self.macro.size
         left, bottom = -self.macro.origin[0] + self.shift[0], -self.macro.origin[1] + self.shift[1]
         expected = db.Box(left, bottom, left + width, bottom + height)
         if region.count() != 1 or not next(region.each()).is_box():
-            drawn = "no prBoundary" if region.is_empty() else \
-                f"a prBoundary of {region.count()} polygon{'' if region.count() == 1 else 's'} and not one box"
+            drawn = "no prBoundary or outline" if region.is_empty() else \
+                f"a {name} of {region.count()} polygon{'' if region.count() == 1 else 's'} and not one box"
             self.add("size", f"{drawn}, so LEF SIZE {um(width)} BY {um(height)} has no boundary to match")
             return
         drawn = next(region.each()).bbox()
+        self.outline = drawn
         if drawn != expected:
             self.add("size", f"LEF SIZE {um(width)} BY {um(height)} with ORIGIN "
                              f"{um(self.macro.origin[0])} {um(self.macro.origin[1])} gives "
-                             f"{box_text(expected)}, and the prBoundary is {box_text(drawn)}", drawn)
+                             f"{box_text(expected)}, and the {name} is {box_text(drawn)}", drawn)
 
     # SITE against the template, CLASS against what the cell holds
     def site_and_class(self):
         if self.macro.site != self.template.site:
             self.add("site", f"LEF SITE {self.macro.site or 'none'}, and the template's site is "
                              f"{self.template.site}")
-        devices = bool(self.graph.gates)
-        taps = bool(self.graph.taps)
-        expected = "CORE" if devices else ("CORE WELLTAP" if taps else "CORE SPACER")
-        held = "devices" if devices else ("taps and no devices" if taps else "no devices and no taps")
-        if (self.macro.macro_class or "none") != expected:
-            self.add("class", f"LEF CLASS {self.macro.macro_class or 'none'}, and a cell with {held} "
-                              f"is CLASS {expected}")
+        declared = (self.macro.macro_class or "none").split()
+        wanted = self.template.macro_class
+        if declared[0] != wanted:
+            self.add("class", f"LEF CLASS {' '.join(declared)}, and the template's class is {wanted}")
+            return
+        subclass = declared[1] if len(declared) > 1 else None
+        if self.graph.gates:
+            if subclass == "WELLTAP":
+                self.add("class", f"LEF CLASS {' '.join(declared)}, and a cell with devices is no WELLTAP")
+        else:
+            expected = "WELLTAP" if self.graph.taps else "SPACER"
+            held = "taps and no devices" if self.graph.taps else "no devices and no taps"
+            if subclass != expected:
+                self.add("class", f"LEF CLASS {' '.join(declared)}, and a cell with {held} is "
+                                  f"CLASS {wanted} {expected}")
 
     # each PIN shape on drawn material of its own net
     def pins_on_metal(self):
@@ -167,6 +182,8 @@ class Views:
             if node is not None:
                 labelled.setdefault(label.text, set()).add(self.graph.component[node])
         for name, pin in self.macro.pins.items():
+            if not pin.shapes:
+                self.add("pin without shape", f"pin {name} has no PORT shape")
             for layer, points in pin.shapes:
                 shape = shape_region(points, self.shift)
                 box = shape.bbox()
@@ -218,6 +235,9 @@ class Views:
         if not over.is_empty():
             self.add("pin off metal", f"pin {name}: pwell shape {box_text(box)} has {area_text(over)} "
                                       f"over drawn nwell, within {box_text(over.bbox())}", over.bbox())
+        elif self.outline is not None and (shape & db.Region(self.outline)).is_empty():
+            self.add("pin off metal", f"pin {name}: pwell shape {box_text(box)} lies outside the cell's "
+                                      f"outline {box_text(self.outline)}", box)
         self.pwell_labels.setdefault(name, []).append(shape)
 
     # every labelled net has a PIN

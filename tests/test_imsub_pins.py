@@ -9,7 +9,7 @@ import pytest
 
 from imsub import cli, layout, pins, tech
 from imsub.errors import InputError
-from imsub.lef import read_lef
+from imsub.lef import Lef, read_lef
 from imsub.nets import read_nets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,8 +32,8 @@ def alone(technology, tmp_path, case):
     lef_path = cases.write_lef(case, tmp_path / f"{case.name}.lef")
     nets_path = tmp_path / "nets.toml"
     nets_path.write_text(cases.nets(case.site_width))
-    macro = read_lef(lef_path).macros[case.name]
-    found, results, tracks = pins.alone(macro, read_nets(nets_path), technology)
+    lef = read_lef(lef_path)
+    found, results, tracks = pins.alone(lef.macros[case.name], read_nets(nets_path), technology, lef.sites)
     for finding in found:
         print(finding.line())
     print(tracks.line())
@@ -268,8 +268,16 @@ def test_array_turned_cell_refused(technology, tmp_path):
 def test_array_without_site_refused(technology, tmp_path):
     case = offset_case()
     case.site = None
-    with pytest.raises(InputError, match="no placed cell of array has a LEF macro with a SITE"):
+    with pytest.raises(InputError, match="array.gds: case placed in array has no LEF macro with a SITE"):
         array(technology, tmp_path, case, [(0, 0, "N")])
+
+
+def test_array_cell_without_lef_refused(technology, tmp_path):
+    # Without its macro the placed cell would go untried, so the check refuses to run.
+    path = cases.write_array(offset_case(), [(0, 0, "N"), (340, 0, "N")], tmp_path / "array.gds")
+    design = layout.read(path, technology)
+    with pytest.raises(InputError, match=r"array.gds: case placed in array has no LEF macro with a SITE"):
+        pins.in_array(design, Lef(), technology)
 
 
 # pins that cannot be reached at all, and checks that cannot run
@@ -282,12 +290,32 @@ def test_pin_without_shapes(technology, tmp_path):
         f"case pin C (no layer) has no access point at 1 of 1 offsets in {EVERY_FLIP} (all)"]
 
 
-def test_no_placement_site_refused(technology, tmp_path):
+def test_offsets_from_the_lef_site_without_a_placement_site(technology, tmp_path):
     nets_path = tmp_path / "nets.toml"
     nets_path.write_text(cases.nets(placement=False))
-    macro = read_lef(cases.write_lef(cases.basic(), tmp_path / "case.lef")).macros["case"]
-    with pytest.raises(InputError, match=r"nets.toml: no \[placement\] site"):
-        pins.alone(macro, read_nets(nets_path), technology)
+    lef = read_lef(cases.write_lef(cases.basic(), tmp_path / "case.lef"))
+    found, _, tracks = pins.alone(lef.macros["case"], read_nets(nets_path), technology, lef.sites)
+    assert found == [] and len(tracks.met2) == 1
+
+
+def test_site_that_no_lef_defines_refused(technology, tmp_path):
+    nets_path = tmp_path / "nets.toml"
+    nets_path.write_text(cases.nets())
+    lef_path = cases.write_lef(cases.basic(), tmp_path / "case.lef")
+    lef = read_lef(lef_path)
+    with pytest.raises(InputError, match=rf"{lef_path}:\d+: MACRO case names SITE slice, which no LEF"):
+        pins.alone(lef.macros["case"], read_nets(nets_path), technology, {})
+
+
+@pytest.mark.parametrize("nets_width", [340, 465])
+def test_placement_site_unlike_the_lef_site_refused(technology, tmp_path, nets_width):
+    # The case's SITE is 0.46 um wide; a nets file saying otherwise would change the offsets.
+    nets_path = tmp_path / "nets.toml"
+    nets_path.write_text(cases.nets(nets_width))
+    lef = read_lef(cases.write_lef(cases.basic(), tmp_path / "case.lef"))
+    with pytest.raises(InputError, match=r"nets.toml: \[placement\] site .* and SITE slice of the LEF "
+                                         r"is 0.460 by 2.720 um"):
+        pins.alone(lef.macros["case"], read_nets(nets_path), technology, lef.sites)
 
 
 def test_no_met2_track_refused(technology):
@@ -321,11 +349,11 @@ def test_command_pins(tmp_path, capsys):
     assert "imsub: tracks: case: met1 tracks free 3 of 8" in out
 
 
-def test_command_no_placement_site(tmp_path, capsys):
-    gds, lef_path, nets_path = written(tmp_path, cases.basic(), cases.nets(placement=False))
+def test_command_placement_site_unlike_the_lef(tmp_path, capsys):
+    gds, lef_path, nets_path = written(tmp_path, cases.basic(), cases.nets(340))
     assert run("check", gds, "--nets", nets_path, "--lef", lef_path, "--checks", "pins") == 2
     err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and f"{nets_path}: no [placement] site" in err[0]
+    assert len(err) == 1 and f"{nets_path}: [placement] site 0.340 by 2.720 um" in err[0]
 
 
 def between(tmp_path, capsys):
@@ -350,8 +378,9 @@ def test_command_pins_between_names_the_file(tmp_path, capsys):
 # committed and kit views
 
 def test_committed_latch_lef():
-    macro = read_lef(ROOT / "lef" / "cfg_latch_1.lef").macros["cfg_latch_1"]
-    found, results, tracks = pins.alone(macro, read_nets(SLICE_NETS), tech.load())
+    lef = read_lef(ROOT / "lef" / "cfg_latch_1.lef", ROOT / "lef" / "slice_site.lef")
+    found, results, tracks = pins.alone(lef.macros["cfg_latch_1"], read_nets(SLICE_NETS), tech.load(),
+                                        lef.sites)
     for finding in found:
         print(finding.line())
     print(tracks.line())
@@ -367,9 +396,10 @@ def test_committed_latch_lef():
 
 def test_kit_latch_tracks():
     # Both rails block a met1 track each, and the two met1 OBS wires one more each.
-    macro = read_lef(KIT / "lef" / "sky130_fd_sc_hd.lef").macros["sky130_fd_sc_hd__dlxtp_1"]
+    lef = read_lef(KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef", KIT / "lef" / "sky130_fd_sc_hd.lef")
+    macro = lef.macros["sky130_fd_sc_hd__dlxtp_1"]
     nets = read_nets(ROOT / "imsub" / "tech" / "sky130_fd_sc_hd.nets.toml")
-    found, _, tracks = pins.alone(macro, nets, tech.load())
+    found, _, tracks = pins.alone(macro, nets, tech.load(), lef.sites)
     print(tracks.line())
     assert found == []
     assert (tracks.met1_free, tracks.met1_total) == (4, 8)

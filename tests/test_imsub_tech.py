@@ -168,3 +168,26 @@ def test_missing_via_key_refused(tmp_path):
     (tmp_path / "sky130.toml").write_text(text.replace('above = "met1"\n', ""))
     with pytest.raises(InputError, match="missing or malformed entry 'above'"):
         tech.load("sky130", tmp_path)
+
+
+def test_track_offset_of_zero_taken(tmp_path):
+    # LEF allows a track to start on the origin.
+    text = (tech.TECH_DIR / "sky130.toml").read_text()
+    (tmp_path / "sky130.toml").write_text(text.replace("offset = 0.34", "offset = 0"))
+    assert tech.load("sky130", tmp_path).tracks["met3"].offset == 0
+
+
+@pytest.mark.parametrize("new, says", [("outline = [[235, 4], [236, 1]]", r"outline layer \(236, 1\)"),
+                                       ("outline = [[235, 4], [236]]", r"outline layer \(236,\)"),
+                                       ("outline = [235, 4]", "missing or malformed entry")])
+def test_bad_outline_refused(tmp_path, new, says):
+    text = (tech.TECH_DIR / "sky130.toml").read_text()
+    old = "outline = [[235, 4], [236, 0]]"
+    assert text.count(old) == 1
+    (tmp_path / "sky130.toml").write_text(text.replace(old, new))
+    with pytest.raises(InputError, match=says):
+        tech.load("sky130", tmp_path)
+
+
+def test_outline_layers_are_the_kit_boundaries():
+    assert tech.load().outline == ((235, 4), (236, 0))

@@ -79,7 +79,19 @@ def test_no_boundary(technology, tmp_path):
     case = cases.basic()
     case.boundary = False
     assert messages(check(technology, tmp_path, case)) == [
-        "case: no prBoundary, so LEF SIZE 1.840 BY 2.720 has no boundary to match"]
+        "case: no prBoundary or outline, so LEF SIZE 1.840 BY 2.720 has no boundary to match"]
+
+
+@pytest.mark.parametrize("right, found_kinds", [(1840, []), (1835, ["size"])])
+def test_kit_outline_layer_read_without_a_prboundary(technology, tmp_path, right, found_kinds):
+    # The kit's own cells draw their outline on 236/0; 5 nm short of the LEF SIZE is found.
+    case = cases.basic()
+    case.boundary = False
+    case.shapes.append(((236, 0), (0, 0, right, cases.HEIGHT)))
+    found = check(technology, tmp_path, case)
+    assert [finding.kind for finding in found] == found_kinds
+    if found:
+        assert found[0].message.endswith("and the outline 236/0 is (0.000, 0.000)-(1.835, 2.720)")
 
 
 @pytest.mark.parametrize("boxes, count", [([(0, 0, 900, 2720), (940, 0, 1840, 2720)], "2 polygons"),
@@ -107,7 +119,8 @@ def contents(kind):
     return case
 
 
-@pytest.mark.parametrize("kind, expected", [("devices", "CORE"), ("taps", "CORE WELLTAP"),
+@pytest.mark.parametrize("kind, expected", [("devices", "CORE"), ("devices", "CORE SPACER"),
+                                            ("devices", "CORE ANTENNACELL"), ("taps", "CORE WELLTAP"),
                                             ("neither", "CORE SPACER")])
 def test_class_that_fits(technology, tmp_path, kind, expected):
     case = contents(kind)
@@ -115,9 +128,22 @@ def test_class_that_fits(technology, tmp_path, kind, expected):
     assert check(technology, tmp_path, case) == []
 
 
+def test_class_unlike_the_template(technology, tmp_path):
+    case = contents("devices")
+    case.macro_class = "BLOCK"
+    assert messages(check(technology, tmp_path, case)) == [
+        "case: LEF CLASS BLOCK, and the template's class is CORE"]
+
+
+def test_welltap_with_devices(technology, tmp_path):
+    # A kit decap is CORE SPACER with devices, so only WELLTAP is refused to a cell with devices.
+    case = contents("devices")
+    case.macro_class = "CORE WELLTAP"
+    assert messages(check(technology, tmp_path, case)) == [
+        "case: LEF CLASS CORE WELLTAP, and a cell with devices is no WELLTAP"]
+
+
 @pytest.mark.parametrize("kind, declared, expected, held", [
-    ("devices", "CORE SPACER", "CORE", "devices"),
-    ("devices", "CORE WELLTAP", "CORE", "devices"),
     ("taps", "CORE", "CORE WELLTAP", "taps and no devices"),
     ("taps", "CORE SPACER", "CORE WELLTAP", "taps and no devices"),
     ("neither", "CORE", "CORE SPACER", "no devices and no taps"),
@@ -221,6 +247,29 @@ def test_pwell_pin_holds_its_label(technology, tmp_path, x, joined):
     else:
         assert messages(found) == ["case: pin VNB: its pwell shapes (0.000, 0.000)-(1.840, 1.305) hold "
                                    "no pwell.label VNB"]
+
+
+@pytest.mark.parametrize("name", ["VPB", "VNB"])
+def test_body_pin_without_shape(technology, tmp_path, name):
+    case = cases.basic()
+    case.pin(name).shapes = []
+    assert [(finding.kind, finding.message) for finding in check(technology, tmp_path, case)] == [
+        ("pin without shape", f"case: pin {name} has no PORT shape")]
+
+
+@pytest.mark.parametrize("left, found_kinds", [(-1000, ["pin off metal"]), (-995, [])])
+def test_pwell_pin_outside_the_outline(technology, tmp_path, left, found_kinds):
+    # A 1.0 um wide pwell shape left of the cell: wholly outside at x -1.000 to 0.000, and
+    # sharing 5 nm with the outline when moved 5 nm right. Its label moves with it.
+    case = cases.basic()
+    case.pin("VNB").shapes = [("pwell", (left, 0, left + 1000, 1305))]
+    case.labels = [entry for entry in case.labels if entry[1] != "VNB"]
+    case.labels.append((cases.PWELL_LABEL, "VNB", left + 500, 600))
+    found = check(technology, tmp_path, case)
+    assert [finding.kind for finding in found] == found_kinds
+    if found:
+        assert found[0].message == ("case: pin VNB: pwell shape (-1.000, 0.000)-(0.000, 1.305) lies "
+                                    "outside the cell's outline (0.000, 0.000)-(1.840, 2.720)")
 
 
 def test_pwell_label_of_another_net(technology, tmp_path):
@@ -388,23 +437,31 @@ def test_template_site_not_a_name(tmp_path, site):
 
 
 def test_template_ports_empty(tmp_path):
-    nets_error(tmp_path, '\n[views]\nsite = "slice"\nports = []\n', r"\[views\] ports must be a non-empty list")
+    nets_error(tmp_path, '\n[views]\nsite = "slice"\nclass = "CORE"\nports = []\n',
+               r"\[views\] ports must be a non-empty list")
+
+
+@pytest.mark.parametrize("line", ["", 'class = "CORE SPACER"\n', "class = 1\n"])
+def test_template_class_not_one_class(tmp_path, line):
+    nets_error(tmp_path, f'\n[views]\nsite = "slice"\n{line}ports = ["inputs"]\n',
+               r"\[views\] class must be one LEF macro class")
 
 
 def test_template_body_not_in_ports(tmp_path):
-    nets_error(tmp_path, '\n[views]\nsite = "slice"\nports = ["inputs", "VPB"]\nbody = ["VPB", "VNB"]\n',
+    nets_error(tmp_path, '\n[views]\nsite = "slice"\nclass = "CORE"\nports = ["inputs", "VPB"]\n'
+                         'body = ["VPB", "VNB"]\n',
                r"\[views\] body pin VNB is not in ports")
 
 
 @pytest.mark.parametrize("ports, body, key", [('["inputs", "VPB", "VPB"]', '["VPB"]', "ports"),
                                               ('["inputs", "VPB"]', '["VPB", "VPB"]', "body")])
 def test_template_name_twice(tmp_path, ports, body, key):
-    nets_error(tmp_path, f'\n[views]\nsite = "slice"\nports = {ports}\nbody = {body}\n',
+    nets_error(tmp_path, f'\n[views]\nsite = "slice"\nclass = "CORE"\nports = {ports}\nbody = {body}\n',
                rf"\[views\] {key} names VPB more than once")
 
 
 def test_template_body_not_a_list(tmp_path):
-    nets_error(tmp_path, '\n[views]\nsite = "slice"\nports = ["inputs", "VPB"]\nbody = "VPB"\n',
+    nets_error(tmp_path, '\n[views]\nsite = "slice"\nclass = "CORE"\nports = ["inputs", "VPB"]\nbody = "VPB"\n',
                r"\[views\] body must be a list of pin names")
 
 
@@ -501,7 +558,17 @@ def test_command_views_without_template(tmp_path, capsys):
 def test_command_views_without_cdl(tmp_path, capsys):
     gds, lef_path, _, nets_path = written(tmp_path, cases.basic())
     refused(capsys, "check", gds, "--nets", nets_path, "--lef", lef_path, "--checks", "views",
-            says="no CDL file given")
+            says=f"{gds}: the views check reads the .subckt of case (--cdl)")
+
+
+def test_command_views_of_an_array_refused(tmp_path, capsys):
+    # A macro with no SITE is no row cell, and its instances' labels would read as its own.
+    case = cases.basic()
+    case.site = None
+    case.macro_class = "BLOCK"
+    gds, lef_path, cdl_path, nets_path = written(tmp_path, case)
+    refused(capsys, "check", gds, "--nets", nets_path, "--lef", lef_path, "--cdl", cdl_path,
+            "--checks", "views", says=f"{lef_path}:")
 
 
 def test_command_unknown_lef_layer(tmp_path, capsys):
@@ -533,10 +600,10 @@ def test_kit_latch():
     technology = tech.load()
     design = layout.read(KIT / "gds" / "sky130_fd_sc_hd.gds", technology, KIT_CELL)
     macro = read_lef(KIT / "lef" / "sky130_fd_sc_hd.lef").macros[KIT_CELL]
+    # The kit's GDS has no prBoundary, and its outline on 236/0 matches the LEF SIZE.
     subckt = cdl.read_subckt([KIT / "cdl" / "sky130_fd_sc_hd.cdl"], KIT_CELL)
     nets = read_nets(ROOT / "imsub" / "tech" / "sky130_fd_sc_hd.nets.toml")
     found = views.views(design, nets, macro, subckt, technology)
     for finding in found:
         print(finding.line())
-    assert messages(found) == [f"{KIT_CELL}: no prBoundary, so LEF SIZE 5.520 BY 2.720 has no "
-                               f"boundary to match"]
+    assert found == []

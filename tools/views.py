@@ -17,7 +17,9 @@ KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_NETS = "imsub/tech/sky130_fd_sc_hd.nets.toml"
 ROW_KEY = "plan:layout:"
 ROW_COUNTS = re.compile(r"^\[([^\]]*)\]")
+ROW_PINS = re.compile(r"^pins: no access ((?:\S+ )+)(\d+)/(\d+)$")
 ROW_ITEM = re.compile(r"^(\w+): (.+) x(\d+)$")
+NO_ACCESS = ("pins", "no access")
 
 
 class ViewsError(Exception):
@@ -41,7 +43,8 @@ def kit_command(cell, out):
         raise ViewsError("PDK_ROOT is not set, so the kit's cells cannot be found")
     kit = Path(root) / KIT_LIBRARY
     return [IMSUB, "check", str(kit / "gds" / "sky130_fd_sc_hd.gds"), "--top", KIT_PREFIX + cell,
-            "--nets", KIT_NETS, "--lef", str(kit / "lef" / "sky130_fd_sc_hd.lef"),
+            "--nets", KIT_NETS, "--lef", str(kit / "techlef" / "sky130_fd_sc_hd__nom.tlef"),
+            "--lef", str(kit / "lef" / "sky130_fd_sc_hd.lef"),
             "--cdl", str(kit / "cdl" / "sky130_fd_sc_hd.cdl"), "--checks", "pins,views",
             "--json", str(out / f"{KIT_PREFIX}{cell}.json")]
 
@@ -73,12 +76,28 @@ def summary(cell, record):
     at_zero = blocked[0]
     spread = "" if least == most else f" ({least} to {most})"
     offsets = len(blocked)
-    without = sum(1 for pin in pins if any(pin["missing_um"].values()))
+    counts = Counter(f"{finding['check']}: {finding['kind']}" for finding in findings
+                     if (finding["check"], finding["kind"]) != NO_ACCESS)
+    without = 0
+    for pin in pins:
+        missed = sum(len(gaps) for gaps in pin["missing_um"].values())
+        if missed:
+            without += 1
+            counts[pin_key(pin["pin"], missed, offsets * len(pin["missing_um"]))] += 1
+    reported = sum(1 for finding in findings if (finding["check"], finding["kind"]) == NO_ACCESS)
+    if reported != without:
+        raise ViewsError(f"{cell}: {reported} no-access findings and {without} pins without access "
+                         f"in the record's pins")
     return {"cell": cell, "offsets": offsets, "pins": len(pins), "without": without,
             "met1": f"{tracks['met1_free']} of {tracks['met1_tracks']}",
             "met2": f"{at_zero['blocked']} of {at_zero['tracks']}{spread}",
             "views": sum(1 for finding in findings if finding["check"] == "views"),
-            "counts": Counter(f"{finding['check']}: {finding['kind']}" for finding in findings)}
+            "counts": counts}
+
+
+def pin_key(pin, missed, tried):
+    """The key of one pin without access: how many of its placements (offset and flip) miss."""
+    return f"pins: no access {pin} {missed}/{tried}"
 
 
 def table(rows):
@@ -110,13 +129,19 @@ def pending_rows(path):
         match = ROW_COUNTS.match(reason.strip())
         if not cell or not match:
             raise ViewsError(f"{path}:{number}: a {ROW_KEY} row must read '{ROW_KEY}CELL  "
-                             f"[CHECK: KIND xN, ...] reason'")
+                             f"[ITEM, ...] reason'")
         counts = Counter()
         for item in match.group(1).split(", "):
+            pins = ROW_PINS.match(item.strip())
             found = ROW_ITEM.match(item.strip())
-            if not found:
-                raise ViewsError(f"{path}:{number}: cannot read {item!r} as 'CHECK: KIND xN'")
-            counts[f"{found.group(1)}: {found.group(2)}"] += int(found.group(3))
+            if pins:
+                for pin in pins.group(1).split():
+                    counts[pin_key(pin, int(pins.group(2)), int(pins.group(3)))] += 1
+            elif found and (found.group(1), found.group(2)) != NO_ACCESS:
+                counts[f"{found.group(1)}: {found.group(2)}"] += int(found.group(3))
+            else:
+                raise ViewsError(f"{path}:{number}: cannot read {item!r} as 'pins: no access PIN ... "
+                                 f"MISSED/TRIED' or 'CHECK: KIND xN'")
         if cell in rows:
             raise ViewsError(f"{path}:{number}: a second row for {cell}")
         rows[cell] = counts
@@ -130,8 +155,8 @@ def unnamed(slices, rows):
         named = rows.get(cell, Counter())
         for kind in sorted(set(counts) | set(named)):
             if counts[kind] > named[kind]:
-                problems.append(f"{cell}: {counts[kind]} finding(s) {kind}, and the pending rows "
-                                f"name {named[kind]}")
+                problems.append(f"{cell}: {counts[kind]} finding(s) {kind}, and its pending row "
+                                f"names {named[kind]}")
             elif counts[kind] < named[kind]:
                 problems.append(f"{cell}: its pending row names {named[kind]} {kind}, and "
                                 f"{counts[kind]} are found; update or remove the row")

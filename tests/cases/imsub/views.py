@@ -238,6 +238,7 @@ def cdl(name, ports):
 TEMPLATE = '''
 [views]
 site = "slice"
+class = "CORE"
 ports = ["inputs", "outputs", "VGND", "VNB", "VPB", "VPWR"]
 body = ["VPB", "VNB"]
 '''

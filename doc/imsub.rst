@@ -7,19 +7,31 @@ partitions tapped to the wrong net, and metal that joins two grounds which
 should meet only through the substrate. It also reports slices placed off their
 site grid or in an orientation that their LEF forbids, and broken abutment:
 gaps, overlaps, rails and gcfg straps that do not line up, and well and implant
-edges that leave too little space across a slice edge. It is a Python package
-with one
-command, ``imsub``, and it reads GDS through gdstk (hierarchy, references and
-labels) and klayout.db (merged regions and booleans), and LEF through its own
-parser.
+edges that leave too little space across a slice edge. For a single cell it
+reports pins that the router cannot reach on the kit's routing grid, and LEF
+and CDL that have drifted from the drawing, body pins missing from the
+``.subckt`` line among them. It is a Python package with one command,
+``imsub``, and it reads GDS through gdstk (hierarchy, references and labels)
+and klayout.db (merged regions and booleans), and LEF and CDL through its own
+parsers.
 
-``make`` installs the package into ``.venv`` and runs it, with every check, on
-the acceptance array and on the routed block::
+``make`` installs the package into ``.venv`` and runs it, with the wells,
+grounds, grid and abutment checks, on the acceptance array and on the routed
+block::
 
     .venv/bin/imsub check build/gds/tile12.gds --nets cells/tile12/nets.toml \
-        --lef build/lef/tap_1.lef ... --lef build/lef/slice_site.lef
+        --lef build/lef/tap_1.lef ... --lef build/lef/slice_site.lef \
+        --checks wells,grounds,grid,abutment
     .venv/bin/imsub check build/block/column.gds --nets block/nets.toml \
-        --lef build/lef/tap_1.lef ... --lef build/lef/slice_site.lef
+        --lef build/lef/tap_1.lef ... --lef build/lef/slice_site.lef \
+        --checks wells,grounds,grid,abutment
+
+``make views`` runs the pins and views checks on every slice, one at a time,
+and on three of the kit's cells beside them (see `Pins and views in CI`_)::
+
+    .venv/bin/imsub check build/gds/cfg_latch_1.gds --nets cells/nets.toml \
+        --lef build/lef/cfg_latch_1.lef --lef build/lef/slice_site.lef \
+        --cdl cells/cfg_latch_1/cfg_latch_1.cdl --checks pins,views
 
 The Makefile installs the package in editable form (``pip install -e .``), so
 the command always runs the code in the tree. ``pip install .`` installs it
@@ -30,10 +42,10 @@ Commands
 
 .. code-block:: text
 
-   imsub check LAYOUT.gds [--top CELL] [--lef FILE ...] [--nets NETS.toml]
-                          [--between TAP] [--checks wells,grounds,grid,abutment]
-                          [--tech sky130]
-                          [--json OUT]
+   imsub check LAYOUT.gds [--top CELL] [--lef FILE ...] [--cdl FILE ...]
+                          [--nets NETS.toml] [--between TAP]
+                          [--checks wells,grounds,grid,abutment,pins,views]
+                          [--tech sky130] [--json OUT]
    imsub kit [--cells PATTERN] [--json OUT]
 
 .. list-table::
@@ -49,19 +61,25 @@ Commands
        macros' SYMMETRY the orientations that the grid check allows, and its
        SIZE the width of a cell that has no prBoundary (235/4), for
        ``--between``. Every macro of the files must be a cell that the layout
-       places.
+       places (grid and abutment) or holds (pins and views). The pins and
+       views checks read the checked cell's macro.
+   * - ``--cdl FILE``
+     - CDL to read, repeated for more files, for the views check, which
+       compares the cell's ``.subckt`` line with its LEF. Exactly one of the
+       files must hold the cell's ``.subckt``.
    * - ``--nets NETS.toml``
-     - The design's nets, and the site under ``[placement]``. No check runs
-       without it.
+     - The design's nets, the site under ``[placement]`` and the template under
+       ``[views]``. No check runs without it.
    * - ``--between TAP``
      - Places the cell between two tap cells first, as signoff's DRC places a
        row cell. ``TAP`` is a GDS file holding one top cell, or a cell of the
        layout's own file. The cell's labels are lifted into the new top cell.
    * - ``--checks``
-     - The checks to run, comma-separated, in the order given. This release
-       has ``wells``, ``grounds``, ``grid`` and ``abutment``, and runs all four
-       by default. ``pins`` and ``views`` are refused with exit status 2 until
-       they are built. ``imsub kit`` runs wells and grounds only.
+     - The checks to run, comma-separated, in the order given: ``wells``,
+       ``grounds``, ``grid``, ``abutment``, ``pins`` and ``views``, all six by
+       default. The build and the fault runs name the first four, because the
+       pins and views findings of today's slices are open items (see
+       `Pins and views in CI`_). ``imsub kit`` runs wells and grounds only.
    * - ``--tech``
      - The technology table, ``imsub/tech/NAME.toml``. Only ``sky130`` exists.
    * - ``--json OUT``
@@ -117,10 +135,21 @@ line where there is one. These inputs give it:
   where the layout says ``gcfg``), and a layout with a substrate-cut marker
   whose nets file declares no ``cut`` net;
 * an unknown technology (``--tech nokit``), or ``PDK_ROOT`` unset;
-* an unknown check, or one not built yet;
+* an unknown check, or one named twice;
 * for the grid and abutment checks, a placed cell with devices and no single
   prBoundary box, no site in the nets file or the LEF, a LEF SITE unlike the
   nets file's, and a LEF macro that the layout does not place;
+* for the pins and views checks, no ``--lef``, no macro for the checked cell
+  (views), a LEF macro whose cell the GDS file does not hold, a LEF shape on a
+  layer that Imsub does not know, and ``--between``;
+* for the pins check, a SITE that no LEF file given defines, a nets file site
+  unlike it, a placed cell of an array with no macro with a SITE, and a
+  placement turned by 90 or 270 degrees;
+* for the views check, a macro with no SITE (an array), a nets file with no
+  ``[views]``, no ``--cdl``, a CDL
+  that holds no ``.subckt`` for the cell or holds it twice, a ``.subckt`` with
+  no ``.ends``, an ``.ends`` that closes another cell, a port listed twice,
+  and ``--cdl`` given while ``--checks`` leaves out views;
 * any crash of Imsub itself, which prints its traceback.
 
 Nets file
@@ -143,12 +172,26 @@ the one for ``tile12`` and the arrays of ``gen/tile.py``.
    [placement]
    site = [0.34, 2.72]
 
+   [views]
+   site = "slice"
+   class = "CORE"
+   ports = ["inputs", "outputs", "VGND", "VNB", "VPB", "VPWR", "gcfg"]
+   body = ["VPB", "VNB"]
+
 ``[supplies]`` lists the power and ground nets, and no net may be named twice.
 ``[wells]`` gives the declared net of every nwell, which must be a power net,
 of the substrate, and of the substrate under the marker, both of which must be
 grounds. ``cut`` may be left out when the design has no marker, and must
 differ from ``substrate``. ``[placement] site`` is in um, on the 5 nm grid, and
-gives the grid check its site. Any other section or key is an error.
+gives the grid check its site, and the pins check holds the LEF SITE to it.
+``[views]`` is the template that the views check holds a cell to: the LEF SITE
+it must name, the first word of its LEF CLASS, the port order of its
+``.subckt`` line, and the body pins that a cell with devices must have. In ``ports``, ``inputs``, ``outputs`` and ``inouts``
+stand for the LEF's signal pins of that direction in the LEF's own order, and
+any other word is one pin. ``cells/nets.toml`` holds the slices' template, and
+``imsub/tech/sky130_fd_sc_hd.nets.toml`` the kit's (site ``unithd``, 0.46 by
+2.72 um, and the order of the kit's CDL: inputs, VGND, VNB, VPB, VPWR, then
+outputs). Any other section or key is an error.
 
 Every net of the file must label a shape. A label in the top cell names the
 shape under it, whatever its text. A label inside a placed cell names its shape
@@ -322,11 +365,157 @@ around it still break the rule at that place, because a third instance can
 fill the space. Each arrangement of two cells is judged once, so a regular
 array costs about one lookup an instance.
 
+Pins
+~~~~
+
+The pins check looks for access points on the kit's routing grid, as its
+technology LEF (``sky130_fd_sc_hd__nom.tlef``) defines it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 16 16 32
+
+   * - Layer
+     - Direction
+     - Pitch (um)
+     - Offset (um)
+     - Via up, cut (um), enclosure below and above (um)
+   * - li1
+     - vertical
+     - 0.46
+     - 0.23
+     - mcon 0.17, 0 and 0, 0.03 and 0.06
+   * - met1
+     - horizontal
+     - 0.34
+     - 0.17
+     - via 0.15, 0.055 and 0.085, 0.055 and 0.085
+   * - met2
+     - vertical
+     - 0.46
+     - 0.23
+     - via2 0.2, 0.04 and 0.085, 0.065 and 0.065
+   * - met3
+     - horizontal
+     - 0.68
+     - 0.34
+     -
+
+An access point of a signal pin is a place on a vertical track and on a
+horizontal track where the via up from one of the pin's layers fits inside the
+pin's own shapes on that layer with the lower enclosure, and where the landing
+pad (the cut with the upper enclosure) keeps the upper layer's spacing (met1
+and met2 0.14 um, met3 0.3 um, euclidean) from the macro's OBS and from the
+other pins' shapes on that layer. Each enclosure pair may be taken either way
+round. A pin of li1 is reached with an mcon at a crossing of an li1 track and a
+met1 track, and a pin of met1 with a via at a crossing of a met2 track and a
+met1 track. Supply pins are not tried. The check reads the LEF, because a
+router sees only the LEF, and the views check holds the LEF to the drawing.
+
+A cell placed with its lower left corner at x0 sees the vertical tracks at
+0.23 + 0.46 k - x0 um in its own frame, so only x0 modulo 0.46 um matters,
+and that remainder is the placement's offset. A kit cell sits on the kit's
+0.46 um site, so it has the one offset 0, and its pins are drawn for it. A
+slice sits on the 0.34 um slice site, and the multiples of 0.34 um fall on 23
+offsets against the 0.46 um pitch (0, 0.02, ... 0.44 um, since the two have
+0.02 um in common), so a slice must keep an access point at each of them. The
+check tries a cell alone (a top cell whose macro has a SITE) at every offset
+of that SITE's width, in every flip that its SYMMETRY allows (N, FS with X, FN
+with Y, S with both). The SITE must be defined in a LEF file given with
+``--lef`` (``slice_site.lef`` for the slices, the kit's technology LEF for the
+kit's cells), and a nets file that states a ``[placement]`` site must agree
+with it, so a slice is never tried at the kit's one offset by mistake. The
+offsets assume that the row starts a whole number of 0.02 um steps from the
+tracks' origin, as every row of the routed block does (its margin is 2.72 um).
+A row started 5 nm off would meet another 23 offsets, which the check does not
+try. The rows lie on multiples of 2.72 um, eight met1
+pitches, and the met1 tracks sit half a pitch from the rails, so FS sees the
+same met1 tracks as N. In an array (a top cell without a SITE), every placed
+instance is tried at its own offset and flip, read from the lower left corner
+of its placed box. Every placed cell other than a wiring cell must have a macro
+with a SITE in the LEF files given, or the check gives exit 2 rather than leave
+a cell untried. A placement turned by 90 or 270 degrees gives exit 2 too. LEF
+coordinates are the GDS cell's plus the macro's FOREIGN offset, and the box's
+lower left corner is at minus ORIGIN, in both checks.
+
+For a cell alone, the check also prints how many met1 tracks cross the cell
+free of its metal (a 0.14 um wire on the track keeps 0.14 um from every met1
+shape of the macro, rails included), and how many met2 tracks its met2 blocks
+at each offset, in the same sense. These counts are a report and are no
+finding. Checked by hand on two cells: the kit's ``dlxtp_1`` has two met1 OBS
+wires (y 1.415 to 1.645 and 1.755 to 1.985 um) across the tracks at 1.53 and
+1.87 um, and the rails (to 0.24 and from 2.48 um) cover the tracks at 0.17 and
+2.55 um, so the tracks at 0.51, 0.85, 1.19 and 2.21 um (the last two 0.225 um
+from the OBS) are free, 4 of 8, which is what the check prints. The latch's
+met2 wire runs from x 0.10 to 4.71 um, so at offset 0 it blocks the 11 tracks
+from 0.23 to 4.83 um and leaves the one at 5.29 um, 11 of 12 as printed.
+
+Views
+~~~~~
+
+The views check compares one cell's LEF macro and its CDL ``.subckt`` line with
+the cell's GDS, flattened, and reports:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Kind
+     - Found when
+   * - ``size``
+     - the LEF SIZE and ORIGIN (with the FOREIGN offset) do not give the
+       cell's outline, which is the one prBoundary box (235/4) or, where there
+       is none, the one box on 236/0, where the kit's own cells draw theirs
+   * - ``site``
+     - the macro's SITE is not the template's
+   * - ``class``
+     - the macro's CLASS is not the template's class (``CORE``), a cell with
+       taps and no devices is not ``WELLTAP``, a cell with neither is not
+       ``SPACER``, or a cell with devices is ``WELLTAP``. A cell with devices
+       may carry any other subclass, as the kit's decaps (``SPACER``) and
+       diodes (``ANTENNACELL``) do
+   * - ``pin without shape``
+     - a PIN has no PORT shape
+   * - ``pin off metal``
+     - part of a PIN shape lies outside the drawn layer (li1 to met5, or
+       nwell), or a pwell PIN shape lies over drawn nwell or wholly outside
+       the cell's outline
+   * - ``pin on other net``
+     - a PIN shape lies on drawn metal that a label of another net names
+   * - ``pin not joined``
+     - a PIN shape lies on drawn metal that no label of its own net names,
+       through any cut, or a pwell PIN holds no pwell label of its net
+   * - ``no pin``
+     - a net is labelled (on a conductor's label, pin or drawing layer, or on
+       the nwell or pwell label layer) and the LEF has no PIN of that name
+   * - ``uncovered metal``
+     - drawn li1 to met5 lies under no PIN and no OBS shape of its layer
+   * - ``ports``
+     - the ``.subckt`` line lacks a LEF pin or has a port that the LEF lacks,
+       VPB and VNB included
+   * - ``body``
+     - a cell with devices has a template body pin neither in its LEF nor on
+       its ``.subckt`` line
+   * - ``port order``
+     - the ``.subckt`` line's ports, taken in the LEF's pins, are not in the
+       template's order
+
+VNB is a LEF pin on the pwell layer, and the slice draws only its label there
+(64/59), because the substrate has no drawn layer. The views check therefore
+holds a pwell PIN to what can be drawn: its shapes must keep off drawn nwell
+and share area with the cell's outline, and one of them must hold (inside or
+on its edge) the pwell label that names its net. A PIN on nwell (VPB) must lie on drawn nwell that its nwell label
+(64/5) names. LEF shapes on cut layers are read and not judged, and neither
+are the ANTENNA figures, DIRECTION and USE. The views check reads a row cell
+(a macro with a SITE) alone, and refuses an array with exit 2, because the
+labels of the placed cells would read as the array's own nets.
+
 Findings
 --------
 
 Each finding is one line, ``CHECK: KIND: MESSAGE``, followed by a summary line.
-These are from ``tile12``, its damaged copies, the unit cases and the kit's cells.
+These are from ``tile12``, its damaged copies, the unit cases (the cell ``case``),
+the slices and the kit's cells.
 
 .. code-block:: text
 
@@ -347,6 +536,18 @@ These are from ``tile12``, its damaged copies, the unit cases and the kit's cell
    abutment: rails: the met1 of narrow at (0.000, 0.000) (y 0.000 to 0.240, 2.480 to 2.720) and wide at (0.680, 0.000) (y 0.000 to 0.230, 2.480 to 2.720) do not line up across x 0.680 um
    abutment: gcfg strap: the gcfg straps of lower at (0.000, 0.000) (x 0.370 to 0.650) and upper MX at (0.000, 5.440) (x 0.710 to 0.990) do not line up
    abutment: notch: nwell of narrow at (0.000, 0.000) and wide at (0.680, 0.000) leaves 1.265 um at (0.680, 1.360)-(1.945, 2.910), under nwell.2a's 1.27 um
+   pins: no access: cfg_latch_1 pin D (li1) has no access point at 23 of 23 offsets in N and FS (all)
+   pins: no access: sky130_fd_sc_hd__mux2_1 pin A0 (li1) has no access point at 1 of 1 offsets in N, FS, FN and S (all)
+   views: size: case: no prBoundary or outline, so LEF SIZE 1.840 BY 2.720 has no boundary to match
+   views: pin without shape: case: pin VPB has no PORT shape
+   views: pin off metal: cfg_latch_1: pin D: li1 shape (1.300, 0.280)-(1.470, 0.610) has 0.0165 um2 outside drawn li1, within (1.420, 0.280)-(1.470, 0.610)
+   views: ports: cfg_latch_1: .subckt line (cells/cfg_latch_1/cfg_latch_1.cdl:4) lacks VNB, which the LEF has
+   views: port order: cfg_latch_1: .subckt line (swapped.cdl:4) reads D WE Q VGND Q_N VNB VPB VPWR gcfg, and the template's order is D WE Q Q_N VGND VNB VPB VPWR gcfg
+   views: pin on other net: case: pin A: li1 shape (0.605, 0.680)-(0.775, 1.360) lies on drawn li1 of B
+   views: no pin: case: net B is labelled on li1 at (0.690, 1.020) and the LEF has no PIN B
+   views: uncovered metal: case: li1: 0.0289 um2 in 1 piece under no PIN or OBS, the first at (1.400, 1.500)-(1.570, 1.670)
+   views: class: case: LEF CLASS CORE, and a cell with taps and no devices is CLASS CORE WELLTAP
+   imsub: tracks: cfg_latch_1: met1 tracks free 0 of 8; met2 tracks blocked 11 of 12 at offset 0.000 um, least 10 of 11 (offset 0.240 um), most 11 of 12 (offset 0.000 um) over 23 offsets
    imsub: build/gds/tile12.gds (tile12): wells, grounds: 3 findings
 
 Places are in the top cell's um. An instance is named by its cell, its
@@ -360,11 +561,16 @@ Report
 ``checks`` (the checks run), ``findings`` (each with ``check``, ``kind``,
 ``message``, and ``box_um`` or ``chain`` where there is one) and ``status``,
 the exit status. When the status is 2 it holds ``error`` instead of findings.
+With the pins check it also holds ``pins``: for a cell alone, each signal pin
+with its layers and, for each flip, the offsets in um at which it has no access
+point (``missing_um``), and ``tracks`` (``met1_free``, ``met1_tracks``, and
+``met2_blocked`` for each offset); for an array, each instance's pin with its
+offset and whether it has access.
 
 In CI
 -----
 
-``make`` runs ``imsub check`` with all four checks on the clean ``tile12`` and
+``make`` runs ``imsub check`` with the wells, grounds, grid and abutment checks on the clean ``tile12`` and
 on the routed block (``block/nets.toml``, written as source), with their
 slices' LEFs, and the build stops unless both exit 0. Four faults of
 ``signoff/imsub.toml`` run Imsub on damaged copies that
@@ -411,6 +617,154 @@ with its own nearest place), two vertices at 3 nm, a forbidden orientation, a
 one-site gap, a 5 nm overlap, a rail 10 nm lower on one side in a row and in a
 stack, an nwell space 5 nm under nwell.2a and one exactly at it, and stacked
 gcfg straps joined, one track off and with no jumper.
+
+Pins and views in CI
+--------------------
+
+``make views``, part of ``make check``, runs the pins and views checks on every
+slice with its built LEF and its CDL (``cells/CELL/CELL.cdl``) and the slices'
+template, and on the kit's ``sky130_fd_sc_hd__dlxtp_1``, ``mux2_1`` and
+``mux4_1`` from the kit's GDS, LEF and CDL with the kit's template. The kit's
+cells are the datasheet's counterparts of the slices, and their findings are
+reported and are not required to be zero. The kit's cells are read with the
+kit's technology LEF too, which defines their site. It prints the table below and
+writes it to ``build/views/views.txt``, with each cell's record in
+``build/views/CELL.json``.
+
+A slice's findings are today's, and they stay open until the dense redraw
+clears them. Each slice with findings has one row in ``signoff/pending``, whose
+reason starts with the findings that it names, in brackets::
+
+   plan:layout:cfg_latch_1 [pins: no access D WE Q Q_N 46/46] D, WE, Q and Q_N ...
+
+A pins item names each pin without access and how many of its placements (an
+offset in a flip each, 23 offsets in N and FS here) have none. Any other
+finding is named by its check, kind and count, such as
+``views: uncovered metal x1``. ``make views`` fails when a slice has a finding
+that its row does not name exactly, a row names a finding that is not found
+(update or remove it), a row names a slice that was not checked, or a row
+cannot be read. A pin that gains or loses access at one offset, or another pin
+that loses access in its place, changes the items and stops the build until
+the row says so. An ``imsub check`` that exits 2 stops it too. The track
+counts are a report and are not held to the row.
+
+These figures are from ``make views`` on a fresh clone of commit ``d303e38``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 12 12 20 12
+
+   * - Cell
+     - Offsets
+     - Signal pins
+     - Pins without access
+     - met1 tracks free
+     - met2 tracks blocked at offset 0 (least to most)
+     - Views findings
+   * - ``tap_1``
+     - 23
+     - 0
+     - 0
+     - 6 of 8
+     - 0 of 1
+     - 0
+   * - ``tap_cfg_1``
+     - 23
+     - 0
+     - 0
+     - 4 of 8
+     - 2 of 2 (1 to 2)
+     - 0
+   * - ``cfg_latch_1``
+     - 23
+     - 4
+     - 4
+     - 0 of 8
+     - 11 of 12 (10 to 11)
+     - 0
+   * - ``mux2_tg``
+     - 23
+     - 4
+     - 4
+     - 0 of 8
+     - 0 of 11
+     - 0
+   * - ``fill_2``, ``fill_3``, ``fill_4``
+     - 23
+     - 0
+     - 0
+     - 6 of 8
+     - 0 of 1, 2 and 3
+     - 0
+   * - ``sky130_fd_sc_hd__dlxtp_1``
+     - 1
+     - 3
+     - 0
+     - 4 of 8
+     - 0 of 12
+     - 0
+   * - ``sky130_fd_sc_hd__mux2_1``
+     - 1
+     - 4
+     - 1
+     - 6 of 8
+     - 0 of 9
+     - 0
+   * - ``sky130_fd_sc_hd__mux4_1``
+     - 1
+     - 7
+     - 3
+     - 3 of 8
+     - 0 of 21
+     - 0
+
+Each of the latch's and the mux's four signal pins has no access point at any
+of the 23 offsets. D, Q and Q_N of the latch are li1 strips 0.17 um wide, one
+mcon wide, and the kit's rule wants the mcon wholly inside li1, so a strip is
+reached only by a track on its centre line. The centres lie at x = 1.335, 3.600
+and 4.980 um, and the tracks of the 23 offsets fall on odd multiples of
+0.01 um, so no offset puts a track there. WE's li1 strips are centred at 0.475
+and 1.675 um, off the same raster, and its met1 pads are 0.23 by 0.29 um, where
+a via needs 0.26 by 0.32 um. An earlier probe, which took a track that merely
+crosses a pin as access, counted 14 offsets at which three or four of the
+latch's pins had none. Under the kit's enclosure no offset gives any of the
+four an access point, so this check reports all 23. Neither slice leaves a met1
+track free, against 4 of 8 for ``dlxtp_1`` and 6 of 8 for ``mux2_1``, and the
+latch's met2 blocks 10 to 11 of its 11 to 12 met2 tracks, so a router must
+climb to met3 over a latch column.
+
+The kit's cells draw their outline on 236/0, and it matches their LEF SIZE.
+Four of their input pins have no access point at their one offset, so the
+template's rule of an on-grid access point for every pin is stricter than the
+kit's own cells.
+``mux2_1``'s A0 is li1 from x 1.990 to 2.265 um, and the mcon on the track at
+2.07 um reaches out to 1.985 um, 5 nm past it. ``mux4_1``'s A1 misses by 5 nm
+the same way. Its A2 and A3 begin at x 5.250 and 4.800 um, so the mcon on
+their nearest track (5.29 and 4.83 um) sticks out 45 and 55 nm past the pin.
+Their LEF, CDL and drawing otherwise agree.
+
+Two faults of ``signoff/imsub.toml`` damage a copy of the latch's views with
+``tests/faults/view_damage.py`` and run the views check on it, which exits 0 on
+the clean copy:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - Damage
+     - Imsub prints
+   * - ``lef_pin_moved``
+     - the first RECT of PIN D in ``build/lef/cfg_latch_1.lef`` moved 0.05 um
+       in x
+     - ``views: pin off metal: cfg_latch_1: pin D:``
+   * - ``cdl_body_dropped``
+     - VNB taken off the ``.subckt`` line of
+       ``cells/cfg_latch_1/cfg_latch_1.cdl``
+     - ``lacks VNB, which the LEF has``
+
+The CDL is a source file, so this fault damages the copy's source, which is
+what a designer who forgets a body pin does.
 
 Scaling
 -------
@@ -506,5 +860,10 @@ Limits
   so you check a sub-array on its own. Two instances that overlap are joined wherever
   their shapes meet, and the overlap itself is the abutment check's.
 * Deep nwell is refused, and antennas are not checked.
-* The LEF is read and checked for form, and its pins and obstructions are not
-  yet compared with the layout. That is the views check.
+* The pins check judges each pin alone. Two pins whose only access points
+  share one met1 track, or whose landing pads come too close to each other,
+  are each reported as reachable, and the router's own choice between them is
+  not modelled. Minimum area of the landing pad and wide-metal spacing are not
+  checked.
+* The views check reads the top cell's own macro, so it checks one cell at a
+  time, and ``make views`` runs it on each slice.

@@ -793,7 +793,7 @@ wording faults in the messages, which are row 11.
      - ``test_command_pins_between_names_the_file``, ``test_command_views_between_names_the_file``, ``test_command_cdl_without_views_names_the_file``.
 
 The reviewer also found sound: the tracks, cut widths and enclosures against the
-kit's technology LEF, the 23 offsets, mirrored placements worked by hand, the
+kit's technology LEF, the 23 offsets, mirrored placements against offsets worked out from the track positions, the
 array offsets of ``tile12`` (0.100 um for the latch at 1.020 um, 0.240 um for
 ``mux2_tg`` at 7.140 um), the guide's hand counts, a pin moved onto another
 net's metal, a POLYGON pin, a consistent ORIGIN and FOREIGN shift, and the

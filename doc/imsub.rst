@@ -442,7 +442,8 @@ For a cell alone, the check also prints how many met1 tracks cross the cell
 free of its metal (a 0.14 um wire on the track keeps 0.14 um from every met1
 shape of the macro, rails included), and how many met2 tracks its met2 blocks
 at each offset, in the same sense. These counts are a report and are no
-finding. Checked by hand on two cells: the kit's ``dlxtp_1`` has two met1 OBS
+finding. Counted from the macros' rectangles on two cells, apart from the
+code: the kit's ``dlxtp_1`` has two met1 OBS
 wires (y 1.415 to 1.645 and 1.755 to 1.985 um) across the tracks at 1.53 and
 1.87 um, and the rails (to 0.24 and from 2.48 um) cover the tracks at 0.17 and
 2.55 um, so the tracks at 0.51, 0.85, 1.19 and 2.21 um (the last two 0.225 um

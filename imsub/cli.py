@@ -90,16 +90,15 @@ def find_cell(path, name):
     return cells[name], cells
 
 
-def cell_views(design, names, lef, cdl_paths, technology):
+def cell_views(design, names, lef, cdl_paths):
     """The top cell's LEF macro and .subckt, which the pins and views checks read."""
     path = design.path
     if lef is None:
         raise InputError(f"{path}: the {' and '.join(names)} check{'s read' if len(names) > 1 else ' reads'} "
                          f"the LEF of {design.top} (--lef)")
-    cells = {unit for unit in design.units} | {design.top}
     for name, macro in lef.macros.items():
         foreign = macro.foreign[0] if macro.foreign else name
-        if foreign not in cells and name not in cells and not design.kl_layout.has_cell(foreign):
+        if not design.kl_layout.has_cell(foreign) and not design.kl_layout.has_cell(name):
             raise InputError(f"{macro.where}: MACRO {name} has no cell in {path}")
     macro = lef.macros.get(design.top)
     if macro is None and "views" in names:
@@ -174,7 +173,7 @@ def check_layout(path, top, nets, lef, technology, names, tap=None, seconds=None
         design = layout.read(path, technology, top)
     design.tech = technology
     if cell_checks:
-        extra["macro"], extra["subckt"] = cell_views(design, cell_checks, lef, cdl_paths, technology)
+        extra["macro"], extra["subckt"] = cell_views(design, cell_checks, lef, cdl_paths)
     joined = None
     if {"wells", "grounds"} & set(names):
         start = time.monotonic()

@@ -105,7 +105,8 @@ class Views:
                 if layer not in conductors | cuts and layer not in BODY_LAYERS:
                     raise InputError(f"{self.lef_file()}: MACRO {macro.name} has a shape on LEF layer "
                                      f"{layer}, which Imsub does not know")
-        self.metals = sorted(conductors - {"poly"}, key=lambda name: [c.name for c in tech.conductors].index(name))
+        self.metals = [conductor.name for conductor in tech.conductors
+                       if conductor.name in conductors - {"poly"}]
 
     def lef_file(self):
         return self.macro.where or "LEF"

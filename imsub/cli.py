@@ -46,8 +46,8 @@ def boundary_size(cell, macros, technology):
         (x0, y0), (x1, y1) = boxes[0]
         return layout.nm(x1 - x0), layout.nm(y1 - y0), (layout.nm(x0), layout.nm(y0))
     if cell.name in macros:
-        macro = macros[cell.name]
-        return macro.size[0], macro.size[1], (-macro.origin[0], -macro.origin[1])
+        left, bottom, right, top = macros[cell.name].gds_box()
+        return right - left, top - bottom, (left, bottom)
     raise InputError(f"cell {cell.name} has {len(boxes)} prBoundary shapes and no LEF macro, "
                      f"so its width is unknown (give its LEF with --lef)")
 

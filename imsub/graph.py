@@ -17,6 +17,10 @@ def box_of(shape):
     return (box.left, box.bottom, box.right, box.top)
 
 
+def um(value):
+    return f"{value / 1000:.3f}"
+
+
 def um_box(box):
     return "({:.3f}, {:.3f})-({:.3f}, {:.3f})".format(*(value / 1000 for value in box))
 

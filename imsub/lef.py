@@ -59,6 +59,10 @@ class Pin:
     use: str | None = None
     shapes: list = field(default_factory=list)
 
+    @property
+    def supply(self):
+        return self.use in ("POWER", "GROUND")
+
 
 @dataclass
 class Macro:
@@ -72,6 +76,12 @@ class Macro:
     pins: dict = field(default_factory=dict)
     obstructions: list = field(default_factory=list)
     where: str = ""
+
+    def gds_box(self):
+        """The macro's outline in its GDS cell's coordinates: at minus ORIGIN, less the FOREIGN offset."""
+        fx, fy = self.foreign[1:3] if self.foreign else (0, 0)
+        left, bottom = -self.origin[0] - fx, -self.origin[1] - fy
+        return left, bottom, left + self.size[0], bottom + self.size[1]
 
 
 @dataclass

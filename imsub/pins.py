@@ -7,17 +7,13 @@ import klayout.db as db
 
 from imsub.checks import Finding
 from imsub.errors import InputError
+from imsub.graph import um
 from imsub.placement import is_wiring, orientation
 
-SUPPLY_USES = ("POWER", "GROUND")
 # placements the pins check reads: (mirror x, mirror y) of the cell in its row
 FLIPS = {"N": (False, False), "FS": (False, True), "FN": (True, False), "S": (True, True)}
 # each flip and the SYMMETRY that allows it, as LEF defines them
 ALLOWED_BY = {"N": set(), "FS": {"X"}, "FN": {"Y"}, "S": {"X", "Y"}}
-
-
-def um(value):
-    return f"{value / 1000:.3f}"
 
 
 def boxes_of(points):
@@ -53,7 +49,7 @@ class Abstract:
         ox, oy = macro.origin
         abstract = cls(macro.name, macro.size[0], macro.size[1], macro.symmetry)
         for name, pin in macro.pins.items():
-            signal = pin.use not in SUPPLY_USES
+            signal = not pin.supply
             if signal:
                 abstract.pins[name] = {}
                 abstract.pin_layers[name] = []
@@ -296,10 +292,7 @@ def in_array(design, lef, tech):
         if flip not in FLIPS:
             raise InputError(f"{design.path}: {instance.where()} is turned {flip}; the pins check reads "
                              f"N, S, FN and FS placements")
-        ox, oy = macro.origin
-        fx, fy = (macro.foreign[1], macro.foreign[2]) if macro.foreign else (0, 0)
-        cell_box = db.Box(-ox - fx, -oy - fy, -ox - fx + macro.size[0], -oy - fy + macro.size[1])
-        placed_box = cell_box.transformed(instance.trans)
+        placed_box = db.Box(*macro.gds_box()).transformed(instance.trans)
         x0, y0 = placed_box.left, placed_box.bottom
         offset = x0 % grid.period
         for name in access.abstract.pins:

@@ -5,21 +5,17 @@ import klayout.db as db
 from imsub import graph
 from imsub.checks import Finding
 from imsub.errors import InputError
+from imsub.graph import um
 from imsub.layout import Label, Unit
 
 # LEF layers of the body pins, with the kit's label layer of each
 BODY_LAYERS = {"nwell": ("nwell.drawing", "nwell.label"), "pwell": (None, "pwell.label")}
-SUPPLY_USES = ("POWER", "GROUND")
 GROUP_DIRECTIONS = {"inputs": ("INPUT",), "outputs": ("OUTPUT", "OUTPUT TRISTATE"),
                     "inouts": ("INOUT", "FEEDTHRU")}
 
 
-def um(value):
-    return f"{value / 1000:.3f}"
-
-
 def box_text(box):
-    return f"({um(box.left)}, {um(box.bottom)})-({um(box.right)}, {um(box.top)})"
+    return graph.um_box((box.left, box.bottom, box.right, box.top))
 
 
 def area_text(region):
@@ -61,13 +57,6 @@ def holds(region, point):
     return not (region & probe).is_empty()
 
 
-def lef_to_gds(macro):
-    """The shift from LEF coordinates to the GDS cell's: the FOREIGN offset taken away."""
-    if macro.foreign is None:
-        return 0, 0
-    return -macro.foreign[1], -macro.foreign[2]
-
-
 def shape_region(points, shift):
     dx, dy = shift
     return db.Region(db.Polygon([db.Point(x + dx, y + dy) for x, y in points]))
@@ -94,19 +83,20 @@ class Views:
         self.cell = design.top
         self.unit = flat_unit(design, tech)
         self.graph = graph.UnitGraph(self.unit, tech)
-        self.shift = lef_to_gds(macro)
+        # LEF coordinates less the FOREIGN offset are the GDS cell's
+        self.shift = (-macro.foreign[1], -macro.foreign[2]) if macro.foreign else (0, 0)
         self.findings = []
         self.pwell_labels = {}
         self.outline = None
-        conductors = {conductor.name for conductor in tech.conductors} - {"active"}
-        cuts = {cut.name for cut in tech.cuts}
+        self.drawing = {conductor.name: conductor.drawing[0] for conductor in tech.conductors
+                        if conductor.name != "active"}
+        self.cuts = {cut.name for cut in tech.cuts}
         for _, shapes in self.lef_shapes():
             for layer, _ in shapes:
-                if layer not in conductors | cuts and layer not in BODY_LAYERS:
+                if layer not in self.drawing and layer not in self.cuts and layer not in BODY_LAYERS:
                     raise InputError(f"{self.lef_file()}: MACRO {macro.name} has a shape on LEF layer "
                                      f"{layer}, which Imsub does not know")
-        self.metals = [conductor.name for conductor in tech.conductors
-                       if conductor.name in conductors - {"poly"}]
+        self.metals = [layer for layer in self.drawing if layer != "poly"]
 
     def lef_file(self):
         return self.macro.where or "LEF"
@@ -141,8 +131,7 @@ class Views:
                 break
         name = "prBoundary" if pair == self.tech.gds("prBoundary.boundary") else f"outline {pair[0]}/{pair[1]}"
         width, height = self.macro.size
-        left, bottom = -self.macro.origin[0] + self.shift[0], -self.macro.origin[1] + self.shift[1]
-        expected = db.Box(left, bottom, left + width, bottom + height)
+        expected = db.Box(*self.macro.gds_box())
         if region.count() != 1 or not next(region.each()).is_box():
             drawn = "no prBoundary or outline" if region.is_empty() else \
                 f"a {name} of {region.count()} polygon{'' if region.count() == 1 else 's'} and not one box"
@@ -191,10 +180,9 @@ class Views:
                 if layer in BODY_LAYERS:
                     self.body_shape(name, layer, shape)
                     continue
-                if layer in {cut.name for cut in self.tech.cuts}:
+                if layer in self.cuts:
                     continue
-                drawn_layer = next(c.drawing[0] for c in self.tech.conductors if c.name == layer)
-                outside = shape - self.drawn(drawn_layer)
+                outside = shape - self.drawn(self.drawing[layer])
                 if not outside.is_empty():
                     self.add("pin off metal", f"pin {name}: {layer} shape {box_text(box)} has "
                                               f"{area_text(outside)} outside drawn {layer}, within "
@@ -277,8 +265,7 @@ class Views:
                 cover.setdefault(layer, db.Region())
                 cover[layer] += region
         for layer in self.metals:
-            drawing = next(c.drawing[0] for c in self.tech.conductors if c.name == layer)
-            bare = (self.drawn(drawing) - cover.get(layer, db.Region()).merged()).merged()
+            bare = (self.drawn(self.drawing[layer]) - cover.get(layer, db.Region()).merged()).merged()
             if not bare.is_empty():
                 first = min(bare.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
                 self.add("uncovered metal", f"{layer}: {area_text(bare)} in {bare.count()} "
@@ -291,7 +278,7 @@ class Views:
         for word in self.template.ports:
             if word in GROUP_DIRECTIONS:
                 for name, pin in self.macro.pins.items():
-                    if (pin.use not in SUPPLY_USES and pin.direction in GROUP_DIRECTIONS[word]
+                    if (not pin.supply and pin.direction in GROUP_DIRECTIONS[word]
                             and name not in placed):
                         order.append(name)
                         placed.add(name)

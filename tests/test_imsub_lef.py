@@ -377,3 +377,12 @@ def test_kit_together_with_project():
                    *(ROOT / "build" / "lef" / name for name in PROJECT_LEFS))
     assert {"unithd", "slice"} <= lef.sites.keys()
     assert len(lef.macros) == 437 + len(PROJECT_LEFS) - 1
+
+
+@pytest.mark.parametrize("origin, box", [("ORIGIN 0 0 ;", (-10, -20, 1010, 2700)),
+                                         ("ORIGIN 0.1 0.05 ;", (-110, -70, 910, 2650))])
+def test_outline_in_the_gds_cell(tmp_path, origin, box):
+    # FOREIGN cell 0.010 0.020: the GDS cell sits at that point of the macro's frame.
+    cell = read_lef(write(tmp_path, edit("ORIGIN 0 0 ;", origin))).macros["cell"]
+    assert cell.gds_box() == box
+    assert cell.pins["A"].supply is False and cell.pins["VPWR"].supply is True

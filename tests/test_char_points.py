@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,7 @@ from liberty_reader import Table, read_liberty
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
 LIBRARY = ROOT / "lib" / "imsub__tt_027C_1v80.lib"
+LIBRARIES = {"tt": LIBRARY, "ss": ROOT / "lib" / "imsub__ss_125C_1v60.lib"}
 NETLISTS = ROOT / "build" / "extracted"
 SCHEMATICS = ROOT / "cells"
 PROCESS = "tt"
@@ -43,8 +45,8 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
 
 
-def liberty():
-    library = read_liberty(LIBRARY)
+def liberty(path=LIBRARY):
+    library = read_liberty(path)
     assert library.attribute("time_unit") == "1ns", "Liberty time unit is not 1ns"
     assert library.attribute("voltage_unit") == "1V", "Liberty voltage unit is not 1V"
     assert library.attribute("leakage_power_unit") == "1nW", "Liberty leakage unit is not 1nW"
@@ -123,10 +125,10 @@ def mux_levels(state):
 MEASURED = re.compile(r"^([\w()#.\[\]@]+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?\d+)?)", re.IGNORECASE)
 
 
-def support_files(folder, temperature, cells):
+def support_files(folder, temperature, cells, process=PROCESS):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    (folder / "models.spi").write_text("\n".join([*model_lines(PROCESS), f".temp {temperature}"]) + "\n")
+    (folder / "models.spi").write_text("\n".join([*model_lines(process), f".temp {temperature}"]) + "\n")
     lines = []
     for cell in cells:
         path = NETLISTS / f"{cell}.spice"
@@ -240,6 +242,117 @@ def test_latch_constraint_point(kind, edge, tmp_path):
                     f"of {margin * 1e3:.1f} ps (tolerance 5 percent or 5 ps)")
     assert fails, (f"{kind} {edge}: the latch still passes at {short:.4f} ns, 30 percent short of "
                    f"the Liberty's {value:.4f} ns (tolerance 30 percent)")
+
+
+# Entries of D rising at both corners, each found from a held 0 and a held 1: (corner, kind,
+# WE transition, D transition), transitions in ns.
+HELD_POINTS = [
+    ("tt", "setup", 0.02, 0.02), ("tt", "setup", 0.02, 0.2), ("tt", "setup", 0.02, 1.5),
+    ("tt", "hold", 0.02, 0.2), ("tt", "hold", 0.02, 1.5), ("tt", "hold", 0.2, 1.5),
+    ("tt", "hold", 1.5, 1.5),
+    ("ss", "setup", 0.02, 0.02), ("ss", "setup", 0.02, 0.2), ("ss", "setup", 0.02, 1.5),
+    ("ss", "hold", 0.02, 0.2), ("ss", "hold", 0.02, 1.5), ("ss", "hold", 0.2, 1.5),
+]
+HELD = (0, 1)
+
+# entries whose Liberty figure misses the worse held value, each a listed miss in signoff/pending
+HELD_MISSES = {
+    ("tt", "setup", 0.02, 0.02), ("tt", "setup", 0.02, 0.2), ("tt", "setup", 0.02, 1.5),
+    ("tt", "hold", 0.02, 0.2), ("tt", "hold", 0.02, 1.5), ("tt", "hold", 0.2, 1.5),
+    ("ss", "setup", 0.02, 0.02), ("ss", "setup", 0.02, 0.2), ("ss", "setup", 0.02, 1.5),
+    ("ss", "hold", 0.02, 1.5), ("ss", "hold", 0.2, 1.5),
+}
+MISS = pytest.mark.xfail(strict=True, reason="listed miss plan:review:latch_held in signoff/pending")
+HELD_BRACKET = 0.5
+HELD_STEPS = 11
+HELD_REFERENCE = 3.0
+
+
+def held_trial(folder, point, edge, held, offset, tag, reference=None):
+    """One latch transient that starts from a held value; True when the latch keeps the promise.
+
+    point holds the corner's process, vdd and temperature, the kind and both transitions. With
+    no reference, a setup trial returns its D to Q delay, or None if Q does not end at D.
+    """
+    process, vdd, temperature, kind, we_slew, d_slew = point
+    new = 1 if edge == "rise" else 0
+    old = 1 - new
+    lead = offset if kind == "setup" else -offset
+    run = folder / tag
+    support_files(run, temperature, ["cfg_latch_1"], process)
+    deck = fill("latch_held.sp", run, {"vdd": vdd, "we_slew": we_slew * 1e-9, "d_slew": d_slew * 1e-9,
+                                       "lead": lead * 1e-9, "held": held, "d_from": old, "d_to": new})
+    names = ["we_fall", "d_cross", "q_held", "q_start", "q_n_start", "q_end", "q_n_end", "q_high",
+             "q_low", "q_n_high", "q_n_low"]
+    figures = ngspice(run, deck, names, optional=["q_cross"])
+
+    # check the hold, the write before the trial and where D was placed
+    assert abs(figures["q_held"] - held * vdd) < 0.1 * vdd, \
+        f"{tag}: Q starts at {figures['q_held']:.3f} V, not the held {held}"
+    assert abs(figures["q_start"] - old * vdd) < 0.1 * vdd \
+        and abs(figures["q_n_start"] - new * vdd) < 0.1 * vdd, \
+        f"{tag}: the write of {old} before the trial has not settled"
+    placed = (figures["we_fall"] - figures["d_cross"]) * 1e9
+    assert abs(placed - lead) < 1e-3, f"{tag}: D leads WE by {placed:.4f} ns, not {lead:.4f} ns"
+
+    if kind == "setup":
+        kept = abs(figures["q_end"] - new * vdd) < 0.1 * vdd \
+            and abs(figures["q_n_end"] - old * vdd) < 0.1 * vdd
+        delay = None
+        if kept:
+            assert figures["q_cross"] is not None, f"{tag}: Q ends at D but never crosses half the swing"
+            delay = (figures["q_cross"] - figures["d_cross"]) * 1e9
+        if reference is None:
+            return delay
+        # pass when the write lands within 10 percent of the reference delay
+        return delay is not None and delay <= 1.1 * reference
+    q_move = max(abs(figures["q_high"] - old * vdd), abs(figures["q_low"] - old * vdd))
+    q_n_move = max(abs(figures["q_n_high"] - new * vdd), abs(figures["q_n_low"] - new * vdd))
+    return q_move < 0.5 * vdd and q_n_move < 0.5 * vdd
+
+
+def held_constraint(folder, point, edge, held, value):
+    """Least passing offset from a held value, by bisection around the Liberty's figure."""
+    kind = point[3]
+    reference = None
+    if kind == "setup":
+        reference = held_trial(folder, point, edge, held, HELD_REFERENCE, "reference")
+        assert reference is not None, f"held {held}: the latch fails even with {HELD_REFERENCE} ns of setup"
+    low, high = value - HELD_BRACKET, value + HELD_BRACKET
+    assert held_trial(folder, point, edge, held, high, "high", reference), \
+        f"held {held}: {kind} fails even at {high:.4f} ns"
+    assert not held_trial(folder, point, edge, held, low, "low", reference), \
+        f"held {held}: {kind} passes even at {low:.4f} ns"
+    for step in range(HELD_STEPS):
+        middle = 0.5 * (low + high)
+        if held_trial(folder, point, edge, held, middle, f"step{step}", reference):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@pytest.mark.parametrize("corner, kind, we_slew, d_slew", [
+    pytest.param(*point, marks=[MISS] if point in HELD_MISSES else []) for point in HELD_POINTS])
+def test_latch_held_constraint(corner, kind, we_slew, d_slew, tmp_path):
+    library = liberty(LIBRARIES[corner])
+    vdd, temperature = conditions(library)
+    pin = library.one("cell", "cfg_latch_1").one("pin", "D")
+    timing = pin.one("timing", related_pin="WE", timing_type=f"{kind}_falling")
+    value = Table(library, timing, "rise_constraint").at(we_slew, d_slew)
+    point = (corner, vdd, temperature, kind, we_slew, d_slew)
+
+    # find the entry from each held value, one ngspice at a time for each
+    with ThreadPoolExecutor(len(HELD)) as pool:
+        found = list(pool.map(lambda held: held_constraint(tmp_path / f"held{held}", point, "rise",
+                                                           held, value), HELD))
+    worse = max(found)
+    tolerance = max(0.05 * abs(value), 0.002)
+    print(f"{corner} {kind}_falling rise_constraint at WE {we_slew} ns, D {d_slew} ns: held 0 "
+          f"{found[0] * 1e3:.1f} ps, held 1 {found[1] * 1e3:.1f} ps, Liberty {value * 1e3:.1f} ps")
+    assert abs(worse - value) <= tolerance, (
+        f"{corner} {kind} D rising at WE {we_slew} ns, D {d_slew} ns: the worse held value needs "
+        f"{worse * 1e3:.1f} ps and the Liberty gives {value * 1e3:.1f} ps (tolerance 5 percent or 2 ps)")
 
 
 # 2. leakage

@@ -1,5 +1,6 @@
 """Characterise one slice at one corner."""
 
+import math
 import re
 import time
 from pathlib import Path
@@ -32,9 +33,14 @@ BISECTION_STEPS = 13
 SETUP_RANGE = (-2.5e-9, 3.0e-9)
 HOLD_RANGE = (-2.5e-9, 3.0e-9)
 SETTLE_START = 3.5e-9
+HELD = (0, 1)
 PUSHOUT = 1.1
 SETTLE_OHMS = 1.5e5
 LEAK_GMIN = 1e-15
+
+# Setup and hold trials take a finer step. The hold of a slow D rising (tt, WE 0.02 ns, D 1.5 ns)
+# came out 2.4 ps short at a 10 ps step and 0.5 ps short at 5 ps, against a 1 ps step.
+CONSTRAINT_STEP = 5e-12
 
 PRINTED = re.compile(r"(\S+)\s+=\s+([-+0-9.eE]+)$")
 
@@ -160,8 +166,9 @@ class Job:
                   f".include {self.netlist}"]
         return lines
 
-    def tran_deck(self):
-        lines = self.header("transients")
+    def tran_deck(self, held=None):
+        """The transient deck; with a held value, in a folder of its own, starting from its hold."""
+        lines = self.header("transients" if held is None else f"transients from a held {held}")
         lines.append(f"vvpwr vpwr 0 {self.vdd}")
         lines.append(f"vvwell vwell 0 {self.vdd}")
         for pin in self.cell.inputs:
@@ -169,8 +176,15 @@ class Job:
         lines.append("xdut " + " ".join(self.node(port) for port in self.ports) + f" {self.cell.name}")
         for pin in self.cell.outputs:
             lines.append(f"cload_{pin.lower()} out_{pin.lower()} 0 1e-18")
+        folder = self.folder
+        if held is not None:
+            # Set the store for the operating point with WE low, so that the clocked feedback's
+            # middle nodes start with the charge that a long hold leaves on them.
+            lines.append(f".nodeset v(xdut.{self.cell.store})={held * self.vdd:.6g}")
+            folder = self.folder / f"held{held}"
+            folder.mkdir(parents=True, exist_ok=True)
         lines.append(".end")
-        path = self.folder / "tran.cir"
+        path = folder / "tran.cir"
         path.write_text("\n".join(lines) + "\n")
         return path
 
@@ -205,7 +219,7 @@ class Job:
 
     # simulation
 
-    def simulate(self, session, stimulus, loads, stop, tag):
+    def simulate(self, session, stimulus, loads, stop, tag, step=STEP):
         self.points += 1
         commands = []
         for pin in self.cell.inputs:
@@ -217,11 +231,15 @@ class Job:
         names += [f"v(out_{pin.lower()})" for pin in self.cell.outputs]
         names += ["i(vvpwr)", "i(vvwell)"]
         data = f"{tag}.txt"
-        commands += [f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}", f"wrdata {data} {' '.join(names)}",
+
+        # End on the print step. At a 10 ps step, ngspice 45 stopped most latch transients of
+        # over 11.6 ns that ended between two steps with "Timestep too small" at their last point.
+        stop = math.ceil(stop / step - 1e-6) * step
+        commands += [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {data} {' '.join(names)}",
                      "destroy all"]
         session.run(commands)
-        columns = read_data(self.folder / data, names, f"{self.label} {tag}")
-        (self.folder / data).unlink()
+        columns = read_data(session.folder / data, names, f"{self.label} {tag}")
+        (session.folder / data).unlink()
         wave = {"time": columns[0]}
         for name, column in zip(names, columns[1:]):
             wave[name] = column
@@ -459,6 +477,10 @@ class Job:
     def written(self, session, stimulus, stop, expect, start, tag):
         """Delay from start to Q's 50 percent point, or None unless Q ends at expect."""
         wave = self.simulate(session, stimulus, {}, stop, tag)
+        return self.delay_to(wave, stop, expect, start, tag)
+
+    def delay_to(self, wave, stop, expect, start, tag):
+        """Delay from start to Q's 50 percent point in a wave, or None unless Q ends at expect."""
         label = f"{self.label} {tag}"
         output = wave[f"v(out_{self.cell.stored.lower()})"]
         value = value_at(wave["time"], output, stop, label)
@@ -492,29 +514,57 @@ class Job:
 
         return self.bisect(session, trial, low, high, tag)
 
-    def setup_trial(self, session, value, we_slew, d_slew, offset, tag):
-        """D moves to value, offset before WE falls; the delay from D to Q if the latch keeps it."""
+    def held_stimulus(self, held, value, we_ramp):
+        """From a hold of held, D moves to the opposite of value and WE rises to write it.
+
+        Returns the stimulus and the time at which WE is fully high.
+        """
+        data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
+        stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {data: held, enable: 0})
+        if held == value:
+            stimulus.step(data, 0.05e-9, 1 - value, FAST_RAMP)
+        stimulus.step(enable, 0.1e-9, 1, we_ramp)
+        return stimulus, 0.1e-9 + we_ramp
+
+    def check_written(self, wave, value, at, tag):
+        """Fail unless both outputs show the opposite of value when the trial's first edge starts."""
+        for pin in self.cell.outputs:
+            level = self.level(pin, {self.cell.stored: 1 - value})
+            found = value_at(wave["time"], wave[f"v(out_{pin.lower()})"], at, f"{self.label} {tag}")
+            if abs(found - level * self.vdd) >= 0.1 * self.vdd:
+                raise CharError(f"{self.label} {tag}: {pin} is at {found:.3f} V when the trial starts, "
+                                f"so the write of {1 - value} before it has not settled")
+
+    def setup_trial(self, session, held, value, we_slew, d_slew, offset, tag):
+        """From a held value, D moves to value offset before WE falls; the D to Q delay if kept."""
         data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
-        we_mid = SETTLE_START + d_ramp
-        stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {data: 1 - value, enable: 1})
+        stimulus, written = self.held_stimulus(held, value, we_ramp)
+        we_mid = written + SETTLE_START + d_ramp
+        start = min(we_mid - offset - 0.5 * d_ramp, we_mid - 0.5 * we_ramp)
         stimulus.step(data, we_mid - offset - 0.5 * d_ramp, value, d_ramp)
         stimulus.step(enable, we_mid - 0.5 * we_ramp, 0, we_ramp)
-        return self.written(session, stimulus, we_mid + we_ramp + 2e-9, value, we_mid - offset, tag)
+        stop = we_mid + we_ramp + 2e-9
+        wave = self.simulate(session, stimulus, {}, stop, tag, CONSTRAINT_STEP)
+        self.check_written(wave, value, start, tag)
+        return self.delay_to(wave, stop, value, we_mid - offset, tag)
 
-    def hold_trial(self, session, value, we_slew, d_slew, offset, tag):
-        """D moves to value, offset after WE falls; pass if neither output moves half its swing."""
+    def hold_trial(self, session, held, value, we_slew, d_slew, offset, tag):
+        """From a held value, D moves to value offset after WE falls; pass if no output moves half."""
         data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
-        we_mid = SETTLE_START + d_ramp
-        stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {data: 1 - value, enable: 1})
+        stimulus, written = self.held_stimulus(held, value, we_ramp)
+        we_mid = written + SETTLE_START + d_ramp
+        start = min(we_mid + offset - 0.5 * d_ramp, we_mid - 0.5 * we_ramp)
         stimulus.step(enable, we_mid - 0.5 * we_ramp, 0, we_ramp)
         stimulus.step(data, we_mid + offset - 0.5 * d_ramp, value, d_ramp)
         stop = we_mid + offset + d_ramp + 2e-9
-        wave = self.simulate(session, stimulus, {}, stop, tag)
-        held = {pin: self.level(pin, {self.cell.stored: 1 - value}) for pin in self.cell.outputs}
-        for pin, level in held.items():
-            move = max(abs(v - level * self.vdd) for v in wave[f"v(out_{pin.lower()})"])
+        wave = self.simulate(session, stimulus, {}, stop, tag, CONSTRAINT_STEP)
+        self.check_written(wave, value, start, tag)
+        first = next(index for index, moment in enumerate(wave["time"]) if moment >= start)
+        for pin in self.cell.outputs:
+            level = self.level(pin, {self.cell.stored: 1 - value})
+            move = max(abs(v - level * self.vdd) for v in wave[f"v(out_{pin.lower()})"][first:])
             if move >= 0.5 * self.vdd:
                 return False
         return True
@@ -530,23 +580,42 @@ class Job:
         stimulus.pulse(enable, rise_mid, width, we_ramp)
         return self.written(session, stimulus, rise_mid + width + we_ramp + 2e-9, value, rise_mid, tag)
 
-    def constraints(self, session, slews):
+    def held_constraints(self, session, held, slews):
+        """Setup and hold tables, in ns, of both D edges from one held value."""
         size = len(slews)
         out = {key: [[None] * size for _ in slews]
                for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
         for row, we_slew in enumerate(slews):
             for column, d_slew in enumerate(slews):
                 for value, edge_name in ((1, "rise"), (0, "fall")):
-                    tag = f"setup_{edge_name}_{row}_{column}"
+                    tag = f"held{held}_setup_{edge_name}_{row}_{column}"
                     out[f"setup_{edge_name}"][row][column] = 1e9 * self.bisect_write(
                         session, lambda offset, name: self.setup_trial(
-                            session, value, we_slew, d_slew, offset, name),
+                            session, held, value, we_slew, d_slew, offset, name),
                         *SETUP_RANGE, tag)
-                    tag = f"hold_{edge_name}_{row}_{column}"
+                    tag = f"held{held}_hold_{edge_name}_{row}_{column}"
                     out[f"hold_{edge_name}"][row][column] = 1e9 * self.bisect(
                         session, lambda offset, name: self.hold_trial(
-                            session, value, we_slew, d_slew, offset, name),
+                            session, held, value, we_slew, d_slew, offset, name),
                         *HOLD_RANGE, tag)
+        return out
+
+    def constraints(self, session, slews):
+        # Find each entry from a held 0 and a held 1, one ngspice process each, and take the
+        # larger, because the floating middle nodes of the clocked feedback keep the charge
+        # of the value held before the write.
+        held_tables = {}
+        for held in HELD:
+            held_session = Session(self.folder / f"held{held}", self.tran_deck(held),
+                                   f"{self.label} held {held}")
+            try:
+                held_tables[held] = self.held_constraints(held_session, held, slews)
+            finally:
+                held_session.close()
+        out = {"held": held_tables}
+        for key in held_tables[HELD[0]]:
+            out[key] = [[max(held_tables[held][key][row][column] for held in HELD)
+                         for column in range(len(slews))] for row in range(len(slews))]
         out["width"] = []
         for row, we_slew in enumerate(slews):
             widths = []

@@ -7,8 +7,9 @@ supply ports alone for each tap and filler. It drives ngspice directly:
 one ngspice process, with one thread, runs every point of one slice at one corner.
 The process is started in pipe mode, and the Python driver changes the input
 waveforms and the load with ``alter`` between transients, so the kit's models are
-loaded once for each slice and corner. Every figure is measured in Python from the
-waveforms that ngspice writes with ``wrdata``.
+loaded once for each slice and corner. The latch's setup and hold trials run in two
+more processes of the same job, one for each held value, one after the other. Every
+figure is measured in Python from the waveforms that ngspice writes with ``wrdata``.
 
 You run it with ``make lib``, which is part of ``make`` and ``make check``. It first
 runs ``signoff extract signoff/imsub.toml cfg_latch_1 mux2_tg``, so it characterises
@@ -23,7 +24,7 @@ simulations and the core-seconds::
    char: cfg_latch_1 Q_N reaches a 1.5 ns transition at 0.03795 pF at ss
    char: mux2_tg Y reaches a 1.5 ns transition at 0.0562 pF at ss
    char: 4 ngspice processes, 4 at a time
-   char: 6 processes, 2482 simulations, 254.6 core-s, 96.6 s wall
+   char: 6 processes, 3598 simulations, 887.9 core-s, 405.2 s wall
 
 The cell entries in ``char/cells.py`` hold every pin name: inputs, outputs with their
 Liberty functions, supplies with their roles, arcs with their side states, and for a
@@ -75,7 +76,15 @@ Each process writes the corner's section of ``libs.tech/combined/sky130.lib.spic
 out as ``.include`` lines with absolute paths, as signoff does, because loading the
 section with ``.lib`` costs about 8 core-seconds a process and the includes about
 0.4 s. The simulator runs at ``reltol=1e-4`` with a print step and maximum step of
-10 ps.
+10 ps, and of 5 ps in the setup and hold trials, where a hold near zero came out
+2.4 ps short at 10 ps against a 1 ps step.
+
+Each transient ends on a whole print step. At 10 ps, ngspice 45 stopped 177 of 200
+latch transients of 11.6 to 13.5 ns that ended halfway between two steps with
+"Timestep too small" at their last point, and none of 200 that ended on a step. At a
+1 or 2 ps step the setup and hold trials stopped with the same message within 520
+trials, though each ended on its step grid, so they keep 5 ps, at which none of the
+2232 trials of a ``make lib`` run stopped.
 
 Tables and thresholds
 ---------------------
@@ -193,10 +202,15 @@ transient loads only the measured output, and the other output is left open.
 Setup, hold and pulse width
 ---------------------------
 
-Each constraint is found by bisection from -2.5 to 3 ns with 13 steps, which gives
-a resolution of 0.67 ps, and the passing end of the last interval is written. Before
-bisecting, the characteriser checks that the range's ends fail and pass, and stops
-with the point named if they do not.
+Each setup and hold trial starts from the operating point of a long hold of 0 or of
+1 (WE low, the store set by a ``.nodeset``), D then moves to the level opposite the
+one under test and WE rises to write it, and the table gives the larger of the two
+figures that the held values give. Each constraint is found by bisection from -2.5
+to 3 ns with 13 steps, which gives a resolution of 0.67 ps, and the passing end of
+the last interval is written. Before bisecting, the characteriser checks that the
+range's ends fail and pass, and stops with the point named if they do not. A trial
+also stops the run if Q or Q_N is more than 10 percent of the swing away from the
+written level when the trial's first edge starts.
 
 - Setup: D moves to the new value that long before WE's falling 50 percent point.
   The point passes when Q ends within 10 percent of the new value and its delay
@@ -205,10 +219,10 @@ with the point named if they do not.
   only read the final value passed writes whose D to Q delay was 2.3 to 2.8 times the
   table's, so a path timed with the table arrived up to 0.4 ns early.
 - Hold: D moves to the new value that long after WE's falling 50 percent point. The
-  point passes when neither Q nor Q_N moves by half the swing or more at any time.
-  This is the rule by which signoff's ``arcs`` check judges a hold, and a rule that
-  only read the final value gave holds 24 to 35 ps too short at the grid point that
-  signoff re-simulates.
+  point passes when neither Q nor Q_N moves by half the swing or more at any time
+  after the trial's first edge starts. This is the rule by which signoff's ``arcs``
+  check judges a hold, and a rule that only read the final value gave holds 24 to
+  35 ps too short at the grid point that signoff re-simulates.
 - Pulse width: a WE high pulse of that width between its 50 percent points writes
   the value opposite to the stored one, with a WE to Q delay at most 1.1 times that of
   a 3 ns pulse. The larger width of the two values is written. A pulse narrower than
@@ -417,12 +431,12 @@ slower of the two side states), setup, hold and pulse width with the cell workin
 each figure and disturbed 30 percent short of it, pin capacitance, three leakage
 states and each pin's rise plus fall energy within a factor of 1.35.
 
-In the CI run of commit ``80082c9`` on 8 cores, ``make lib`` printed 6 processes,
-2482 simulations, 254.6 core-seconds and 96.6 s wall, and other runs of the same
-commit gave 245 to 287 core-seconds. Before the tables reached 1.5 ns and the outputs'
-reach, the CI run of commit f078d1c gave 4 processes, 2382 simulations, 207.4
-core-seconds and 78.3 s wall. The 100 extra simulations are the reach bisection, and
-the rest of the rise is the longer transients of the slow inputs and heavy loads.
+In the ``make lib`` run that made the committed library, on 8 cores, the characteriser
+printed 6 processes, 3598 simulations, 887.9 core-seconds and 405.2 s wall, against
+2482 simulations and 254.6 core-seconds in the CI run of commit ``80082c9``. The
+difference is the setup and hold trials, which run from both held values and at half
+the step. The job of ``cfg_latch_1`` at one corner is the longest, so it sets the
+wall time.
 
 Point checks
 ------------
@@ -431,9 +445,14 @@ Each kind of figure that signoff does not re-simulate in full is compared at one
 point, at tt, with a hand calculation or a second simulation in
 ``tests/test_char_points.py``, which runs with the other tests in ``make check``. Its
 inputs are in ``tests/cases/char/``, and every value is read from the committed
-library when the test runs. The figures below are from that test on commit
-34d58a4, except the last row, which is from ``tests/test_char_energy.py`` on the
-library of the run named under Sign-off.
+library when the test runs. The setup and hold rows are from that test on the
+library of the run named under Sign-off, the last row is from
+``tests/test_char_energy.py`` on the same library, and the other rows are from
+``tests/test_char_points.py`` on commit 34d58a4.
+
+The setup and hold trials of the test use their own deck, ``latch_held.sp``, which
+starts from the operating point of a held 0 or a held 1, as the characteriser does,
+and runs at a 5 ps maximum step with a 1 ps print step.
 
 .. list-table::
    :header-rows: 1
@@ -444,13 +463,17 @@ library of the run named under Sign-off.
      - Result
      - Tolerance
    * - setup, D rising and falling (WE 0.02 ns, D 0.2 ns)
-     - own deck writes the latch at the Liberty value plus the margin, and 30 percent short of it, against its D to Q delay with 2 ns of setup
-     - figures of 98.3 and 153.0 ps: at 103.3 and 160.7 ps the latch takes the new value within 7 and 5 percent of its delay, at 68.8 and 107.1 ps it does not take it
+     - own deck writes the latch from a held 0 and from a held 1 at the Liberty value plus the margin, and 30 percent short of it, against its D to Q delay with 3 ns of setup
+     - figures of 103.6 and 154.0 ps: at 108.8 and 161.7 ps the latch takes the new value within the push-out from both held values, at 72.5 and 107.8 ps it does not from at least one
      - 5 percent or 5 ps margin, 10 percent push-out
    * - hold, D rising and falling (same point)
      - same deck, D moving after WE falls
-     - figures of -44.4 and -107.6 ps: at -39.4 and -102.2 ps both outputs stay within half the swing, at -57.7 and -139.9 ps they do not
+     - figures of -40.0 and -107.2 ps: at -35.0 and -101.8 ps both outputs stay within half the swing from both held values, at -52.1 and -139.3 ps they do not from at least one
      - 5 percent or 5 ps margin
+   * - setup and hold of D rising, 13 entries at tt and ss (WE 0.02 to 1.5 ns, D 0.02 to 1.5 ns)
+     - same deck, each entry found by bisection from a held 0 and from a held 1 (11 steps within 0.5 ns of the Liberty value), the larger taken
+     - the larger of the two lies within 0.6 ps of the Liberty value at every entry (tt, WE 0.02 ns, D 1.5 ns: setup 230.0 ps from a held 0 against 230.5 ps, hold 3.6 ps from a held 1 against 3.6 ps)
+     - 5 percent or 2 ps
    * - leakage, ``mux2_tg`` in state !A0&!A1&!S
      - sum of the three devices that are off with VDD across them, each simulated alone
      - 26.3 pW against the library's 30.4 pW (ratio 0.86)
@@ -478,10 +501,13 @@ gap. The energy hand figure leaves out the short-circuit current. OpenSTA does n
 time the latch's D to Q with WE held high by case analysis (the path ends at D), so
 the latch path makes WE a clock and starts D inside its high phase. Each check was
 also run on a copy of the library with its figure halved or doubled, or its rising
-and falling tables swapped, and failed each time.
+and falling tables swapped, and failed each time, with one exception. The hold of 3.6
+ps at tt, WE 0.02 ns and D 1.5 ns, halved to 1.8 ps, stays within the 2 ps tolerance
+of the held-value row, so that row cannot tell a halved hold near zero.
 
 The hold rule that signoff uses allows an output to move by up to half the swing, so
-at the hold figures Q_N can still move by 0.63 to 0.75 V before it settles back.
+at the hold figures of WE 0.02 ns and D 0.2 ns, from the held value that sets each
+figure, Q_N can still move by 0.87 to 0.90 V before it settles back.
 
 Design choices
 --------------

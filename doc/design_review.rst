@@ -330,6 +330,11 @@ flagged are recorded here too (rows A and B).
      - cosmetic
      - Fixed in the guide.
      - None needed.
+   * - 11
+     - Trials started with WE high from time zero, unlike any write. A held 0 needed 230 ps of setup against the table's 207 ps (tt, D rising).
+     - blocks a requirement
+     - Fixed: the worse of both held values.
+     - ``test_latch_held_constraint``
    * - A
      - Q of ``cfg_latch_1`` rises 2.3 times slower than the kit's ``dlxtp_1`` output (224 ps against about 97 ps at 8 to 9 fF, tt), because its pull-up is a 0.42 um hvt pfet.
      - degrades

@@ -476,6 +476,118 @@ def test_bisect_needs_a_bracket(tmp_path):
         job.bisect(None, lambda offset, name: True, -1.5e-9, 2.0e-9, "setup")
 
 
+def latch_job(tmp_path):
+    netlist = write_netlist(tmp_path, ".subckt cfg_latch_1 D WE Q Q_N VGND VNB VPB VPWR gcfg",
+                            "cfg_latch_1.spice")
+    return Job("cfg_latch_1", "tt", netlist, tmp_path / "latch")
+
+
+class ClosedSession:
+    """Stands in for ngspice where every trial is replaced."""
+
+    def __init__(self, folder, deck, label):
+        self.folder = folder
+        self.deck = Path(deck).read_text()
+
+    def close(self):
+        pass
+
+
+@pytest.mark.parametrize("worse", [0, 1], ids=["held_0_worse", "held_1_worse"])
+def test_constraints_take_the_worse_held_value(tmp_path, monkeypatch, worse):
+    job = latch_job(tmp_path)
+    decks = {}
+
+    def open_session(folder, deck, label):
+        session = ClosedSession(folder, deck, label)
+        decks[label] = session.deck
+        return session
+
+    # Each entry of the worse held value lies 5 ps above the other's.
+    def held_constraints(session, held, slews):
+        base = 0.1 + (0.005 if held == worse else 0.0)
+        return {key: [[base + 0.01 * row + 0.001 * column for column in range(len(slews))]
+                      for row in range(len(slews))]
+                for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall")}
+
+    monkeypatch.setattr(characterise, "Session", open_session)
+    job.held_constraints = held_constraints
+    job.bisect_write = lambda session, measure, low, high, tag: 0.2e-9
+    out = job.constraints(None, (0.02, 0.2))
+    print(f"held {worse} worse: setup_rise {out['setup_rise']}")
+    for key in ("setup_rise", "setup_fall", "hold_rise", "hold_fall"):
+        assert out[key] == out["held"][worse][key]
+        assert all(high > low for high_row, low_row in zip(out[key], out["held"][1 - worse][key])
+                   for high, low in zip(high_row, low_row))
+    assert sorted(decks) == ["cfg_latch_1/tt held 0", "cfg_latch_1/tt held 1"]
+    assert ".nodeset v(xdut.x)=0\n" in decks["cfg_latch_1/tt held 0"]
+    assert ".nodeset v(xdut.x)=1.8\n" in decks["cfg_latch_1/tt held 1"]
+    assert ".nodeset" not in job.tran_deck().read_text()
+
+
+class RecordingSession:
+    """Keeps the commands and writes the data file that a transient would."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.commands = []
+
+    def run(self, commands):
+        self.commands += commands
+        _, name, *names = next(command for command in commands if command.startswith("wrdata")).split()
+        rows = [" ".join(["time", *names]), " ".join(["0"] * (len(names) + 1)),
+                " ".join(["1e-9"] + ["0"] * len(names))]
+        (self.folder / name).write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("stop, expected", [(11.97e-9, "1.197000e-08"), (11.97e-9 + 1e-15, "1.198000e-08"),
+                                            (11.975e-9, "1.198000e-08")],
+                         ids=["on_step", "just_past_step", "between_steps"])
+def test_transient_ends_on_the_print_step(tmp_path, stop, expected):
+    job = mux_job(tmp_path)
+    session = RecordingSession(tmp_path)
+    job.simulate(session, Stimulus({pin: 0 for pin in job.cell.inputs}), {}, stop, "grid")
+    tran = next(command for command in session.commands if command.startswith("tran "))
+    print(f"asked to stop at {stop:.6e} s: {tran}")
+    assert tran.split()[2] == expected
+
+
+def written_wave(q, q_n):
+    """Two points a nanosecond apart with the outputs at fixed levels."""
+    return {"time": [0.0, 1e-9], "v(out_q)": [q, q], "v(out_q_n)": [q_n, q_n]}
+
+
+@pytest.mark.parametrize("share, settled", [(0.0999, True), (0.1001, False)],
+                         ids=["within_tenth", "just_past_tenth"])
+def test_trial_needs_the_write_before_it_settled(tmp_path, share, settled):
+    job = latch_job(tmp_path)
+    print(f"D rising trial with Q at {share} of vdd and Q_N at the rail when it starts")
+    wave = written_wave(share * VDD, VDD)
+    if settled:
+        job.check_written(wave, 1, 0.5e-9, "held0_setup_rise_0_0")
+    else:
+        with pytest.raises(CharError, match="Q is at 0.180 V when the trial starts, so the write "
+                                            "of 0 before it has not settled"):
+            job.check_written(wave, 1, 0.5e-9, "held0_setup_rise_0_0")
+    print("D falling trial with Q_N short of the rail")
+    with pytest.raises(CharError, match="Q_N is at 0.540 V"):
+        job.check_written(written_wave(VDD, 0.3 * VDD), 0, 0.5e-9, "held1_setup_fall_0_0")
+    with pytest.raises(CharError, match="no value at 2 ns"):
+        job.check_written(written_wave(0.0, VDD), 1, 2e-9, "held0_hold_rise_0_0")
+
+
+@pytest.mark.parametrize("held, value", [(0, 1), (1, 1), (0, 0), (1, 0)])
+def test_held_stimulus_writes_the_opposite_value(tmp_path, held, value):
+    job = latch_job(tmp_path)
+    stimulus, written = job.held_stimulus(held, value, ramp(0.2))
+    print(f"held {held}, trial value {value}: D {stimulus.points['D']}, WE {stimulus.points['WE']}")
+    assert stimulus.points["D"][0] == (0.0, held)
+    assert stimulus.points["D"][-1][1] == 1 - value
+    assert stimulus.points["WE"][0] == (0.0, 0)
+    assert stimulus.points["WE"][-1] == (pytest.approx(written), 1)
+    assert written == pytest.approx(0.1e-9 + ramp(0.2))
+
+
 def test_leakage_state_within_tenth_of_vdd(tmp_path):
     job = mux_job(tmp_path)
     state = {"A0": 1, "A1": 0, "S": 0}

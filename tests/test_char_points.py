@@ -179,73 +179,9 @@ def ngspice(folder, deck, names, optional=()):
 
 # 1. setup and hold
 
-def constraint_trial(folder, vdd, temperature, kind, edge, offset, tag, reference=None):
-    """One latch transient; True when the latch does what the constraint promises.
-
-    With no reference, a setup trial returns its D to Q delay, or None if Q does not end at D.
-    """
-    new = 1 if edge == "rise" else 0
-    old = 1 - new
-    lead = offset if kind == "setup" else -offset
-    run = folder / tag
-    support_files(run, temperature, ["cfg_latch_1"])
-    deck = fill("latch_setup.sp", run, {"vdd": vdd, "we_slew": WE_SLEW * 1e-9, "d_slew": D_SLEW * 1e-9,
-                                        "lead": lead * 1e-9, "d_from": old, "d_to": new})
-    names = ["we_fall", "d_cross", "q_end", "q_n_end", "q_high", "q_low", "q_n_high", "q_n_low"]
-    figures = ngspice(run, deck, names, optional=["q_cross"])
-
-    # check the deck placed D where asked
-    placed = (figures["we_fall"] - figures["d_cross"]) * 1e9
-    assert abs(placed - lead) < 1e-3, f"{tag}: D leads WE by {placed:.4f} ns, not {lead:.4f} ns"
-
-    if kind == "setup":
-        held = abs(figures["q_end"] - new * vdd) < 0.1 * vdd \
-            and abs(figures["q_n_end"] - old * vdd) < 0.1 * vdd
-        delay = None
-        if held:
-            assert figures["q_cross"] is not None, f"{tag}: Q ends at D but never crosses half the swing"
-            delay = (figures["q_cross"] - figures["d_cross"]) * 1e9
-        words = f", D to Q {delay:.4f} ns" if delay is not None else ""
-        print(f"  {tag}: offset {offset:.4f} ns, Q ends {figures['q_end']:.3f} V, "
-              f"Q_N ends {figures['q_n_end']:.3f} V{words}")
-        if reference is None:
-            return delay
-        # pass when the write lands within 10 percent of the reference delay
-        return delay is not None and delay <= 1.1 * reference
-    q_move = max(abs(figures["q_high"] - old * vdd), abs(figures["q_low"] - old * vdd))
-    q_n_move = max(abs(figures["q_n_high"] - new * vdd), abs(figures["q_n_low"] - new * vdd))
-    print(f"  {tag}: offset {offset:.4f} ns, Q moves {q_move:.3f} V, Q_N moves {q_n_move:.3f} V")
-    return q_move < 0.5 * vdd and q_n_move < 0.5 * vdd
-
-
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_latch_constraint_point(kind, edge, tmp_path):
-    library = liberty()
-    vdd, temperature = conditions(library)
-    pin = library.one("cell", "cfg_latch_1").one("pin", "D")
-    timing = pin.one("timing", related_pin="WE", timing_type=f"{kind}_falling")
-    value = Table(library, timing, f"{edge}_constraint").at(WE_SLEW, D_SLEW)
-
-    # pass at the Liberty value plus 5 percent or 5 ps, fail 30 percent short of it
-    margin = max(0.05 * abs(value), 0.005)
-    safe = value + margin
-    short = value - 0.3 * abs(value)
-    print(f"{kind}_falling {edge}_constraint at WE {WE_SLEW} ns, D {D_SLEW} ns: Liberty {value:.4f} ns")
-    reference = None
-    if kind == "setup":
-        reference = constraint_trial(tmp_path, vdd, temperature, kind, edge, 2.0, "reference")
-        assert reference is not None, f"setup {edge}: the latch fails even with 2 ns of setup"
-    passes = constraint_trial(tmp_path, vdd, temperature, kind, edge, safe, "safe", reference)
-    fails = not constraint_trial(tmp_path, vdd, temperature, kind, edge, short, "short", reference)
-    assert passes, (f"{kind} {edge}: the latch fails at the Liberty's {value:.4f} ns plus a margin "
-                    f"of {margin * 1e3:.1f} ps (tolerance 5 percent or 5 ps)")
-    assert fails, (f"{kind} {edge}: the latch still passes at {short:.4f} ns, 30 percent short of "
-                   f"the Liberty's {value:.4f} ns (tolerance 30 percent)")
-
-
-# Entries of D rising at both corners, each found from a held 0 and a held 1: (corner, kind,
-# WE transition, D transition), transitions in ns.
+# Every trial starts from a held 0 or a held 1. HELD_POINTS are the entries of D rising that are
+# found from both: (corner, kind, WE transition, D transition), transitions in ns.
+HELD = (0, 1)
 HELD_POINTS = [
     ("tt", "setup", 0.02, 0.02), ("tt", "setup", 0.02, 0.2), ("tt", "setup", 0.02, 1.5),
     ("tt", "hold", 0.02, 0.2), ("tt", "hold", 0.02, 1.5), ("tt", "hold", 0.2, 1.5),
@@ -253,19 +189,9 @@ HELD_POINTS = [
     ("ss", "setup", 0.02, 0.02), ("ss", "setup", 0.02, 0.2), ("ss", "setup", 0.02, 1.5),
     ("ss", "hold", 0.02, 0.2), ("ss", "hold", 0.02, 1.5), ("ss", "hold", 0.2, 1.5),
 ]
-HELD = (0, 1)
-
-# entries whose Liberty figure misses the worse held value, each a listed miss in signoff/pending
-HELD_MISSES = {
-    ("tt", "setup", 0.02, 0.02), ("tt", "setup", 0.02, 0.2), ("tt", "setup", 0.02, 1.5),
-    ("tt", "hold", 0.02, 0.2), ("tt", "hold", 0.02, 1.5), ("tt", "hold", 0.2, 1.5),
-    ("ss", "setup", 0.02, 0.02), ("ss", "setup", 0.02, 0.2), ("ss", "setup", 0.02, 1.5),
-    ("ss", "hold", 0.02, 1.5), ("ss", "hold", 0.2, 1.5),
-}
-MISS = pytest.mark.xfail(strict=True, reason="listed miss plan:review:latch_held in signoff/pending")
 HELD_BRACKET = 0.5
 HELD_STEPS = 11
-HELD_REFERENCE = 3.0
+SETUP_REFERENCE = 3.0
 
 
 def held_trial(folder, point, edge, held, offset, tag, reference=None):
@@ -302,22 +228,63 @@ def held_trial(folder, point, edge, held, offset, tag, reference=None):
         if kept:
             assert figures["q_cross"] is not None, f"{tag}: Q ends at D but never crosses half the swing"
             delay = (figures["q_cross"] - figures["d_cross"]) * 1e9
+        words = f", D to Q {delay:.4f} ns" if delay is not None else ""
+        print(f"  {tag}: held {held}, offset {offset:.4f} ns, Q ends {figures['q_end']:.3f} V, "
+              f"Q_N ends {figures['q_n_end']:.3f} V{words}")
         if reference is None:
             return delay
         # pass when the write lands within 10 percent of the reference delay
         return delay is not None and delay <= 1.1 * reference
     q_move = max(abs(figures["q_high"] - old * vdd), abs(figures["q_low"] - old * vdd))
     q_n_move = max(abs(figures["q_n_high"] - new * vdd), abs(figures["q_n_low"] - new * vdd))
+    print(f"  {tag}: held {held}, offset {offset:.4f} ns, Q moves {q_move:.3f} V, "
+          f"Q_N moves {q_n_move:.3f} V")
     return q_move < 0.5 * vdd and q_n_move < 0.5 * vdd
+
+
+def setup_reference(folder, point, edge, held):
+    """D to Q delay with a long setup, or None for a hold."""
+    if point[3] != "setup":
+        return None
+    reference = held_trial(folder, point, edge, held, SETUP_REFERENCE, "reference")
+    assert reference is not None, \
+        f"held {held}: the latch fails even with {SETUP_REFERENCE} ns of setup"
+    return reference
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_latch_constraint_point(kind, edge, tmp_path):
+    library = liberty()
+    vdd, temperature = conditions(library)
+    pin = library.one("cell", "cfg_latch_1").one("pin", "D")
+    timing = pin.one("timing", related_pin="WE", timing_type=f"{kind}_falling")
+    value = Table(library, timing, f"{edge}_constraint").at(WE_SLEW, D_SLEW)
+    point = (PROCESS, vdd, temperature, kind, WE_SLEW, D_SLEW)
+
+    # pass from both held values at the Liberty value plus 5 percent or 5 ps, and fail from
+    # at least one of them 30 percent short of it
+    margin = max(0.05 * abs(value), 0.005)
+    safe = value + margin
+    short = value - 0.3 * abs(value)
+    print(f"{kind}_falling {edge}_constraint at WE {WE_SLEW} ns, D {D_SLEW} ns: Liberty {value:.4f} ns")
+    passes, fails = [], []
+    for held in HELD:
+        folder = tmp_path / f"held{held}"
+        reference = setup_reference(folder, point, edge, held)
+        passes.append(held_trial(folder, point, edge, held, safe, "safe", reference))
+        fails.append(not held_trial(folder, point, edge, held, short, "short", reference))
+    assert all(passes), (f"{kind} {edge}: the latch fails at the Liberty's {value:.4f} ns plus a margin "
+                         f"of {margin * 1e3:.1f} ps (tolerance 5 percent or 5 ps), held 0 and 1 "
+                         f"passing {passes}")
+    assert any(fails), (f"{kind} {edge}: the latch still passes from both held values at {short:.4f} ns, "
+                        f"30 percent short of the Liberty's {value:.4f} ns (tolerance 30 percent)")
 
 
 def held_constraint(folder, point, edge, held, value):
     """Least passing offset from a held value, by bisection around the Liberty's figure."""
     kind = point[3]
-    reference = None
-    if kind == "setup":
-        reference = held_trial(folder, point, edge, held, HELD_REFERENCE, "reference")
-        assert reference is not None, f"held {held}: the latch fails even with {HELD_REFERENCE} ns of setup"
+    reference = setup_reference(folder, point, edge, held)
     low, high = value - HELD_BRACKET, value + HELD_BRACKET
     assert held_trial(folder, point, edge, held, high, "high", reference), \
         f"held {held}: {kind} fails even at {high:.4f} ns"
@@ -332,8 +299,7 @@ def held_constraint(folder, point, edge, held, value):
     return high
 
 
-@pytest.mark.parametrize("corner, kind, we_slew, d_slew", [
-    pytest.param(*point, marks=[MISS] if point in HELD_MISSES else []) for point in HELD_POINTS])
+@pytest.mark.parametrize("corner, kind, we_slew, d_slew", HELD_POINTS)
 def test_latch_held_constraint(corner, kind, we_slew, d_slew, tmp_path):
     library = liberty(LIBRARIES[corner])
     vdd, temperature = conditions(library)

@@ -54,7 +54,7 @@ module cfg_latch_1 (
     (posedge WE => (Q_N : D)) = (0.1756, 0.1639);
 `ifndef SYNTHESIS
 `ifndef FORMAL
-    $setuphold(negedge WE, D, 0.2191, -0.0360, notifier);
+    $setuphold(negedge WE, D, 0.2191, -0.0340, notifier);
     $width(posedge WE, 0.1705);
 `endif
 `endif

@@ -4,12 +4,13 @@ Characterisation
 The characteriser, ``char/``, turns the extracted netlist of each slice into Liberty
 at two corners and a Verilog model with a specify block, and writes a model with
 supply ports alone for each tap and filler. It drives ngspice directly:
-one ngspice process, with one thread, runs every point of one slice at one corner.
-The process is started in pipe mode, and the Python driver changes the input
-waveforms and the load with ``alter`` between transients, so the kit's models are
-loaded once for each slice and corner. The latch's setup and hold trials run in two
-more processes of the same job, one for each held value, one after the other. Every
-figure is measured in Python from the waveforms that ngspice writes with ``wrdata``.
+one ngspice process, with one thread, runs every point of one slice at one corner,
+except the latch's setup and hold trials, which the same job runs in two more
+processes, one for each held value, one after the other. Each process is started in
+pipe mode, and the Python driver changes the input waveforms and the load with
+``alter`` between transients, so the kit's models are loaded once for each process.
+Every figure is measured in Python from the waveforms that ngspice writes with
+``wrdata``.
 
 You run it with ``make lib``, which is part of ``make`` and ``make check``. It first
 runs ``signoff extract signoff/imsub.toml cfg_latch_1 mux2_tg``, so it characterises

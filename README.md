@@ -118,7 +118,7 @@ says why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-up
 | `gen/` | the generator: `rules.toml` (design-rule table), `draw.py`, `template.py`, `lef.py`, `antenna.py`, `build.py`, `cells/`, and the tile generator `tile.py` with its composition table `tiles.toml` |
 | `block/` | the routed block: `column.v` (netlist, source), `flow.tcl` (OpenROAD), `merge.py` (GDS), `picture.py`, its gate-level simulation: `gatesim.tcl`, `gatesim.py`, `testbench.v` and `column_function.v` (the block's function, written as source), and its nets file for Imsub, `nets.toml` |
 | `cells/CELL/` | the CDL schematic of each slice and of `tile12`, the tile's structural Verilog, written as source, and its nets file for Imsub; `cells/nets.toml` holds the slices' nets and template for the pins and views checks |
-| `char/` | the characteriser: one ngspice process a slice and corner, the Liberty and Verilog writers |
+| `char/` | the characteriser: one ngspice job a slice and corner (the latch's setup and hold trials in one more process for each held value), the Liberty and Verilog writers |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog models, generated, held equal to the rebuilt ones by signoff's `rebuilt` check |
 | `benches/` | ngspice decks that signoff runs over corners |
 | `signoff/` | `imsub.toml` (the library's sign-off configuration) and `pending` |

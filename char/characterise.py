@@ -514,17 +514,18 @@ class Job:
 
         return self.bisect(session, trial, low, high, tag)
 
-    def held_stimulus(self, held, value, we_ramp):
+    def held_stimulus(self, held, value, we_ramp, d_ramp):
         """From a hold of held, D moves to the opposite of value and WE rises to write it.
 
-        Returns the stimulus and the time at which WE is fully high.
+        Returns the stimulus and the trial's 50 percent point of WE falling.
         """
         data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         stimulus = Stimulus({pin: 0 for pin in self.cell.inputs} | {data: held, enable: 0})
         if held == value:
             stimulus.step(data, 0.05e-9, 1 - value, FAST_RAMP)
         stimulus.step(enable, 0.1e-9, 1, we_ramp)
-        return stimulus, 0.1e-9 + we_ramp
+        written = 0.1e-9 + we_ramp
+        return stimulus, written + SETTLE_START + d_ramp
 
     def check_written(self, wave, value, at, tag):
         """Fail unless both outputs show the opposite of value when the trial's first edge starts."""
@@ -539,8 +540,7 @@ class Job:
         """From a held value, D moves to value offset before WE falls; the D to Q delay if kept."""
         data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
-        stimulus, written = self.held_stimulus(held, value, we_ramp)
-        we_mid = written + SETTLE_START + d_ramp
+        stimulus, we_mid = self.held_stimulus(held, value, we_ramp, d_ramp)
         start = min(we_mid - offset - 0.5 * d_ramp, we_mid - 0.5 * we_ramp)
         stimulus.step(data, we_mid - offset - 0.5 * d_ramp, value, d_ramp)
         stimulus.step(enable, we_mid - 0.5 * we_ramp, 0, we_ramp)
@@ -553,8 +553,7 @@ class Job:
         """From a held value, D moves to value offset after WE falls; pass if no output moves half."""
         data, enable = self.cell.latch["data_in"], self.cell.latch["enable"]
         we_ramp, d_ramp = ramp(we_slew), ramp(d_slew)
-        stimulus, written = self.held_stimulus(held, value, we_ramp)
-        we_mid = written + SETTLE_START + d_ramp
+        stimulus, we_mid = self.held_stimulus(held, value, we_ramp, d_ramp)
         start = min(we_mid + offset - 0.5 * d_ramp, we_mid - 0.5 * we_ramp)
         stimulus.step(enable, we_mid - 0.5 * we_ramp, 0, we_ramp)
         stimulus.step(data, we_mid + offset - 0.5 * d_ramp, value, d_ramp)

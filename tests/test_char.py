@@ -579,13 +579,13 @@ def test_trial_needs_the_write_before_it_settled(tmp_path, share, settled):
 @pytest.mark.parametrize("held, value", [(0, 1), (1, 1), (0, 0), (1, 0)])
 def test_held_stimulus_writes_the_opposite_value(tmp_path, held, value):
     job = latch_job(tmp_path)
-    stimulus, written = job.held_stimulus(held, value, ramp(0.2))
+    stimulus, we_mid = job.held_stimulus(held, value, ramp(0.2), ramp(1.5))
     print(f"held {held}, trial value {value}: D {stimulus.points['D']}, WE {stimulus.points['WE']}")
     assert stimulus.points["D"][0] == (0.0, held)
     assert stimulus.points["D"][-1][1] == 1 - value
     assert stimulus.points["WE"][0] == (0.0, 0)
-    assert stimulus.points["WE"][-1] == (pytest.approx(written), 1)
-    assert written == pytest.approx(0.1e-9 + ramp(0.2))
+    assert stimulus.points["WE"][-1] == (pytest.approx(0.1e-9 + ramp(0.2)), 1)
+    assert we_mid == pytest.approx(0.1e-9 + ramp(0.2) + characterise.SETTLE_START + ramp(1.5))
 
 
 def test_leakage_state_within_tenth_of_vdd(tmp_path):
@@ -718,9 +718,7 @@ def test_select_arc_rises_from_either_edge(tmp_path):
 def test_outputs_of_one_edge_share_its_energy(tmp_path):
     mux = mux_job(tmp_path)
     assert [mux.sharing(arc) for arc in mux.cell.arcs] == [1, 1, 1]
-    netlist = write_netlist(tmp_path, ".subckt cfg_latch_1 D WE Q Q_N VGND VNB VPB VPWR gcfg",
-                            "cfg_latch_1.spice")
-    latch = Job("cfg_latch_1", "tt", netlist, tmp_path / "latch")
+    latch = latch_job(tmp_path)
     print("D and WE each switch Q and Q_N")
     assert [latch.sharing(arc) for arc in latch.cell.arcs] == [2, 2, 2, 2]
 

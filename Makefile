@@ -53,10 +53,12 @@ $(VENV)/done: pyproject.toml
 	PIP_NO_CACHE_DIR=1 $(VENV_PYTHON) -m pip install --quiet -e . pytest
 	touch $@
 
-# draw every slice, then tile the arrays from the built slices
+# draw every slice, tile the arrays from the built slices, and check their implants
 gds: $(VENV)/done
 	$(STAGE) gds -- $(VENV_PYTHON) -m gen.build --out build
 	$(STAGE) tile -- $(VENV_PYTHON) -m gen.tile --out build
+	$(STAGE) implants -- $(VENV_PYTHON) -m tools.implants $(SLICES:%=build/gds/%.gds) \
+		build/gds/tile12.gds
 
 # characterise the slices on the netlists that signoff extracts
 lib: gds
@@ -65,7 +67,7 @@ lib: gds
 	$(STAGE) lib -- $(VENV_PYTHON) -m char --netlists build/extracted --lef build/lef \
 		--out build/char --lib build/lib --verilog build/verilog --jobs $(CHAR_JOBS)
 
-# place and route the block, then merge its GDS and draw it
+# place and route the block, then merge its GDS, check its implants and draw it
 block: gds
 	@if [ -z "$(PDK_ROOT)" ]; then echo "block: PDK_ROOT is not set" >&2; exit 1; fi
 	mkdir -p $(BLOCK_OUT)
@@ -77,6 +79,7 @@ block: gds
 	$(STAGE) merge -- $(VENV_PYTHON) block/merge.py --def $(BLOCK_OUT)/column.def \
 		--lef $(TECH_LEF) $(BLOCK_LEFS) --gds $(SLICES:%=build/gds/%.gds) --map $(LAYER_MAP) \
 		--out $(BLOCK_OUT)/column.gds
+	$(STAGE) implants-block -- $(VENV_PYTHON) -m tools.implants $(BLOCK_OUT)/column.gds
 	$(STAGE) picture -- klayout -zz -r block/picture.py -rd gds=$(BLOCK_OUT)/column.gds \
 		-rd lyp=$(LAYER_PROPS) -rd png=$(BLOCK_OUT)/column.png
 

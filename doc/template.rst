@@ -55,6 +55,12 @@ Template
      - diffusion 2.065 to 2.485 um; hvt pfets 0.135 um lower, 1.93 to 2.35 um
      - hvtp then ends 0.19 um below the top edge (hvtp.3 of 0.18 um past the gate), so
        it never meets a flipped neighbour's hvtp in a neck narrower than hvtp.1.
+   * - Taps
+     - ``tap_1`` and ``tap_cfg_1``: p-tap 0.32 to 0.655 um, n-tap 2.065 to 2.40 um,
+       0.135 um from the sides, contacts on the rows' contact lines
+     - Each tap faces the rail band of the other implant, so it keeps 0.125 um of its
+       own implant (n/psd.5b) and 0.13 um from that band (n/psd.7). The contact keeps
+       licon.5a (0.04 um) inside the tap's outer edge.
    * - Poly contact rows
      - 0.93, 1.315 and 1.745 um
      - The low row is licon.14 above the n diffusion, the high row licon.9 below the p
@@ -93,6 +99,12 @@ Template
    * - Port order
      - inputs, outputs, VGND, VNB, VPB, VPWR, gcfg
      - The CDL ``.subckt`` line and the LEF agree.
+
+n/psd.7 is not in the kit's files on this machine, so the rule table takes its
+0.13 um from the kit's rule manual (SkyWater SKY130 PDK documentation, Periphery
+Rules) and says so in its ``source`` field. Signoff's DRC does not judge the implant
+rules, and ``tools/implants.py`` stands in for it, as the README's Tools section
+describes.
 
 The substrate-cut marker (81/53) is never drawn inside a slice. The array
 generator draws it over the configuration column (``doc/tile.rst``), and the block

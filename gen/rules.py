@@ -7,7 +7,7 @@ from pathlib import Path
 TABLE = Path(__file__).with_name("rules.toml")
 KINDS = {"width", "space", "enclosure", "extension", "area", "distance"}
 FIELDS = ("kit", "magic", "kind", "layers", "value", "source")
-SOURCES = {"magic", "klayout"}
+SOURCES = {"magic", "klayout", "manual"}
 TEMPLATE_KEYS = ("site_width", "height", "met1_pitch", "max_width", "rail_width",
                  "li_rail_width", "nwell_overhang", "implant_overhang",
                  "gcfg_width", "gcfg_inset", "gcfg_x")

@@ -57,6 +57,12 @@ class Stack:
         self.n_top = self.n_bottom + width
         self.p_top = self.p_contact + width // 2
         self.p_bottom = self.p_top - width
+        # Taps face the opposite implant's rail band, so they keep nsd.5b and nsd.7 from it.
+        inset = r.tpl("implant_overhang") + max(r["nsd.5b"], r["nsd.7"])
+        self.ptap_bottom = max(self.n_bottom, inset)
+        self.ntap_top = min(self.p_top, self.height - inset)
+        if self.n_contact - cut // 2 - self.ptap_bottom < r["licon.5a"]:
+            raise TemplateError("the p-tap does not enclose its contact")
         # Metal1 pads on contacts sit one m1.2 above or below the rails.
         self.n_mcon = rail_half + r["m1.2"] + r["ct.1"] // 2 + r["m1.5"]
         self.p_mcon = self.height - self.n_mcon
@@ -76,7 +82,7 @@ class Stack:
         if middle <= low:
             raise TemplateError("no room for three poly contact rows")
         self.pad_rows = (low, middle, high)
-        self.nsdm_top = self.n_top + r["nsd.3"]
+        self.nsdm_top = self.n_top + r["nsd.5a"]
         self.npc_bottom = low - cut // 2 - r["licon.15"]
         self.npc_top = high + cut // 2 + r["licon.15"]
 
@@ -292,7 +298,7 @@ class Slice(Layout):
             diffusion_bottom = min([box[1] for layer, box, _ in self.shapes
                                     if layer == "diff" and box[1] > stack.nwell_bottom]
                                    + [stack.p_bottom])
-            self.rect("psdm", 0, diffusion_bottom - r["nsd.3"], width, height + implant)
+            self.rect("psdm", 0, diffusion_bottom - r["nsd.5a"], width, height + implant)
             if self.placed is not None and self.placed.gates:
                 lowest = min(self.contact_y[(x, "p")] for x, t in self.placed.terminals
                              if (x, "p") in self.contact_y)

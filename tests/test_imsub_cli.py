@@ -10,23 +10,12 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from gen import build, tile
 from imsub import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 NETS = ROOT / "cells" / "tile12" / "nets.toml"
 DAMAGE = ROOT / "tests" / "faults" / "tile_damage.py"
 FOUR = "wells,grounds,grid,abutment"
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    """Slices and tile12 drawn into a build folder of the tests' own."""
-    out = tmp_path_factory.mktemp("build")
-    print(f"drawing slices and tile12 into {out}")
-    assert build.main(["--out", str(out)]) == 0
-    assert tile.main(["--out", str(out), "tile12"]) == 0
-    return out
 
 
 def run(*words):

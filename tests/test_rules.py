@@ -6,6 +6,7 @@ import pytest
 
 from gen import cells, rules
 from gen.rules import RuleError
+from gen.template import Stack, TemplateError
 
 TEXT = rules.TABLE.read_text()
 
@@ -93,3 +94,20 @@ def test_template_height_in_pitches(tmp_path, height, whole):
 def test_rule_without_magic_name(tmp_path):
     with pytest.raises(RuleError, match=re.escape("'m1.2' has no 'magic'")):
         rules.load(write(tmp_path, edit_rule("m1.2", "magic")))
+
+
+def test_unknown_source(tmp_path):
+    with pytest.raises(RuleError, match=re.escape("'nsd.7' has unknown source 'datasheet'")):
+        rules.load(write(tmp_path, edit_rule("nsd.7", "source", '"datasheet"')))
+
+
+@pytest.mark.parametrize("spacing, fits", [(0.13, True), (0.135, False)])
+def test_tap_inset_leaves_its_contact_enclosed(tmp_path, spacing, fits):
+    """nsd.7 of 0.13 um puts the p-tap's edge exactly licon.5a below its contact."""
+    table = rules.load(write(tmp_path, edit_rule("nsd.7", "value", str(spacing))))
+    if fits:
+        stack = Stack(table)
+        assert (stack.ptap_bottom, stack.ntap_top) == (320, 2400)
+    else:
+        with pytest.raises(TemplateError, match="does not enclose its contact"):
+            Stack(table)

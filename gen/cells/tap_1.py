@@ -17,8 +17,8 @@ def build(rules):
     height = stack.height
 
     # taps, one per well
-    for net, bottom, top, contact, rail in (("VGND", stack.n_bottom, stack.n_top, stack.n_contact, 0),
-                                            ("VPWR", stack.p_bottom, stack.p_top, stack.p_contact, height)):
+    for net, bottom, top, contact, rail in (("VGND", stack.ptap_bottom, stack.n_top, stack.n_contact, 0),
+                                            ("VPWR", stack.p_bottom, stack.ntap_top, stack.p_contact, height)):
         cell.rect("tap", left, bottom, width - left, top)
         cell.rect("licon", middle - half, contact - half, middle + half, contact + half)
         reach = contact - half - r["li.5"] if rail else contact + half + r["li.5"]

@@ -22,8 +22,8 @@ def build(rules):
     ground = rail_tie + r["ct.1"] // 2 + r["m1.5"] + r["m1.2"] + r["via.1a"] // 2 + r["via.5a"]
 
     # taps
-    cell.rect("tap", left, stack.n_bottom, width - left, stack.n_top)
-    cell.rect("tap", left, stack.p_bottom, width - left, stack.p_top)
+    cell.rect("tap", left, stack.ptap_bottom, width - left, stack.n_top)
+    cell.rect("tap", left, stack.p_bottom, width - left, stack.ntap_top)
 
     # p-tap to the gcfg strap
     cell.rect("licon", ground - half, stack.n_contact - half, ground + half, stack.n_contact + half)

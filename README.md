@@ -25,8 +25,8 @@ You need two commands.
 
 | command | does |
 |---|---|
-| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/`, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, runs `imsub check` on `tile12` and on the block, and runs the pins and views checks on every slice and three kit cells (the main job) |
-| `make check` | characterises the slices (`make lib`, which draws them first), runs the tests, places and routes the block, simulates it at gate level (`make gatesim`), runs `imsub check` on `tile12` and on the block, runs the pins and views checks on every slice and three kit cells (`make views`), runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
+| `make` | draws every slice and then `tile12` into `build/gds/` and `build/lef/` and checks their implants, characterises the slices into `build/lib/` and `build/verilog/`, places and routes the block into `build/block/`, runs `imsub check` on `tile12` and on the block, and runs the pins and views checks on every slice and three kit cells (the main job) |
+| `make check` | characterises the slices (`make lib`, which draws them and checks their implants first), runs the tests, places and routes the block, simulates it at gate level (`make gatesim`), runs `imsub check` on `tile12` and on the block, runs the pins and views checks on every slice and three kit cells (`make views`), runs `signoff run signoff/imsub.toml`, then prints `signoff/pending` |
 
 Both create a virtual environment in `.venv` on first use and install the
 project's package into it in editable form (`pip install -e .`), which brings
@@ -57,6 +57,21 @@ Imsub needs these tools on the machine, as installed on the project's machines:
 | the sky130A kit under `$PDK_ROOT` | rule values, device models, the hd library's technology LEF and KLayout layer map for the block, the kit's cells for comparison |
 
 `PDK_ROOT` must be set in the environment, as it is on the project's machines.
+
+signoff 1.6c judges the slices with the kit's KLayout deck and Magic's rules. The
+deck has no rule on how far nsdm and psdm reach around diffusion and taps (n/psd.5a,
+5b and 7 of the kit's periphery rules), and Magic, which takes the implants as marks
+of the device type, flagged none either, so `drc`, `abutment` and `routed` passed
+the taps of commit 4e30006, which broke them. Until signoff judges these rules, the
+project's own check, `tools/implants.py`, stands in.
+`make gds` runs it on every slice and `tile12`, and `make block` on the routed block,
+and either stops on a broken rule. It judges 0.125 um of enclosure of diffusion and
+taps by their own implant, 0.13 um from an implant to diffusion or taps of the other
+type, and no diffusion or tap without an implant. An edge where a diffusion butts a
+tap of the other type is exempt, as the rules allow. The build does not run it on
+signoff's abutment array (`build/signoff/imsub/abutment/placed.gds`). Run by hand on
+that array, it found this landing's clean and gave 364 markers of each tap rule on
+the array of commit 4e30006.
 
 `signoff` prints its verdict on its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. On this
@@ -124,4 +139,4 @@ says why `mux2_tg` keeps its standard-Vt pfets and `cfg_latch_1` its hvt pull-up
 | `signoff/` | `imsub.toml` (the library's sign-off configuration) and `pending` |
 | `tests/` | pytest, `cases/` (the project's own inputs, among them Imsub's unit case layouts), `fixtures/` (files taken from elsewhere), `faults/` (deliberate test bugs, and the build step that damages copies of the built tile) |
 | `doc/` | Imsub's user guide, the template, the tile, the routed block, characterisation and the design review table |
-| `tools/` | the stage timer used by the Makefile, the README's slice table, and `views.py`, which runs `make views` and holds the slices' findings to their pending rows |
+| `tools/` | the stage timer used by the Makefile, the README's slice table, `views.py`, which runs `make views` and holds the slices' findings to their pending rows, and `implants.py`, the implant check of the drawn slices, `tile12` and the block |

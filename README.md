@@ -69,9 +69,9 @@ and either stops on a broken rule. It judges 0.125 um of enclosure of diffusion 
 taps by their own implant, 0.13 um from an implant to diffusion or taps of the other
 type, and no diffusion or tap without an implant. An edge where a diffusion butts a
 tap of the other type is exempt, as the rules allow. The build does not run it on
-signoff's abutment array (`build/signoff/imsub/abutment/placed.gds`). Run by hand on
-that array, it found this landing's clean and gave 364 markers of each tap rule on
-the array of commit 4e30006.
+signoff's abutment array (`build/signoff/imsub/abutment/placed.gds`). Run once on
+that array outside the build, it found this landing's clean and gave 364 markers of
+each tap rule on the array of commit 4e30006.
 
 `signoff` prints its verdict on its last line. Only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list. On this

@@ -205,7 +205,7 @@ tile12) with OpenROAD, KLayout and ngspice runs on copies of the project.
      - None. ``tap_1`` has no device, so its extracted netlist holds two ports and nothing to simulate. Its ties to the wells are judged where they act, by the body comparison of the routed check.
      - ``routed``, which passes on the block.
    * - 6
-     - Found after the landing by a DRC run with the kit's implant rules, which signoff 1.6c's deck lacks. The taps of ``tap_1`` and ``tap_cfg_1`` started on the diffusion rows, 0.045 um from the other implant's rail band, against 0.125 um of n/psd.5b and 0.13 um of n/psd.7. That gave 364 markers of each rule in signoff's abutment array and 31 in the routed block.
+     - Found after the landing by a DRC run with the kit's implant rules, which signoff 1.6c's deck lacks. The taps of ``tap_1`` and ``tap_cfg_1`` started on the diffusion rows, 0.045 um from the other implant's rail band, against 0.125 um of n/psd.5b and 0.13 um of n/psd.7. On commit 4e30006 that gave 364 markers of each rule in signoff's abutment array and 31 in the routed block.
      - blocks sign-off (kit rules)
      - Fixed. Taps end 0.32 um from their rail, as the kit's tap cell does. ``tools/implants.py`` checks the implant rules in ``make gds`` and ``make block``.
      - ``tests/test_implants.py``, with a copy of ``tap_1`` whose p-tap starts at 0.235 um. The stages find every slice, ``tile12`` and the block clean.

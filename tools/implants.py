@@ -11,12 +11,12 @@ from imsub.layout import InputError, read_hierarchy, read_stream
 SHOWN = 3
 
 
-def read(path, name=None):
+def read(path, name=None, table=None):
     """The top cell's name and its flattened diff, tap, nsdm and psdm, in nm."""
+    table = table or rules.load()
     layout, library = read_stream(path)
     top, _ = read_hierarchy(path, library, name)
     cell = layout.cell(top.name)
-    table = rules.load()
     regions = {}
     for layer in ("diff", "tap", "nsdm", "psdm"):
         index = layout.find_layer(*table.layer(layer))
@@ -86,17 +86,22 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--top", help="top cell, where a file has more than one")
     args = parser.parse_args(argv)
+    try:
+        table = rules.load()
+    except rules.RuleError as error:
+        print(f"implants: {error}", file=sys.stderr)
+        return 2
     status = 0
     for path in args.gds:
         try:
-            name, regions = read(path, args.top)
-        except (InputError, rules.RuleError) as error:
+            name, regions = read(path, args.top, table)
+        except InputError as error:
             print(f"implants: {error}", file=sys.stderr)
             return 2
         if regions["diff"].is_empty() and regions["tap"].is_empty():
             print(f"implants: {name}: no diffusion or tap to judge")
             continue
-        found = markers(regions)
+        found = markers(regions, table)
         for line in report(name, found):
             print(line, flush=True)
         if found:
